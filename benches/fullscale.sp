@@ -1,0 +1,49 @@
+* ilmint full-scale pulse: swing, charge share, rise and x8 recovery
+.include $ROOT/spice/ilmint_core.spice
+.include $ROOT/spice/ilmint_channel.spice
+.include $ROOT/benches/rig.spice
+
+Xch in x1 x8 vcm vref1 vref8 vtau iref vdd 0 ilmint_channel
+.param start=1 ramp=10u vterm=0.3 ipk=10m tpk=50n sig=5.93n
+
+* NETWORK COPY FOR R_NET
+* Same cells at the same corner, biased at DC, so the share uses this run's own resistors.
+Xnetwork_copy copy_in copy_sum 0 ilmint_network
+Vcopy_in copy_in 0 1.3
+Vcopy_sum copy_sum 0 0.3
+
+.options reltol=1e-5
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* OPERATING POINT
+op
+echo "int $&v(xch.int)" > op.txt
+echo "vcm $&v(vcm)" >> op.txt
+echo "vg $&v(xch.xcore.vg)" >> op.txt
+echo "x1 $&v(x1)" >> op.txt
+echo "x8 $&v(x8)" >> op.txt
+echo "vdd $&v(vdd)" >> op.txt
+let copy_current = abs(i(vcopy_in))
+let copy_tap = v(xnetwork_copy.tap)
+echo "copy_current $&copy_current" > network.txt
+echo "copy_tap $&copy_tap" >> network.txt
+
+* CHARGE AND RISE
+tran 0.1n 1u 0 0.1n
+wrdata fine.txt v(in) v(xch.sum) v(xch.xnet.tap) v(xch.int) v(x1) v(x8) i(vpmt_probe) i(vterm_probe)
+
+* RECOVERY
+tran 1n 8u 0 2n
+wrdata long.txt v(xch.int) v(x8)
+
+* X8 GAIN, UNCLIPPED
+alterparam ipk=0.5m
+reset
+tran 1n 3u 0 2n
+wrdata small.txt v(xch.int) v(x8)
+.endc
+.end

@@ -1,0 +1,242 @@
+"""Waveform measurements for the ilmint benches."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that cannot give the figure asked of it."""
+
+
+def _series(x, y, name="waveform", least=2):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y)
+    if x.ndim != 1 or y.ndim != 1 or len(x) != len(y):
+        raise MeasureError(f"{name}: x and y must be 1-D and of equal length")
+    if len(x) < least:
+        raise MeasureError(f"{name}: needs at least {least} points, got {len(x)}")
+    if not np.all(np.isfinite(x)) or not np.all(np.isfinite(y)):
+        raise MeasureError(f"{name}: holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError(f"{name}: x must rise strictly")
+    return x, y
+
+
+def _crossing(x, y, level, start=0, rising=True):
+    """First x at or after index start where y crosses level, by linear interpolation."""
+    for k in range(max(start, 1), len(y)):
+        before, after = y[k - 1] - level, y[k] - level
+        if (rising and before < 0 <= after) or (not rising and before > 0 >= after):
+            return x[k - 1] + (x[k] - x[k - 1]) * before / (before - after)
+    return None
+
+
+# LINEARITY
+
+def best_fit_inl(stimulus, response, full_scale=None):
+    """Largest deviation from the least-squares line, in percent of full scale.
+
+    Full scale defaults to the response's largest magnitude.
+    """
+    x, y = _series(stimulus, response, "inl", least=3)
+    if len(np.unique(x)) < 3:
+        raise MeasureError("inl: needs three distinct stimulus values")
+    slope, offset = np.polyfit(x, y, 1)
+    residual = y - (slope * x + offset)
+    scale = float(np.max(np.abs(y))) if full_scale is None else float(full_scale)
+    if not scale > 0:
+        raise MeasureError("inl: full scale must be positive")
+    return 100.0 * float(np.max(np.abs(residual))) / scale
+
+
+# EDGES
+
+def rise_time(time, signal, baseline=None, low=0.1, high=0.9):
+    """10 to 90% rise of the first excursion towards the signal's peak.
+
+    The peak is the largest departure from the baseline (first sample by default),
+    so a falling output is timed just like a rising one.
+    """
+    t, v = _series(time, signal, "rise")
+    v = v.astype(float)
+    base = v[0] if baseline is None else float(baseline)
+    excursion = v - base
+    peak_index = int(np.argmax(np.abs(excursion)))
+    peak = excursion[peak_index]
+    if peak == 0:
+        raise MeasureError("rise: the signal never leaves its baseline")
+    normal = excursion / peak
+    t_low = _crossing(t[:peak_index + 1], normal[:peak_index + 1], low)
+    t_high = _crossing(t[:peak_index + 1], normal[:peak_index + 1], high)
+    if t_low is None or t_high is None:
+        raise MeasureError("rise: the edge starts before the record")
+    return t_high - t_low
+
+
+def peak_excursion(signal, baseline):
+    """Largest departure of the signal from its baseline, signed."""
+    v = np.asarray(signal, dtype=float)
+    if v.size == 0 or not np.all(np.isfinite(v)):
+        raise MeasureError("peak: empty or not finite")
+    excursion = v - float(baseline)
+    return float(excursion[int(np.argmax(np.abs(excursion)))])
+
+
+# DECAY
+
+def decay_tau(time, signal, baseline, upper=0.8, lower=0.2):
+    """Exponential time constant of the decay after the peak.
+
+    The fit takes every sample after the peak whose excursion lies between
+    lower and upper times the peak excursion.
+    """
+    t, v = _series(time, signal, "tau")
+    excursion = v.astype(float) - float(baseline)
+    peak_index = int(np.argmax(np.abs(excursion)))
+    peak = excursion[peak_index]
+    if peak == 0:
+        raise MeasureError("tau: no excursion")
+    ratio = excursion[peak_index:] / peak
+    after = t[peak_index:]
+    window = (ratio <= upper) & (ratio >= lower)
+    if np.count_nonzero(window) < 5:
+        raise MeasureError("tau: the record does not cover the decay window")
+    if ratio[-1] > lower:
+        raise MeasureError("tau: the decay does not reach the window's lower edge")
+    slope, _ = np.polyfit(after[window], np.log(ratio[window]), 1)
+    if not slope < 0:
+        raise MeasureError("tau: the signal does not decay")
+    return -1.0 / slope
+
+
+def worst_from_centre(values, centre):
+    """The value farthest from centre (for a two-sided window)."""
+    values = [float(v) for v in values]
+    if not values or not all(math.isfinite(v) for v in values):
+        raise MeasureError("worst: needs finite values")
+    return max(values, key=lambda v: abs(v - centre))
+
+
+# CHARGE
+
+def integrate(time, current, start, stop):
+    """Trapezoidal integral of current from start to stop, with both ends interpolated."""
+    t, i = _series(time, current, "charge")
+    i = i.astype(float)
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("charge: the window lies outside the record")
+    inside = (t > start) & (t < stop)
+    ts = np.concatenate(([start], t[inside], [stop]))
+    values = np.concatenate(([np.interp(start, t, i)], i[inside], [np.interp(stop, t, i)]))
+    return float(np.trapezoid(values, ts))
+
+
+# LOOP GAIN
+
+def phase_margin(frequency, loop_gain):
+    """Phase margin in degrees at the first unity crossing of a complex loop gain.
+
+    The loop gain is the return ratio, positive at low frequency for negative feedback.
+    """
+    f, gain = _series(frequency, loop_gain, "loop")
+    gain = gain.astype(complex)
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop: gain is below unity at the first frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if below.size == 0:
+        raise MeasureError("loop: gain never falls to unity")
+    k = int(below[0])
+    log_f = np.log10(f[k - 1:k + 1])
+    log_m = np.log10(magnitude[k - 1:k + 1])
+    f_unity = 10 ** (log_f[0] + (log_f[1] - log_f[0]) * (0 - log_m[0]) / (log_m[1] - log_m[0]))
+    phase = np.unwrap(np.angle(gain))
+    phase_deg = np.degrees(phase - 2 * np.pi * np.round(phase[0] / (2 * np.pi)))
+    if not -135.0 <= phase_deg[0] <= 45.0:
+        raise MeasureError("loop: the feedback is not negative at the first frequency")
+    phase_unity = float(np.interp(np.log10(f_unity), np.log10(f), phase_deg))
+    return 180.0 + phase_unity, float(f_unity)
+
+
+def return_ratio_reference(v_reference, v_feedback):
+    """Loop gain of an amplifier from an AC drive on its reference input.
+
+    v_feedback is the node that the loop holds at the reference (the inverting
+    input), so v_feedback / v_reference = T / (1 + T).
+    """
+    reference = np.asarray(v_reference, dtype=complex)
+    feedback = np.asarray(v_feedback, dtype=complex)
+    error = reference - feedback
+    if np.any(error == 0):
+        raise MeasureError("loop: the reference and the feedback node are equal")
+    return feedback / error
+
+
+def return_ratio_injection(v_forward, v_return):
+    """Loop gain from a series voltage injection into a high-impedance input.
+
+    v_forward is the node on the input's side of the source, v_return the node on
+    the side that the loop drives.
+    """
+    forward = np.asarray(v_forward, dtype=complex)
+    back = np.asarray(v_return, dtype=complex)
+    if np.any(forward == 0):
+        raise MeasureError("loop: no signal on the forward side")
+    return -back / forward
+
+
+# NOISE
+
+def band_noise_rms(frequency, density, f_low, f_high):
+    """RMS noise over a band from a spectral density in V/rtHz.
+
+    The density is interpolated on log-log axes at the band edges.
+    """
+    f, s = _series(frequency, density, "noise")
+    s = s.astype(float)
+    if np.any(f <= 0) or np.any(s < 0):
+        raise MeasureError("noise: frequency must be positive and density not negative")
+    if not f[0] <= f_low < f_high <= f[-1]:
+        raise MeasureError("noise: the band lies outside the sweep")
+
+    def density_at(x):
+        return 10 ** np.interp(np.log10(x), np.log10(f), np.log10(np.maximum(s, 1e-30)))
+
+    inside = (f > f_low) & (f < f_high)
+    fs = np.concatenate(([f_low], f[inside], [f_high]))
+    ss = np.concatenate(([density_at(f_low)], s[inside], [density_at(f_high)]))
+    return math.sqrt(float(np.trapezoid(ss ** 2, fs)))
+
+
+# RECOVERY
+
+def x8_recovery(time, x8, integrator, rest_x8, rest_integrator, gain, low_edge, tolerance):
+    """Time from re-entry of the predicted x8 output into its range until x8 stays within tolerance.
+
+    The prediction is rest_x8 - gain * (integrator - rest_integrator). Re-entry is the
+    last rise of the prediction through low_edge. Returns None when x8 never settles
+    within the record, and raises when the prediction never leaves or re-enters the range.
+    """
+    t, out = _series(time, x8, "recovery")
+    _, vint = _series(time, integrator, "recovery")
+    if not gain > 0:
+        raise MeasureError("recovery: gain must be positive")
+    predicted = rest_x8 - gain * (vint.astype(float) - rest_integrator)
+    below = np.nonzero(predicted < low_edge)[0]
+    if below.size == 0:
+        raise MeasureError("recovery: the predicted output never leaves its range")
+    last_below = int(below[-1])
+    if last_below == len(t) - 1:
+        raise MeasureError("recovery: the predicted output does not re-enter its range")
+    t_entry = _crossing(t, predicted, low_edge, start=last_below, rising=True)
+    error = np.abs(out.astype(float) - predicted)
+    outside = np.nonzero((error > tolerance) & (t >= t_entry))[0]
+    if outside.size == 0:
+        return 0.0
+    settle = int(outside[-1])
+    if settle == len(t) - 1:
+        return None
+    t_settle = t[settle] + (t[settle + 1] - t[settle]) * (error[settle] - tolerance) / (
+        error[settle] - error[settle + 1])
+    return float(t_settle - t_entry)

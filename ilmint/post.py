@@ -1,0 +1,374 @@
+"""Figures of the ilmint benches, from the tables that each deck writes.
+
+Run as `python3 -m ilmint.post BENCH` in the project's root, with SIGNOFF_DIR set
+to the run's folder. Figures go to stdout as 'name = value'. A figure that cannot
+be measured is left out, with the reason on stderr, so its row fails as not
+measured. The exit status is 1 when no figure at all could be given.
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import measure
+from .measure import MeasureError
+from .waves import column, read_table, read_values
+
+TERMINATION_OHM = 50.0
+X1_NOMINAL_V = 1.30
+X8_RANGE_V = 1.15
+X8_TOLERANCE_V = 0.011
+INT_WINDOW_V = 0.025
+RAIL_MARGIN_V = 0.1
+VG_LOW_V = 0.8
+VG_HEADROOM_V = 0.2
+NOISE_BAND_HZ = (1e4, 1e8)
+TAU_CENTRE_US = 2.0
+SETTLE_V = 0.001
+
+
+class Report:
+    def __init__(self, stream=sys.stdout):
+        self.stream = stream
+        self.failed = []
+
+        self.printed = 0
+
+    def figure(self, name, value):
+        print(f"{name} = {value:.6g}", file=self.stream)
+        self.printed += 1
+
+    def attempt(self, name, compute):
+        try:
+            value = compute()
+        except MeasureError as error:
+            self.fail(name, str(error))
+            return None
+        if value is None:
+            self.fail(name, "no result in the record")
+            return None
+        self.figure(name, value)
+        return value
+
+    def fail(self, name, reason):
+        self.failed.append(name)
+        print(f"{name}: not measured: {reason}", file=sys.stderr)
+
+
+# OPERATING POINT
+
+def transient_fallback(log_text):
+    """True when ngspice replaced a failed operating point by a transient one."""
+    return re.search(r"transient op", log_text, re.IGNORECASE) is not None
+
+
+def operating_point_problems(values, log_text):
+    """Reasons why a run's operating point cannot be trusted (empty when it can)."""
+    problems = []
+    if transient_fallback(log_text):
+        problems.append("ngspice fell back to a transient operating point")
+    for name in ("int", "vcm", "vdd"):
+        if name not in values:
+            problems.append(f"no {name} in the operating point")
+    if problems:
+        return problems
+    vdd = values["vdd"]
+    if abs(values["int"] - values["vcm"]) > INT_WINDOW_V:
+        problems.append(f"INT {values['int']:.4f} V is more than {INT_WINDOW_V * 1e3:.0f} mV from VCM")
+    if "vg" in values and not VG_LOW_V <= values["vg"] <= vdd - VG_HEADROOM_V:
+        problems.append(f"VG {values['vg']:.4f} V is outside {VG_LOW_V} V to VDD - {VG_HEADROOM_V} V")
+    for name in ("x1", "x8"):
+        if name in values and not RAIL_MARGIN_V <= values[name] <= vdd - RAIL_MARGIN_V:
+            problems.append(f"{name.upper()} {values[name]:.4f} V is within {RAIL_MARGIN_V} V of a rail")
+    return problems
+
+
+def _read_log(folder):
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no simulator log")
+    with open(path, errors="replace") as handle:
+        return handle.read()
+
+
+def checked_operating_point(folder, name="op.txt"):
+    values = read_values(os.path.join(folder, name))
+    problems = operating_point_problems(values, _read_log(folder))
+    if problems:
+        raise MeasureError("operating point refused: " + "; ".join(problems))
+    return values
+
+
+# FULL SCALE
+
+def charge_share_pct(time, v_tap, v_sum, r2, q_pulse, r_net, stop=1e-6):
+    """Charge into the summing node up to stop, in percent of the resistive share.
+
+    The current through R2 is taken from the voltage across it, less its value at
+    rest, and counted positive out of SUM towards the input (the PMT draws current).
+    """
+    if not r2 > 0 or not r_net > 0 or not q_pulse > 0:
+        raise MeasureError("charge: R2, R_net and the pulse charge must be positive")
+    drop = np.asarray(v_sum, dtype=float) - np.asarray(v_tap, dtype=float)
+    current = (drop - drop[0]) / r2
+    charge = measure.integrate(time, current, time[0], stop)
+    share = q_pulse * TERMINATION_OHM / (TERMINATION_OHM + r_net)
+    return 100.0 * charge / share
+
+
+def x8_gain(time, integrator, x8, after=200e-9, span=2e-6):
+    """x8 gain fitted against INT on the decay of an unclipped pulse."""
+    t = np.asarray(time, dtype=float)
+    vint = np.asarray(integrator, dtype=float)
+    out = np.asarray(x8, dtype=float)
+    peak = int(np.argmax(vint))
+    window = (t >= t[peak] + after) & (t <= t[peak] + after + span)
+    if np.count_nonzero(window) < 10 or np.ptp(vint[window]) <= 0:
+        raise MeasureError("x8 gain: the unclipped record is too short")
+    slope, _ = np.polyfit(vint[window], out[window], 1)
+    return -float(slope)
+
+
+def fullscale(folder, report):
+    op = checked_operating_point(folder)
+    network = read_values(os.path.join(folder, "network.txt"))
+    r_net = (1.3 - 0.3) / network["copy_current"]
+    r2 = (network["copy_tap"] - 0.3) / network["copy_current"]
+    report.figure("r_net_ohm", r_net)
+
+    fine_path = os.path.join(folder, "fine.txt")
+    fine = read_table(fine_path)
+    t = column(fine, "time", fine_path)
+    vint = column(fine, "v(xch.int)", fine_path)
+    q_pulse = measure.integrate(t, column(fine, "i(vpmt_probe)", fine_path), t[0], t[-1])
+    report.attempt("charge_pct", lambda: charge_share_pct(
+        t, column(fine, "v(xch.xnet.tap)", fine_path), column(fine, "v(xch.sum)", fine_path),
+        r2, q_pulse, r_net))
+
+    def termination_check():
+        i_term = column(fine, "i(vterm_probe)", fine_path)
+        q_term = measure.integrate(t, i_term - i_term[0], t[0], t[-1])
+        share = q_pulse * TERMINATION_OHM / (TERMINATION_OHM + r_net)
+        return 100.0 * (q_pulse - q_term) / share
+
+    report.attempt("charge_check_pct", termination_check)
+    report.attempt("rise_ns", lambda: 1e9 * measure.rise_time(t, vint, baseline=op["int"]))
+    report.attempt("x1_swing_v", lambda: -measure.peak_excursion(column(fine, "v(x1)", fine_path), op["x1"]))
+    report.attempt("int_swing_v", lambda: measure.peak_excursion(vint, op["int"]))
+
+    def recovery():
+        small_path = os.path.join(folder, "small.txt")
+        small = read_table(small_path)
+        gain = x8_gain(column(small, "time", small_path), column(small, "v(xch.int)", small_path),
+                       column(small, "v(x8)", small_path))
+        report.figure("x8_gain", gain)
+        long_path = os.path.join(folder, "long.txt")
+        run = read_table(long_path)
+        delay = measure.x8_recovery(
+            column(run, "time", long_path), column(run, "v(x8)", long_path),
+            column(run, "v(xch.int)", long_path), op["x8"], op["int"], gain,
+            op["x8"] - X8_RANGE_V, X8_TOLERANCE_V)
+        return None if delay is None else 1e9 * delay
+
+    report.attempt("x8_recovery_ns", recovery)
+
+
+# LINEARITY AND RATIO
+
+def linearity(folder, report):
+    points = read_values(os.path.join(folder, "points.txt"))
+    if transient_fallback(_read_log(folder)):
+        raise MeasureError("operating point refused: ngspice fell back to a transient operating point")
+    peaks, swings = [], []
+    count = len([key for key in points if key.startswith("ipk")])
+    if count < 3:
+        raise MeasureError("points.txt: fewer than three pulse heights")
+    for index in range(count):
+        key = f"ipk{index}"
+        if key not in points:
+            raise MeasureError(f"points.txt: no {key}")
+        path = os.path.join(folder, f"point{index}.txt")
+        run = read_table(path)
+        x1 = column(run, "v(x1)", path)
+        vint = column(run, "v(xch.int)", path)
+        problems = operating_point_problems(
+            {"int": vint[0], "vcm": points["vcm"], "vdd": points["vdd"], "x1": x1[0]}, "")
+        if problems:
+            raise MeasureError(f"point {index}: operating point refused: " + "; ".join(problems))
+        peaks.append(points[key])
+        swings.append(-measure.peak_excursion(x1, x1[0]))
+    report.figure("x1_fullscale_v", max(swings))
+    report.attempt("inl_pct_fs", lambda: measure.best_fit_inl(peaks, swings))
+
+
+def ratio(folder, report):
+    op = checked_operating_point(folder)
+    path = os.path.join(folder, "pulse.txt")
+    run = read_table(path)
+    x1 = -measure.peak_excursion(column(run, "v(x1)", path), op["x1"])
+    x8 = -measure.peak_excursion(column(run, "v(x8)", path), op["x8"])
+    report.figure("x1_peak_v", x1)
+    report.figure("x8_peak_v", x8)
+    if not x1 > 0:
+        raise MeasureError("ratio: x1 did not respond")
+    report.figure("x8_x1", x8 / x1)
+
+
+# BASELINE, NOISE, POWER
+
+def baseline(folder, report):
+    checked_operating_point(folder)
+    path = os.path.join(folder, "idle.txt")
+    run = read_table(path)
+    x1 = column(run, "v(x1)", path)
+    report.figure("x1_error_mv", 1e3 * (x1[-1] - X1_NOMINAL_V))
+    skew = read_values(os.path.join(folder, "skew.txt"))
+    for name in ("low", "high"):
+        values = {key: skew[f"{key}_{name}"] for key in ("int", "vcm", "vdd")}
+        problems = operating_point_problems(values, "")
+        if problems:
+            report.fail(f"x1_error_{name}_mv", "; ".join(problems))
+            continue
+        report.figure(f"x1_error_{name}_mv", 1e3 * (skew[f"x1_{name}"] - X1_NOMINAL_V))
+
+
+def noise(folder, report):
+    checked_operating_point(folder)
+    path = os.path.join(folder, "spectrum.txt")
+    spectrum = read_table(path)
+    density = column(spectrum, "onoise_spectrum", path)
+    rms = measure.band_noise_rms(column(spectrum, "frequency", path), np.abs(density), *NOISE_BAND_HZ)
+    report.figure("x1_rms_mv", 1e3 * rms)
+
+
+def power(folder, report):
+    op = checked_operating_point(folder)
+    path = os.path.join(folder, "idle.txt")
+    run = read_table(path)
+    t = column(run, "time", path)
+    current = -column(run, "i(vsupply)", path)
+    settled = t >= t[-1] / 2
+    if np.count_nonzero(settled) < 5:
+        raise MeasureError("power: the idle record is too short")
+    average = measure.integrate(t, current, t[settled][0], t[-1]) / (t[-1] - t[settled][0])
+    report.figure("supply_ma", 1e3 * average)
+    report.figure("supply_mw", 1e3 * average * op["vdd"])
+
+
+# STABILITY
+
+LOOPS = {
+    "integrator": ("loop_int.txt", "reference", "v(vplus_amp)", "v(sum)"),
+    "servo": ("loop_int.txt", "injection", "v(vplus_amp)", "v(vplus_servo)"),
+    "x1": ("loop_x1.txt", "reference", "v(vref1)", "v(xx1.inv)"),
+    "x8": ("loop_x8.txt", "reference", "v(vref8)", "v(xx8.inv)"),
+    "replica": ("loop_replica.txt", "reference", "v(vtau)", "v(xcore.xrep.drain)"),
+}
+
+
+def stability(folder, report):
+    checked_operating_point(folder)
+    for loop, (name, method, first, second) in LOOPS.items():
+        def margin(name=name, method=method, first=first, second=second, loop=loop):
+            path = os.path.join(folder, name)
+            sweep = read_table(path)
+            f = np.real(column(sweep, "frequency", path))
+            a, b = column(sweep, first, path), column(sweep, second, path)
+            gain = (measure.return_ratio_reference(a, b) if method == "reference"
+                    else measure.return_ratio_injection(a, b))
+            degrees, unity = measure.phase_margin(f, gain)
+            report.figure(f"unity_{loop}_hz", unity)
+            return degrees
+
+        report.attempt(f"pm_{loop}_deg", margin)
+
+
+# DECAY AND START-UP
+
+def _tau_of(path, rest):
+    run = read_table(path)
+    t = column(run, "time", path)
+    return 1e6 * measure.decay_tau(t, column(run, "v(xch.int)", path), rest)
+
+
+def decay(folder, report):
+    op = checked_operating_point(folder)
+    small = report.attempt("tau_small_us", lambda: _tau_of(os.path.join(folder, "small.txt"), op["int"]))
+    large = report.attempt("tau_fullscale_us", lambda: _tau_of(os.path.join(folder, "large.txt"), op["int"]))
+    if small is None or large is None:
+        report.fail("tau_us", "a decay was not measured")
+        return
+    report.figure("tau_us", measure.worst_from_centre([small, large], TAU_CENTRE_US))
+
+
+def settling_time(time, signal, final_time, tolerance):
+    """Last time before final_time at which signal lies farther than tolerance from its value there."""
+    t = np.asarray(time, dtype=float)
+    v = np.asarray(signal, dtype=float)
+    if not t[0] < final_time <= t[-1]:
+        raise MeasureError("settling: the final time lies outside the record")
+    final = float(np.interp(final_time, t, v))
+    before = t <= final_time
+    away = np.nonzero(np.abs(v[before] - final) > tolerance)[0]
+    if away.size == 0:
+        return float(t[0])
+    return float(t[before][away[-1]])
+
+
+def startup(folder, report):
+    if transient_fallback(_read_log(folder)):
+        raise MeasureError("operating point refused: ngspice fell back to a transient operating point")
+    marks = read_values(os.path.join(folder, "marks.txt"))
+    path = os.path.join(folder, "wake.txt")
+    run = read_table(path)
+    t = column(run, "time", path)
+    vint = column(run, "v(xch.int)", path)
+    vcm = column(run, "v(vcm)", path)
+    ready = marks["pulse_time"] - marks["guard"]
+    report.figure("settle_ms", 1e3 * settling_time(t, vint, ready, SETTLE_V))
+    level = float(np.interp(ready, t, vint))
+    offset = level - float(np.interp(ready, t, vcm))
+    report.figure("int_offset_mv", 1e3 * offset)
+    if abs(offset) > INT_WINDOW_V:
+        raise MeasureError(f"start-up: INT is {offset * 1e3:.1f} mV from VCM when the pulse comes")
+    if abs(float(np.interp(ready - marks["guard"], t, vint)) - level) > SETTLE_V:
+        raise MeasureError("start-up: INT is still moving by more than 1 mV when the pulse comes")
+    after = t >= marks["pulse_time"] - 1e-7
+    report.attempt("tau_us", lambda: 1e6 * measure.decay_tau(t[after], vint[after], level))
+
+
+BENCHES = {
+    "fullscale": fullscale,
+    "linearity": linearity,
+    "ratio": ratio,
+    "baseline": baseline,
+    "noise": noise,
+    "power": power,
+    "stability": stability,
+    "decay": decay,
+    "startup": startup,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m ilmint.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        print("SIGNOFF_DIR is not set to a run folder", file=sys.stderr)
+        return 2
+    report = Report()
+    try:
+        BENCHES[argv[0]](folder, report)
+    except MeasureError as error:
+        print(f"{argv[0]}: no figures: {error}", file=sys.stderr)
+        return 1
+    return 0 if report.printed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

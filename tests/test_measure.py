@@ -1,0 +1,254 @@
+import math
+
+import numpy as np
+import pytest
+
+from ilmint.measure import (MeasureError, band_noise_rms, best_fit_inl, decay_tau, integrate,
+                            peak_excursion, phase_margin, return_ratio_injection,
+                            return_ratio_reference, rise_time, worst_from_centre, x8_recovery)
+
+
+# INL
+
+def test_inl_of_a_line_is_zero():
+    x = np.linspace(0.1, 10, 8)
+    assert best_fit_inl(x, 0.08 * x + 0.01) == pytest.approx(0, abs=1e-9)
+
+
+def test_inl_known_bow():
+    x = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    bow = np.array([0.0, 0.0, 1.0, 0.0, 0.0])
+    y = 10 * x + bow
+    # residuals of the best line through that bump: 0.8 at the middle point
+    assert best_fit_inl(x, y, full_scale=40) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_inl_needs_three_points():
+    with pytest.raises(MeasureError):
+        best_fit_inl([1, 2], [1, 2])
+
+
+def test_inl_rejects_nan():
+    with pytest.raises(MeasureError):
+        best_fit_inl([1, 2, 3], [1, float("nan"), 3])
+
+
+# RISE
+
+def _ramp(t, start, length, height):
+    return height * np.clip((t - start) / length, 0, 1)
+
+
+def test_rise_of_a_ramp():
+    t = np.linspace(0, 200e-9, 2001)
+    v = 0.3 + _ramp(t, 20e-9, 50e-9, 0.8)
+    assert rise_time(t, v) == pytest.approx(40e-9, rel=1e-3)
+
+
+def test_rise_of_a_falling_output():
+    t = np.linspace(0, 200e-9, 2001)
+    v = 1.3 - _ramp(t, 20e-9, 25e-9, 0.8)
+    assert rise_time(t, v) == pytest.approx(20e-9, rel=1e-3)
+
+
+def test_rise_of_a_first_order_step():
+    t = np.linspace(0, 500e-9, 50001)
+    tau = 20e-9
+    v = np.where(t > 10e-9, 1 - np.exp(-(t - 10e-9) / tau), 0)
+    assert rise_time(t, v) == pytest.approx(tau * math.log(9), rel=1e-3)
+
+
+def test_rise_needs_an_edge_in_the_record():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        rise_time(t, np.zeros(11))
+
+
+def test_peak_excursion_sign():
+    assert peak_excursion([1.3, 1.0, 0.5, 0.9], 1.3) == pytest.approx(-0.8)
+    assert peak_excursion([0.3, 0.9, 1.1, 0.5], 0.3) == pytest.approx(0.8)
+
+
+# TAU
+
+def test_tau_of_an_exponential():
+    t = np.linspace(0, 8e-6, 8001)
+    v = 0.3 + 0.8 * np.where(t > 0.1e-6, np.exp(-(t - 0.1e-6) / 2e-6), t / 0.1e-6)
+    assert decay_tau(t, v, 0.3) == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_tau_window_not_reached():
+    t = np.linspace(0, 1e-6, 1001)
+    v = 0.3 + 0.8 * np.exp(-t / 2e-6)
+    with pytest.raises(MeasureError):
+        decay_tau(t, v, 0.3)
+
+
+def test_worst_from_centre_both_orders():
+    assert worst_from_centre([1.8, 2.6], 2.0) == 2.6
+    assert worst_from_centre([2.6, 1.8], 2.0) == 2.6
+    assert worst_from_centre([1.3, 2.4], 2.0) == 1.3
+    assert worst_from_centre([2.4, 1.3], 2.0) == 1.3
+
+
+def test_worst_rejects_empty():
+    with pytest.raises(MeasureError):
+        worst_from_centre([], 2.0)
+
+
+# CHARGE
+
+def test_integral_of_a_constant_with_interpolated_ends():
+    t = np.linspace(0, 1e-6, 11)
+    assert integrate(t, np.full(11, 2e-3), 0.05e-6, 0.75e-6) == pytest.approx(1.4e-9)
+
+
+def test_integral_of_a_gaussian():
+    t = np.linspace(0, 200e-9, 4001)
+    sigma = 5.93e-9
+    i = 10e-3 * np.exp(-((t - 50e-9) ** 2) / (2 * sigma ** 2))
+    assert integrate(t, i, 0, 200e-9) == pytest.approx(10e-3 * sigma * math.sqrt(2 * math.pi), rel=1e-6)
+
+
+def test_integral_window_outside_record():
+    with pytest.raises(MeasureError):
+        integrate([0, 1, 2], [1, 1, 1], 0, 3)
+
+
+def test_integral_rejects_time_going_back():
+    with pytest.raises(MeasureError):
+        integrate([0, 2, 1], [1, 1, 1], 0, 1)
+
+
+# LOOP GAIN
+
+def _two_pole(f, dc, first, second):
+    s = 1j * f
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_two_poles():
+    f = np.logspace(0, 9, 2000)
+    gain = _two_pole(f, 1e4, 100.0, 1e6)
+    margin, unity = phase_margin(f, gain)
+    # unity near 1 MHz x 0.786, phase there -90 - atan(0.786)
+    exact_unity = 1e6 * math.sqrt((math.sqrt(5) - 1) / 2)
+    assert unity == pytest.approx(exact_unity, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(exact_unity / 1e6)), abs=0.5)
+
+
+def test_phase_margin_of_a_single_pole_is_ninety():
+    f = np.logspace(0, 8, 800)
+    margin, unity = phase_margin(f, _two_pole(f, 1000.0, 1e3, 1e12))
+    assert margin == pytest.approx(90, abs=0.5)
+    assert unity == pytest.approx(1e6, rel=0.01)
+
+
+def test_phase_margin_needs_a_crossing():
+    f = np.logspace(0, 3, 30)
+    with pytest.raises(MeasureError):
+        phase_margin(f, np.full(30, 10 + 0j))
+    with pytest.raises(MeasureError):
+        phase_margin(f, np.full(30, 0.5 + 0j))
+
+
+def test_phase_margin_refuses_positive_feedback():
+    f = np.logspace(0, 8, 800)
+    with pytest.raises(MeasureError):
+        phase_margin(f, -_two_pole(f, 1e4, 100.0, 1e6))
+
+
+def test_phase_margin_of_an_integrating_loop():
+    f = np.logspace(-1, 6, 700)
+    gain = 1e3 / (1j * f) / (1 + 1j * f / 1e4)
+    margin, unity = phase_margin(f, gain)
+    assert unity == pytest.approx(1e3, rel=0.01)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(0.1)), abs=0.5)
+
+
+def test_return_ratio_from_reference_drive():
+    loop = _two_pole(np.logspace(0, 8, 50), 1e4, 100.0, 1e6)
+    feedback = loop / (1 + loop)
+    assert np.allclose(return_ratio_reference(np.ones(50), feedback), loop)
+
+
+def test_return_ratio_from_injection():
+    loop = np.array([100 + 0j, 3 - 4j])
+    forward = np.array([0.01 + 0j, 0.2 + 0.1j])
+    assert np.allclose(return_ratio_injection(forward, -loop * forward), loop)
+
+
+# NOISE
+
+def test_white_noise_over_a_band():
+    f = np.logspace(3, 9, 601)
+    density = np.full(601, 10e-9)
+    assert band_noise_rms(f, density, 1e4, 1e8) == pytest.approx(10e-9 * math.sqrt(1e8 - 1e4), rel=1e-6)
+
+
+def test_noise_of_a_first_order_roll_off():
+    f = np.logspace(2, 10, 4001)
+    corner = 1e6
+    density = 20e-9 / np.sqrt(1 + (f / corner) ** 2)
+    expected = 20e-9 * math.sqrt(corner * (math.atan(1e8 / corner) - math.atan(1e4 / corner)))
+    assert band_noise_rms(f, density, 1e4, 1e8) == pytest.approx(expected, rel=2e-3)
+
+
+def test_noise_band_outside_sweep():
+    with pytest.raises(MeasureError):
+        band_noise_rms([1e4, 1e6], [1e-9, 1e-9], 1e3, 1e6)
+
+
+# X8 RECOVERY
+
+def _recovery_case(lag):
+    t = np.linspace(0, 8e-6, 80001)
+    rest_int, rest_x8, gain = 0.30, 1.30, 8.0
+    vint = rest_int + 0.83 * np.where(t > 0.1e-6, np.exp(-(t - 0.1e-6) / 2e-6), 0)
+    predicted = rest_x8 - gain * (vint - rest_int)
+    x8 = np.maximum(predicted, 0.02)
+    if lag is not None:
+        entry = t[np.nonzero(predicted < 0.15)[0][-1]]
+        late = (t > entry) & (t < entry + lag)
+        x8 = np.where(late, 0.02, x8)
+    else:
+        x8 = np.where(t > 1e-6, 0.02, x8)
+    return t, x8, vint, rest_x8, rest_int, gain
+
+
+def test_recovery_with_known_lag():
+    t, x8, vint, rest_x8, rest_int, gain = _recovery_case(200e-9)
+    delay = x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.15, 0.011)
+    assert delay == pytest.approx(200e-9, abs=2e-9)
+
+
+def test_recovery_with_no_lag():
+    t, x8, vint, rest_x8, rest_int, gain = _recovery_case(0.0)
+    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.15, 0.011) < 2e-9
+
+
+def test_no_recovery_in_the_record():
+    t, x8, vint, rest_x8, rest_int, gain = _recovery_case(None)
+    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.15, 0.011) is None
+
+
+def test_recovery_needs_a_clipping_pulse():
+    t = np.linspace(0, 1e-6, 101)
+    vint = np.full(101, 0.3)
+    with pytest.raises(MeasureError):
+        x8_recovery(t, np.full(101, 1.3), vint, 1.3, 0.3, 8.0, 0.15, 0.011)
+
+
+def test_output_stuck_low_after_clipping_is_no_recovery():
+    # x8 comes back 60 mV low and stays there: the rest level from before the
+    # pulse must expose it, where a fit over the end of the record would not
+    t, x8, vint, rest_x8, rest_int, gain = _recovery_case(0.0)
+    entry = t[np.nonzero(rest_x8 - gain * (vint - rest_int) < 0.15)[0][-1]]
+    x8 = np.where(t > entry, x8 - 0.060, x8)
+    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.15, 0.011) is None
+
+
+def test_gain_error_reads_as_slow_recovery():
+    # a prediction 3% off in gain is not fitted away: x8 only meets it once INT has decayed
+    t, x8, vint, rest_x8, rest_int, gain = _recovery_case(0.0)
+    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain * 0.97, 0.15, 0.011) > 1e-6

@@ -1,0 +1,182 @@
+import io
+import math
+import os
+
+import numpy as np
+import pytest
+
+from ilmint import post
+from ilmint.measure import MeasureError
+from ilmint.waves import read_table, read_values
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(CASES, name)
+
+
+# TABLES
+
+def test_ac_table_joins_real_and_imaginary_parts():
+    table = read_table(case("ac_two_vectors.txt"))
+    assert table["frequency"].tolist() == [1e3, 1e4]
+    assert table["v(a)"][0] == 2 - 1j
+    assert table["v(b)"][1] == pytest.approx(0.25 + 0.1j)
+
+
+def test_tran_table():
+    table = read_table(case("tran_one_vector.txt"))
+    assert table["v(x)"].tolist() == pytest.approx([0.3, 0.35, 0.4])
+
+
+@pytest.mark.parametrize("name", ["tran_garbled.txt", "tran_ragged.txt", "no_such_table.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(MeasureError):
+        read_table(case(name))
+
+
+def test_values():
+    assert read_values(case("op_good.txt"))["vg"] == pytest.approx(1.21)
+    with pytest.raises(MeasureError):
+        read_values(case("op_garbled.txt"))
+    with pytest.raises(MeasureError):
+        read_values(case("no_such_values.txt"))
+
+
+# OPERATING POINT
+
+def _log(name):
+    with open(case(name)) as handle:
+        return handle.read()
+
+
+def test_transient_fallback_is_seen():
+    assert post.transient_fallback(_log("log_transient_op.txt"))
+    assert not post.transient_fallback(_log("log_clean.txt"))
+
+
+def test_good_operating_point():
+    assert post.operating_point_problems(read_values(case("op_good.txt")), _log("log_clean.txt")) == []
+
+
+def test_fallback_refuses_a_good_operating_point():
+    problems = post.operating_point_problems(read_values(case("op_good.txt")), _log("log_transient_op.txt"))
+    assert problems and "transient" in problems[0]
+
+
+@pytest.mark.parametrize("name, value", [("int", 0.33), ("int", 0.27), ("vg", 1.65), ("vg", 0.5),
+                                         ("x1", 0.05), ("x8", 1.75)])
+def test_operating_point_out_of_window(name, value):
+    values = read_values(case("op_good.txt"))
+    values[name] = value
+    assert post.operating_point_problems(values, "")
+
+
+def test_operating_point_needs_its_values():
+    values = read_values(case("op_good.txt"))
+    del values["int"]
+    assert post.operating_point_problems(values, "")
+
+
+# CHARGE SHARE
+
+def _share_case(percent, rest_drop=1e-3):
+    t = np.linspace(0, 1e-6, 20001)
+    q_pulse, r_net, r2 = 155e-12, 450.0, 250.0
+    charge = percent / 100 * q_pulse * 50 / (50 + r_net)
+    sigma = 8e-9
+    current = charge / (sigma * math.sqrt(2 * math.pi)) * np.exp(-((t - 100e-9) ** 2) / (2 * sigma ** 2))
+    v_sum = np.full_like(t, 0.3)
+    v_tap = v_sum - rest_drop - current * r2
+    return t, v_tap, v_sum, r2, q_pulse, r_net
+
+
+def test_charge_share_known_97_percent():
+    assert post.charge_share_pct(*_share_case(97.0)) == pytest.approx(97.0, abs=0.01)
+
+
+def test_charge_share_sign():
+    t, v_tap, v_sum, r2, q_pulse, r_net = _share_case(97.0)
+    assert post.charge_share_pct(t, v_sum, v_tap, r2, q_pulse, r_net) == pytest.approx(-97.0, abs=0.01)
+
+
+def test_charge_share_rejects_zero_resistance():
+    t, v_tap, v_sum, r2, q_pulse, r_net = _share_case(97.0)
+    with pytest.raises(MeasureError):
+        post.charge_share_pct(t, v_tap, v_sum, 0.0, q_pulse, r_net)
+
+
+# X8 GAIN AND SETTLING
+
+def test_x8_gain_from_an_unclipped_decay():
+    t = np.linspace(0, 3e-6, 3001)
+    vint = 0.3 + 0.04 * np.where(t > 0.1e-6, np.exp(-(t - 0.1e-6) / 2e-6), t / 0.1e-6)
+    assert post.x8_gain(t, vint, 1.302 - 7.9 * (vint - 0.3)) == pytest.approx(7.9, rel=1e-6)
+
+
+def test_settling_time_of_an_exponential():
+    t = np.linspace(0, 5e-3, 50001)
+    v = 0.3 - 0.3 * np.exp(-t / 0.5e-3)
+    final = 0.3 * math.exp(-4.9e-3 / 0.5e-3)
+    expected = -0.5e-3 * math.log(1e-3 / 0.3 + final / 0.3)
+    assert post.settling_time(t, v, 4.9e-3, 1e-3) == pytest.approx(expected, abs=0.2e-6)
+
+
+# WHOLE POSTS ON SYNTHETIC RUNS
+
+def _write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_linearity_post_on_a_known_bow(tmp_path):
+    heights = [float(f"{1e-4 * 100 ** (k / 7):.6g}") for k in range(8)]
+    with open(tmp_path / "points.txt", "w") as handle:
+        handle.write("vcm 0.3\nvdd 1.8\n")
+        for k, height in enumerate(heights):
+            handle.write(f"ipk{k} {height:.6g}\n")
+    t = np.linspace(0, 600e-9, 601)
+    swings = []
+    for k, height in enumerate(heights):
+        swing = 80.0 * height * (1 + 0.01 * (k == 4))
+        swings.append(swing)
+        shape = np.clip((t - 50e-9) / 40e-9, 0, 1)
+        _write_table(tmp_path / f"point{k}.txt", ["time", "v(xch.int)", "v(x1)"],
+                     [t, 0.3 + swing * shape, 1.3 - swing * shape])
+    with open(tmp_path / "run.log", "w") as handle:
+        handle.write("clean\n")
+    out = io.StringIO()
+    post.linearity(str(tmp_path), post.Report(out))
+    figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+    slope, offset = np.polyfit(heights, swings, 1)
+    expected = 100 * max(abs(np.array(swings) - (slope * np.array(heights) + offset))) / max(swings)
+    assert float(figures["inl_pct_fs"]) == pytest.approx(expected, rel=1e-4)
+    assert 0.01 < float(figures["inl_pct_fs"]) < 0.2
+
+
+def test_ratio_post_reads_both_outputs(tmp_path):
+    with open(tmp_path / "op.txt", "w") as handle:
+        handle.write("int 0.3\nvcm 0.3\nvg 1.2\nx1 1.30\nx8 1.31\nvdd 1.8\n")
+    with open(tmp_path / "run.log", "w") as handle:
+        handle.write("clean\n")
+    t = np.linspace(0, 600e-9, 601)
+    shape = np.clip((t - 50e-9) / 40e-9, 0, 1)
+    _write_table(tmp_path / "pulse.txt", ["time", "v(x1)", "v(x8)"],
+                 [t, 1.30 - 0.08 * shape, 1.31 - 0.64 * 1.01 * shape])
+    out = io.StringIO()
+    post.ratio(str(tmp_path), post.Report(out))
+    figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+    assert float(figures["x8_x1"]) == pytest.approx(8.08, rel=1e-4)
+
+
+def test_post_without_a_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["ratio"]) == 2
+
+
+def test_post_with_an_empty_run_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["fullscale"]) == 1
