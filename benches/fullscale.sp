@@ -38,7 +38,7 @@ wrdata fine.txt v(in) v(xch.sum) v(xch.xnet.tap) v(xch.int) v(x1) v(x8) i(vpmt_p
 
 * RECOVERY
 tran 1n 8u 0 2n
-wrdata long.txt v(xch.int) v(x8)
+wrdata long.txt v(xch.int) v(x8) v(xch.xcore.xfb.lg)
 
 * X8 GAIN, UNCLIPPED
 alterparam ipk=0.5m

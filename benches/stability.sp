@@ -58,6 +58,6 @@ alter @vref8_source[acmag] = 0
 * REPLICA
 alter @vtau_source[acmag] = 1
 ac dec 20 0.1 10g
-wrdata loop_replica.txt v(vtau) v(xcore.xrep.drain)
+wrdata loop_replica.txt v(vtau) v(xcore.xrep.drep)
 .endc
 .end

@@ -80,7 +80,7 @@ C {lab_pin.sym} 730 800 0 0 {name=l50 lab=LG}
 C {lab_pin.sym} 770 830 0 0 {name=l51 lab=INT}
 C {lab_pin.sym} 770 800 0 0 {name=l52 lab=VSS}
 T {GATE DRIVE} 0 1000 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=Rbig W=0.35 L=5000 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=Rbig W=0.35 L=6000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l53 lab=VG}
 C {lab_pin.sym} 0 1230 0 0 {name=l54 lab=LG}
 C {lab_pin.sym} -20 1200 0 0 {name=l55 lab=VSS}
@@ -93,7 +93,7 @@ C {capa.sym} 500 1200 0 0 {name=CpB value=54f}
 C {lab_pin.sym} 500 1170 0 0 {name=l58 lab=INT}
 C {lab_pin.sym} 500 1230 0 0 {name=l59 lab=VSS}
 T {MIM bottom plate to substrate estimate} 530 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 1200 0 0 {name=Clg W=26 L=26 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 1200 0 0 {name=Clg W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 750 1170 0 0 {name=l60 lab=LG}
 C {lab_pin.sym} 750 1230 0 0 {name=l61 lab=VSS}
 T {sets the drive ratio near 0.6} 780 1190 0 0 0.2 0.2 {}

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The channel's plan was reviewed before design work by readers who had only the
+requirements and the plan. They worked concrete cases through it by hand and
+reported the faults they could show. The plan was fixed, and each finding below
+has a test or a run in the project. A second set of cases, found later by reading
+the plan and the specification, is at the end.
+
+Results name the run that made them. A run marked "review" is a bench of
+``review/review.toml``, run with ``make review-NAME`` outside CI.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - S1
+     - Servo OTA at 1.4 nS on 50 pF: 1% branch mismatch gives 70 mV at INT, each pA
+       of leakage on C_S at 85 C gives 0.7 mV
+     - serious
+     - OTA at ordinary gm/I, follower and res_high_po divider referred to VCM onto
+       VPLUS (Thevenin at most 1 kohm)
+     - baseline and baseline_mismatch rows at every corner; review servo run at
+       ss_hot and ff_hot (offset share and C_S current)
+   * - S2
+     - Charge share 96.6 to 96.9% at ff_cold and ff_hot with 500 MHz and 85 dB
+     - serious
+     - Loop gain in band raised (f_t Cf R_tot, or a second integrator below the
+       crossover), A0 at least 90 dB to INT = 1.40 V, Miller capacitor in MIM
+     - charge_share row at every corner; review integrator open-loop run at ff_hot
+   * - S3
+     - Replica gate needs 1.49 to 1.58 V when hot at 1.62 V; a half-swing drive
+       lifts the gate above VDD
+     - serious
+     - Vov near 0.35 V, VTAU - VCM = 0.05 V with I_TAU = IREF/22, leak gate fed
+       through a large res_high_po and C_boot, only gates, MIM and poly on it
+     - decay and startup rows; review replica run at every corner (VG, headroom)
+   * - S4
+     - pfet_01v8 input pairs at 0.3 to 0.41 V leave their tails 0.03 to 0.2 V at
+       ss_cold
+     - serious
+     - Low-threshold input pairs, tails at Vds of at least 0.15 V at ss_cold
+     - review operating point of each amplifier at ss_cold
+   * - S5
+     - Early pulse meets a railed integrator; a transient fallback operating point
+       gives a false pass in .noise
+     - serious
+     - C_S returned to VCM, one-sided assist, every bench checks its operating
+       point and prints no figure on a fallback
+     - startup row with its settling time; review noise run with a forced fallback
+   * - M1
+     - x8 recovery timed against the pre-pulse level reads 3600 ns or never settles
+     - moderate
+     - Timed against the x8 output predicted from INT
+     - x8_recovery row; unit tests with a known 200 ns lag and with no recovery
+   * - M2
+     - The servo's kick after a large pulse stacks in a one-transient sweep
+     - moderate
+     - Each sweep point starts from its own operating point
+     - linearity bench
+   * - M3
+     - Charge by subtraction multiplies simulator error by nine
+     - moderate
+     - R2 current integrated directly, cross-checked with the termination,
+       reltol 1e-5, 0.1 ns step
+     - unit test with a known 97.0% share; fullscale prints both figures
+   * - M4
+     - Body effect leaves 0.16 to 0.25%FS of INL with a half-swing drive
+     - moderate
+     - Drive ratio set on the linearity bench
+     - inl row at every corner
+   * - m1
+     - Rise stretch missed at ss_hot with 40 pF at the tap
+     - minor
+     - C_tap near 33 pF
+     - rise and rise_stretch rows
+   * - m2
+     - Full-scale swing reaches 1.10 V at ff_cold
+     - minor
+     - Output ranges sized for 1.15 V
+     - fullscale and linearity at every corner
+
+Second set of cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - A 5 mV difference between the termination's reference and VCM needs more
+       VPLUS range than the offset alone, and every bench held both at 0.3 V
+     - serious
+     - We allow 5 mV between the two references. The servo's VPLUS range covers
+       that plus the integrator's 3 sigma offset, in both directions
+     - project rows baseline_reference_low and baseline_reference_high at every
+       corner
+   * - R2
+     - The leak's gate relaxes to VG during a full-scale decay, so tau can leave
+       1.5 to 2.5 us while the 1 mA decay passes
+     - serious
+     - Gate time constant of at least 20 us at the low-resistance,
+       low-capacitance corners, and tau measured on the full-scale pulse too
+     - decay row holds the worse of the 1 mA and the full-scale tau
+   * - R3
+     - The rise row that the specification wants extracted is judged on a
+       schematic only
+     - serious
+     - The drawn core's kind-analog configuration must judge the full-scale INT
+       rise at all five corners with the extracted core, the real network,
+       termination, x1 and x8
+     - not built yet: stands in the pending list under core-layout
+   * - R4
+     - The x8 recovery fit over the end of the run absorbs an output that never
+       recovers
+     - moderate
+     - Rest levels from before the pulse, gain from an unclipped pulse at the same
+       corner
+     - unit tests with an output stuck 60 mV low and with a gain error

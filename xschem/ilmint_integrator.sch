@@ -1,0 +1,329 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=INP}
+C {iopin.sym} -400 -560 0 0 {name=p2 lab=INN}
+C {iopin.sym} -400 -520 0 0 {name=p3 lab=OUT}
+C {iopin.sym} -400 -480 0 0 {name=p4 lab=IBIAS}
+C {iopin.sym} -400 -440 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -400 -400 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+T {10 uA bias diode} 40 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB1 L=3 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=PB}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IBIAS}
+C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
+T {20 uA to the tail bias} 340 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPB1 L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
+C {lab_pin.sym} 580 0 0 0 {name=l10 lab=PB}
+C {lab_pin.sym} 620 30 0 0 {name=l11 lab=PB}
+C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
+T {tail bias diode} 640 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MT L=1 W=160 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDD}
+C {lab_pin.sym} 880 0 0 0 {name=l14 lab=PB}
+C {lab_pin.sym} 920 30 0 0 {name=l15 lab=TAIL}
+C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
+T {tail x20, 0.4 mA} 940 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M1 L=1 W=400 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=TAIL}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=INN}
+C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=F1}
+C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=TAIL}
+T {input pair, 4 nV/rtHz and 0.55 mV Avt} 1240 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M2 L=1 W=400 nf=40 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=TAIL}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=INP}
+C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=F2}
+C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=TAIL}
+T {input pair, 4 nV/rtHz and 0.55 mV Avt} 1540 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MN1 L=2 W=124 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 220 0 0 {name=l25 lab=F1}
+C {lab_pin.sym} -20 250 0 0 {name=l26 lab=D1}
+C {lab_pin.sym} 20 280 0 0 {name=l27 lab=VSS}
+C {lab_pin.sym} 20 250 0 0 {name=l28 lab=VSS}
+T {fold mirror 0.35 mA, Vov 0.2 V for noise} 40 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=MN2 L=2 W=144 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 220 0 0 {name=l29 lab=F2}
+C {lab_pin.sym} 280 250 0 0 {name=l30 lab=D1}
+C {lab_pin.sym} 320 280 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 320 250 0 0 {name=l32 lab=VSS}
+T {fold mirror, also sinks the 60 uA class-AB branch} 340 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MC1 L=1 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 220 0 0 {name=l33 lab=D1}
+C {lab_pin.sym} 580 250 0 0 {name=l34 lab=NBC}
+C {lab_pin.sym} 620 280 0 0 {name=l35 lab=F1}
+C {lab_pin.sym} 620 250 0 0 {name=l36 lab=VSS}
+T {NMOS cascode, gm/gds near 70} 640 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MC2 L=1 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 220 0 0 {name=l37 lab=GN}
+C {lab_pin.sym} 880 250 0 0 {name=l38 lab=NBC}
+C {lab_pin.sym} 920 280 0 0 {name=l39 lab=F2}
+C {lab_pin.sym} 920 250 0 0 {name=l40 lab=VSS}
+T {NMOS cascode, gm/gds near 70} 940 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MP1 L=1 W=240 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 220 0 0 {name=l41 lab=VDD}
+C {lab_pin.sym} 1180 250 0 0 {name=l42 lab=PBL}
+C {lab_pin.sym} 1220 280 0 0 {name=l43 lab=E1}
+C {lab_pin.sym} 1220 250 0 0 {name=l44 lab=VDD}
+T {fold source, 0.15 mA, above the pair swing} 1240 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 250 0 0 {name=MP2 L=1 W=240 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 220 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 1480 250 0 0 {name=l46 lab=PBL}
+C {lab_pin.sym} 1520 280 0 0 {name=l47 lab=E2}
+C {lab_pin.sym} 1520 250 0 0 {name=l48 lab=VDD}
+T {fold source, 0.15 mA, above the pair swing} 1540 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MPC1 L=0.7 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l49 lab=E1}
+C {lab_pin.sym} -20 500 0 0 {name=l50 lab=PBC}
+C {lab_pin.sym} 20 530 0 0 {name=l51 lab=D1}
+C {lab_pin.sym} 20 500 0 0 {name=l52 lab=VDD}
+T {PMOS cascode} 40 430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=MPC2 L=0.7 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 470 0 0 {name=l53 lab=E2}
+C {lab_pin.sym} 280 500 0 0 {name=l54 lab=PBC}
+C {lab_pin.sym} 320 530 0 0 {name=l55 lab=GN}
+C {lab_pin.sym} 320 500 0 0 {name=l56 lab=VDD}
+T {PMOS cascode} 340 430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MB5 L=3 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=l57 lab=PBL}
+C {lab_pin.sym} 580 500 0 0 {name=l58 lab=IBIAS}
+C {lab_pin.sym} 620 530 0 0 {name=l59 lab=VSS}
+C {lab_pin.sym} 620 500 0 0 {name=l60 lab=VSS}
+T {20 uA to the low-Vov PMOS bias} 640 430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 500 0 0 {name=MPBL L=1 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 470 0 0 {name=l61 lab=VDD}
+C {lab_pin.sym} 880 500 0 0 {name=l62 lab=PBL}
+C {lab_pin.sym} 920 530 0 0 {name=l63 lab=PBL}
+C {lab_pin.sym} 920 500 0 0 {name=l64 lab=VDD}
+T {low-Vov PMOS bias diode} 940 430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MBC L=2 W=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 0 {name=l65 lab=NBC}
+C {lab_pin.sym} 1180 500 0 0 {name=l66 lab=NBC}
+C {lab_pin.sym} 1220 530 0 0 {name=l67 lab=VSS}
+C {lab_pin.sym} 1220 500 0 0 {name=l68 lab=VSS}
+T {NMOS cascode bias} 1240 430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MPB2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 470 0 0 {name=l69 lab=VDD}
+C {lab_pin.sym} 1480 500 0 0 {name=l70 lab=PB}
+C {lab_pin.sym} 1520 530 0 0 {name=l71 lab=NBC}
+C {lab_pin.sym} 1520 500 0 0 {name=l72 lab=VDD}
+T {10 uA into NMOS cascode bias} 1540 430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=MPBC L=1 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 720 0 0 {name=l73 lab=VDD}
+C {lab_pin.sym} -20 750 0 0 {name=l74 lab=PBC}
+C {lab_pin.sym} 20 780 0 0 {name=l75 lab=PBC}
+C {lab_pin.sym} 20 750 0 0 {name=l76 lab=VDD}
+T {PMOS cascode bias} 40 680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=MB2 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 720 0 0 {name=l77 lab=PBC}
+C {lab_pin.sym} 280 750 0 0 {name=l78 lab=IBIAS}
+C {lab_pin.sym} 320 780 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 320 750 0 0 {name=l80 lab=VSS}
+T {10 uA from PMOS cascode bias} 340 680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 750 0 0 {name=MPF L=2 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 720 0 0 {name=l81 lab=VDD}
+C {lab_pin.sym} 580 750 0 0 {name=l82 lab=PBL}
+C {lab_pin.sym} 620 780 0 0 {name=l83 lab=EF}
+C {lab_pin.sym} 620 750 0 0 {name=l84 lab=VDD}
+T {class-AB branch 60 uA, long L for GN impedance} 640 680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 750 0 0 {name=MPFC L=1 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 720 0 0 {name=l85 lab=EF}
+C {lab_pin.sym} 880 750 0 0 {name=l86 lab=PBF}
+C {lab_pin.sym} 920 780 0 0 {name=l87 lab=GP}
+C {lab_pin.sym} 920 750 0 0 {name=l88 lab=VDD}
+T {cascode, keeps GN high impedance} 940 680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 750 0 0 {name=MPBF L=1 W=2.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 720 0 0 {name=l89 lab=VDD}
+C {lab_pin.sym} 1180 750 0 0 {name=l90 lab=PBF}
+C {lab_pin.sym} 1220 780 0 0 {name=l91 lab=PBF}
+C {lab_pin.sym} 1220 750 0 0 {name=l92 lab=VDD}
+T {class-AB cascode bias} 1240 680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=MB4 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 720 0 0 {name=l93 lab=PBF}
+C {lab_pin.sym} 1480 750 0 0 {name=l94 lab=IBIAS}
+C {lab_pin.sym} 1520 780 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 1520 750 0 0 {name=l96 lab=VSS}
+T {10 uA from class-AB cascode bias} 1540 680 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPO L=1 W=200 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 970 0 0 {name=l97 lab=VDD}
+C {lab_pin.sym} -20 1000 0 0 {name=l98 lab=GP}
+C {lab_pin.sym} 20 1030 0 0 {name=l99 lab=OUT}
+C {lab_pin.sym} 20 1000 0 0 {name=l100 lab=VDD}
+T {output source, 2 mA peak, L=1 for A0} 40 930 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MNO L=1 W=160 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 970 0 0 {name=l101 lab=OUT}
+C {lab_pin.sym} 280 1000 0 0 {name=l102 lab=GN}
+C {lab_pin.sym} 320 1030 0 0 {name=l103 lab=VSS}
+C {lab_pin.sym} 320 1000 0 0 {name=l104 lab=VSS}
+T {output sink, L=1 for A0} 340 930 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MFN L=0.25 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 970 0 0 {name=l105 lab=GP}
+C {lab_pin.sym} 580 1000 0 0 {name=l106 lab=VBN2}
+C {lab_pin.sym} 620 1030 0 0 {name=l107 lab=GN}
+C {lab_pin.sym} 620 1000 0 0 {name=l108 lab=VSS}
+T {class-AB control, near 30 uA} 640 930 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=MFP L=0.35 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 920 970 0 0 {name=l109 lab=GP}
+C {lab_pin.sym} 880 1000 0 0 {name=l110 lab=VBP2}
+C {lab_pin.sym} 920 1030 0 0 {name=l111 lab=GN}
+C {lab_pin.sym} 920 1000 0 0 {name=l112 lab=GP}
+T {class-AB control, body to source} 940 930 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MPB3 L=1 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l113 lab=VDD}
+C {lab_pin.sym} 1180 1000 0 0 {name=l114 lab=PBL}
+C {lab_pin.sym} 1220 1030 0 0 {name=l115 lab=VBN2}
+C {lab_pin.sym} 1220 1000 0 0 {name=l116 lab=VDD}
+T {20 uA into class-AB bias} 1240 930 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=MFNR L=0.25 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1520 970 0 0 {name=l117 lab=VBN2}
+C {lab_pin.sym} 1480 1000 0 0 {name=l118 lab=VBN2}
+C {lab_pin.sym} 1520 1030 0 0 {name=l119 lab=RN}
+C {lab_pin.sym} 1520 1000 0 0 {name=l120 lab=VSS}
+T {replica of MFN} 1540 930 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1250 0 0 {name=MNOR L=1 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1220 0 0 {name=l121 lab=RN}
+C {lab_pin.sym} -20 1250 0 0 {name=l122 lab=RN}
+C {lab_pin.sym} 20 1280 0 0 {name=l123 lab=VSS}
+C {lab_pin.sym} 20 1250 0 0 {name=l124 lab=VSS}
+T {replica of MNO, 1/32} 40 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1250 0 0 {name=MPOR L=1 W=12 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 1220 0 0 {name=l125 lab=VDD}
+C {lab_pin.sym} 280 1250 0 0 {name=l126 lab=RP}
+C {lab_pin.sym} 320 1280 0 0 {name=l127 lab=RP}
+C {lab_pin.sym} 320 1250 0 0 {name=l128 lab=VDD}
+T {replica of MPO, 1/17} 340 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=MFPR L=0.35 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 1220 0 0 {name=l129 lab=RP}
+C {lab_pin.sym} 580 1250 0 0 {name=l130 lab=VBP2}
+C {lab_pin.sym} 620 1280 0 0 {name=l131 lab=VBP2}
+C {lab_pin.sym} 620 1250 0 0 {name=l132 lab=RP}
+T {replica of MFP, body to source for headroom} 640 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1250 0 0 {name=MB3 L=3 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1220 0 0 {name=l133 lab=VBP2}
+C {lab_pin.sym} 880 1250 0 0 {name=l134 lab=IBIAS}
+C {lab_pin.sym} 920 1280 0 0 {name=l135 lab=VSS}
+C {lab_pin.sym} 920 1250 0 0 {name=l136 lab=VSS}
+T {20 uA from class-AB bias} 940 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1250 0 0 {name=CC1 W=30 L=30 MF=5 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1200 1220 0 0 {name=l137 lab=OUT}
+C {lab_pin.sym} 1200 1280 0 0 {name=l138 lab=CM}
+T {Miller T-network, f_t tracks Cf} 1240 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=CC2A W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1500 1220 0 0 {name=l139 lab=GP}
+C {lab_pin.sym} 1500 1280 0 0 {name=l140 lab=CM}
+T {Miller T-network to PMOS gate} 1540 1180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CC2B W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 0 1470 0 0 {name=l141 lab=GN}
+C {lab_pin.sym} 0 1530 0 0 {name=l142 lab=CM}
+T {Miller T-network to NMOS gate} 40 1430 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1500 0 0 {name=RM W=2 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 1470 0 0 {name=l143 lab=CM}
+C {lab_pin.sym} 300 1530 0 0 {name=l144 lab=VSS}
+C {lab_pin.sym} 280 1500 0 0 {name=l145 lab=VSS}
+T {sets the T-network zero} 340 1430 0 0 0.18 0.18 {}
+C {capa.sym} 600 1500 0 0 {name=Cp1 value=243f}
+C {lab_pin.sym} 600 1470 0 0 {name=l146 lab=CM}
+C {lab_pin.sym} 600 1530 0 0 {name=l147 lab=VSS}
+T {MIM bottom plate to substrate estimate} 640 1430 0 0 0.18 0.18 {}
+C {capa.sym} 900 1500 0 0 {name=Cw1 value=10f}
+C {lab_pin.sym} 900 1470 0 0 {name=l148 lab=TAIL}
+C {lab_pin.sym} 900 1530 0 0 {name=l149 lab=VSS}
+T {wire load estimate} 940 1430 0 0 0.18 0.18 {}
+C {capa.sym} 1200 1500 0 0 {name=Cw2 value=5f}
+C {lab_pin.sym} 1200 1470 0 0 {name=l150 lab=F1}
+C {lab_pin.sym} 1200 1530 0 0 {name=l151 lab=VSS}
+T {wire load estimate} 1240 1430 0 0 0.18 0.18 {}
+C {capa.sym} 1500 1500 0 0 {name=Cw3 value=5f}
+C {lab_pin.sym} 1500 1470 0 0 {name=l152 lab=F2}
+C {lab_pin.sym} 1500 1530 0 0 {name=l153 lab=VSS}
+T {wire load estimate} 1540 1430 0 0 0.18 0.18 {}
+C {capa.sym} 0 1750 0 0 {name=Cw4 value=5f}
+C {lab_pin.sym} 0 1720 0 0 {name=l154 lab=D1}
+C {lab_pin.sym} 0 1780 0 0 {name=l155 lab=VSS}
+T {wire load estimate} 40 1680 0 0 0.18 0.18 {}
+C {capa.sym} 300 1750 0 0 {name=Cw5 value=5f}
+C {lab_pin.sym} 300 1720 0 0 {name=l156 lab=E1}
+C {lab_pin.sym} 300 1780 0 0 {name=l157 lab=VSS}
+T {wire load estimate} 340 1680 0 0 0.18 0.18 {}
+C {capa.sym} 600 1750 0 0 {name=Cw6 value=5f}
+C {lab_pin.sym} 600 1720 0 0 {name=l158 lab=E2}
+C {lab_pin.sym} 600 1780 0 0 {name=l159 lab=VSS}
+T {wire load estimate} 640 1680 0 0 0.18 0.18 {}
+C {capa.sym} 900 1750 0 0 {name=Cw7 value=10f}
+C {lab_pin.sym} 900 1720 0 0 {name=l160 lab=GP}
+C {lab_pin.sym} 900 1780 0 0 {name=l161 lab=VSS}
+T {wire load estimate} 940 1680 0 0 0.18 0.18 {}
+C {capa.sym} 1200 1750 0 0 {name=Cw8 value=10f}
+C {lab_pin.sym} 1200 1720 0 0 {name=l162 lab=GN}
+C {lab_pin.sym} 1200 1780 0 0 {name=l163 lab=VSS}
+T {wire load estimate} 1240 1680 0 0 0.18 0.18 {}
+C {capa.sym} 1500 1750 0 0 {name=Cw9 value=20f}
+C {lab_pin.sym} 1500 1720 0 0 {name=l164 lab=OUT}
+C {lab_pin.sym} 1500 1780 0 0 {name=l165 lab=VSS}
+T {wire load estimate} 1540 1680 0 0 0.18 0.18 {}
+C {capa.sym} 0 2000 0 0 {name=Cw10 value=20f}
+C {lab_pin.sym} 0 1970 0 0 {name=l166 lab=INP}
+C {lab_pin.sym} 0 2030 0 0 {name=l167 lab=VSS}
+T {wire load estimate} 40 1930 0 0 0.18 0.18 {}
+C {capa.sym} 300 2000 0 0 {name=Cw11 value=20f}
+C {lab_pin.sym} 300 1970 0 0 {name=l168 lab=INN}
+C {lab_pin.sym} 300 2030 0 0 {name=l169 lab=VSS}
+T {wire load estimate} 340 1930 0 0 0.18 0.18 {}
+C {capa.sym} 600 2000 0 0 {name=Cw12 value=20f}
+C {lab_pin.sym} 600 1970 0 0 {name=l170 lab=IBIAS}
+C {lab_pin.sym} 600 2030 0 0 {name=l171 lab=VSS}
+T {wire load estimate} 640 1930 0 0 0.18 0.18 {}
+C {capa.sym} 900 2000 0 0 {name=Cw13 value=10f}
+C {lab_pin.sym} 900 1970 0 0 {name=l172 lab=PB}
+C {lab_pin.sym} 900 2030 0 0 {name=l173 lab=VSS}
+T {wire load estimate} 940 1930 0 0 0.18 0.18 {}
+C {capa.sym} 1200 2000 0 0 {name=Cw14 value=10f}
+C {lab_pin.sym} 1200 1970 0 0 {name=l174 lab=NBC}
+C {lab_pin.sym} 1200 2030 0 0 {name=l175 lab=VSS}
+T {wire load estimate} 1240 1930 0 0 0.18 0.18 {}
+C {capa.sym} 1500 2000 0 0 {name=Cw15 value=10f}
+C {lab_pin.sym} 1500 1970 0 0 {name=l176 lab=PBC}
+C {lab_pin.sym} 1500 2030 0 0 {name=l177 lab=VSS}
+T {wire load estimate} 1540 1930 0 0 0.18 0.18 {}
+C {capa.sym} 0 2250 0 0 {name=Cw16 value=5f}
+C {lab_pin.sym} 0 2220 0 0 {name=l178 lab=VBN2}
+C {lab_pin.sym} 0 2280 0 0 {name=l179 lab=VSS}
+T {wire load estimate} 40 2180 0 0 0.18 0.18 {}
+C {capa.sym} 300 2250 0 0 {name=Cw17 value=5f}
+C {lab_pin.sym} 300 2220 0 0 {name=l180 lab=VBP2}
+C {lab_pin.sym} 300 2280 0 0 {name=l181 lab=VSS}
+T {wire load estimate} 340 2180 0 0 0.18 0.18 {}
+C {capa.sym} 600 2250 0 0 {name=Cw18 value=5f}
+C {lab_pin.sym} 600 2220 0 0 {name=l182 lab=RN}
+C {lab_pin.sym} 600 2280 0 0 {name=l183 lab=VSS}
+T {wire load estimate} 640 2180 0 0 0.18 0.18 {}
+C {capa.sym} 900 2250 0 0 {name=Cw19 value=5f}
+C {lab_pin.sym} 900 2220 0 0 {name=l184 lab=RP}
+C {lab_pin.sym} 900 2280 0 0 {name=l185 lab=VSS}
+T {wire load estimate} 940 2180 0 0 0.18 0.18 {}
+C {capa.sym} 1200 2250 0 0 {name=Cw20 value=10f}
+C {lab_pin.sym} 1200 2220 0 0 {name=l186 lab=CM}
+C {lab_pin.sym} 1200 2280 0 0 {name=l187 lab=VSS}
+T {wire load estimate} 1240 2180 0 0 0.18 0.18 {}
+C {capa.sym} 1500 2250 0 0 {name=Cw21 value=5f}
+C {lab_pin.sym} 1500 2220 0 0 {name=l188 lab=EF}
+C {lab_pin.sym} 1500 2280 0 0 {name=l189 lab=VSS}
+T {wire load estimate} 1540 2180 0 0 0.18 0.18 {}
+C {capa.sym} 0 2500 0 0 {name=Cw22 value=5f}
+C {lab_pin.sym} 0 2470 0 0 {name=l190 lab=PBF}
+C {lab_pin.sym} 0 2530 0 0 {name=l191 lab=VSS}
+T {wire load estimate} 40 2430 0 0 0.18 0.18 {}
+C {capa.sym} 300 2500 0 0 {name=Cw23 value=10f}
+C {lab_pin.sym} 300 2470 0 0 {name=l192 lab=PBL}
+C {lab_pin.sym} 300 2530 0 0 {name=l193 lab=VSS}
+T {wire load estimate} 340 2430 0 0 0.18 0.18 {}
