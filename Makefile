@@ -5,8 +5,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/ilmint.toml
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 \
-        charge-tolerance clean
+.PHONY: all netlists test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
+        crossings clean
 
 all: netlists
 
@@ -32,3 +32,53 @@ sim: netlists
 
 clean:
 	rm -rf build
+
+# REVIEW RUNS
+# Outside CI. Each prints its figures; doc/design_review.rst records them.
+REVIEW := signoff sim review/review.toml
+
+review-s1: netlists
+	$(REVIEW) slow_loops --corner ss_hot
+	$(REVIEW) slow_loops --corner ff_hot
+
+review-s2: netlists
+	$(REVIEW) openloop --corner ff_hot
+
+review-s3: netlists
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(REVIEW) slow_loops --corner $$corner; done
+	signoff sim $(CONFIG) fullscale --corner ff_hot
+
+review-s4: netlists
+	$(REVIEW) headroom --corner ss_cold
+
+# The forced fallback must print no figure: Newton gets one iteration and no stepping.
+review-s5: netlists build/review/noise_forced_fallback.sp
+	signoff sim $(CONFIG) startup --corner tt
+	! $(REVIEW) noise_forced_fallback --corner tt | grep -q 'x1_rms_mv='
+
+review-m3: netlists build/review/fullscale_loose.sp
+	signoff sim $(CONFIG) fullscale --corner tt
+	$(REVIEW) fullscale_loose --corner tt
+
+build/review/noise_forced_fallback.sp: benches/noise.sp
+	@mkdir -p $(@D)
+	sed -e '1s|$$|, with a forced transient operating point (generated from $<)|' \
+	  -e 's/^\.control$$/.options itl1=1 gminsteps=0 srcsteps=0\n.control/' $< > $@
+
+build/review/fullscale_loose.sp: benches/fullscale.sp
+	@mkdir -p $(@D)
+	sed -e '1s|$$|, at reltol 1e-4 and a 0.25 ns step (generated from $<)|' \
+	  -e 's/^\.options reltol=1e-5$$/.options reltol=1e-4/' \
+	  -e 's/^tran 0\.1n 1u 0 0\.1n$$/tran 0.25n 1u 0 0.25n/' $< > $@
+
+# CROSSINGS
+# Outside CI. Transistors against passives and supply against temperature.
+CROSSING_CORNERS := x_ss_lowrc_hot x_ss_lowrc_cold x_ff_highrc_cold x_ff_highrc_hot \
+                    x_tt_cold_high_supply x_tt_hot_low_supply
+CROSSING_BENCHES := fullscale linearity baseline stability noise decay
+
+crossings: netlists
+	@mkdir -p build
+	for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do $(REVIEW) cross_$$bench --corner $$corner | head -n 1; done; \
+	done | tee build/crossings.log

@@ -37,6 +37,10 @@ echo "x1 $&v(x1)" >> op.txt
 echo "x8 $&v(x8)" >> op.txt
 echo "vdd $&v(vdd)" >> op.txt
 
+* DEVICE TABLE
+* Kept for the headroom review. The blocks sit at the top here, so the names stay short enough for show.
+show m : vds vdsat > devices.txt
+
 * INTEGRATOR AND SERVO
 alter @vinj[acmag] = 1
 ac dec 20 0.1 10g
@@ -56,8 +60,10 @@ wrdata loop_x8.txt v(vref8) v(xx8.inv)
 alter @vref8_source[acmag] = 0
 
 * REPLICA
+* Swept from 10 Hz, because below about 1 Hz the servo's loop reaches the replica's
+* source through VCM's 10 ohm and the drive no longer sees the replica's loop alone.
 alter @vtau_source[acmag] = 1
-ac dec 20 0.1 10g
+ac dec 20 10 10g
 wrdata loop_replica.txt v(vtau) v(xcore.xrep.drep)
 .endc
 .end

@@ -345,6 +345,48 @@ def startup(folder, report):
     report.attempt("tau_us", lambda: 1e6 * measure.decay_tau(t[after], vint[after], level))
 
 
+# HEADROOM
+
+def read_device_table(path):
+    """Vds and Vdsat by device from ngspice's 'show m : vds vdsat' listing."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no device table")
+    devices = {}
+    names = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words or words[0] in ("model",) or ":" in words[0]:
+                continue
+            if words[0] == "device":
+                names = words[1:]
+                for name in names:
+                    devices.setdefault(name, {})
+                continue
+            if words[0] in ("vds", "vdsat"):
+                if len(words) - 1 != len(names):
+                    raise MeasureError(f"{path}:{number}: {len(words) - 1} values for {len(names)} devices")
+                for name, word in zip(names, words[1:]):
+                    try:
+                        devices[name][words[0]] = float(word)
+                    except ValueError:
+                        raise MeasureError(f"{path}:{number}: '{word}' is not a number") from None
+    if not devices:
+        raise MeasureError(f"{path}: no devices")
+    for name, values in devices.items():
+        if set(values) != {"vds", "vdsat"}:
+            raise MeasureError(f"{path}: {name} lacks vds or vdsat")
+    return devices
+
+
+def headroom(folder, report):
+    checked_operating_point(folder)
+    devices = read_device_table(os.path.join(folder, "devices.txt"))
+    for name, values in sorted(devices.items()):
+        label = re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+        report.figure(f"margin_{label}_v", abs(values["vds"]) - abs(values["vdsat"]))
+
+
 BENCHES = {
     "fullscale": fullscale,
     "linearity": linearity,
@@ -355,6 +397,7 @@ BENCHES = {
     "stability": stability,
     "decay": decay,
     "startup": startup,
+    "headroom": headroom,
 }
 
 

@@ -180,3 +180,34 @@ def test_post_without_a_run_folder(monkeypatch):
 def test_post_with_an_empty_run_folder(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["fullscale"]) == 1
+
+
+# DEVICE TABLE
+
+def test_device_table_over_two_blocks():
+    devices = post.read_device_table(case("show_two_blocks.txt"))
+    assert devices["m.xcore.xamp.xmt.msk"] == {"vds": 0.54, "vdsat": 0.22}
+    assert devices["m.xx1.xm6.msky130_fd_"]["vdsat"] == pytest.approx(0.1)
+    assert devices["m.xservo.xmpb.msky13"]["vds"] == pytest.approx(-0.3)
+
+
+def test_device_table_with_a_short_row_fails():
+    with pytest.raises(MeasureError):
+        post.read_device_table(case("show_short_row.txt"))
+
+
+def test_device_table_missing():
+    with pytest.raises(MeasureError):
+        post.read_device_table(case("no_such_table.txt"))
+
+
+def test_headroom_margins_and_sign(tmp_path):
+    import shutil
+    shutil.copy(case("op_good.txt"), tmp_path / "op.txt")
+    shutil.copy(case("log_clean.txt"), tmp_path / "run.log")
+    shutil.copy(case("show_two_blocks.txt"), tmp_path / "devices.txt")
+    out = io.StringIO()
+    post.headroom(str(tmp_path), post.Report(out))
+    figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+    assert float(figures["margin_m_xcore_xamp_xmt_msk_v"]) == pytest.approx(0.32)
+    assert float(figures["margin_m_xservo_xmpb_msky13_v"]) == pytest.approx(-0.05)

@@ -1,0 +1,31 @@
+* ilmint slow loops at rest: servo offset and C_S current, replica gate and headroom
+.include $ROOT/spice/ilmint_core.spice
+.include $ROOT/spice/ilmint_channel.spice
+.include $ROOT/benches/rig.spice
+
+Xch in x1 x8 vcm vref1 vref8 vtau iref vdd 0 ilmint_channel
+.param start=1 ramp=10u vterm=0.3 ipk=0 tpk=50n sig=5.93n
+
+.control
+set num_threads=1
+op
+
+* SERVO
+* The OTA's net output current is what the loop must supply to hold C_S, so it equals
+* the other currents on that node, junction leakage and the assist included.
+let offset = 1e3 * (v(xch.int) - v(vcm))
+let ota = 1e9 * (@m.xch.xservo.xmpb.msky130_fd_pr__pfet_01v8[id] - @m.xch.xservo.xmne.msky130_fd_pr__nfet_01v8[id])
+let assist = 1e9 * @m.xch.xservo.xmao.msky130_fd_pr__pfet_01v8[id]
+let vplus_shift = 1e3 * (v(xch.vplus) - v(vcm))
+echo "int_offset_mv = $&offset"
+echo "cs_net_current_na = $&ota"
+echo "assist_current_na = $&assist"
+echo "vplus_shift_mv = $&vplus_shift"
+
+* REPLICA
+let vg = v(xch.xcore.vg)
+let headroom = v(vdd) - v(xch.xcore.vg)
+echo "vg_v = $&vg"
+echo "vg_headroom_v = $&headroom"
+.endc
+.end
