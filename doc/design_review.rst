@@ -29,7 +29,8 @@ First review
      - OTA at ordinary gm/I, follower and res_high_po divider referred to VCM onto
        VPLUS (Thevenin at most 1 kohm)
      - baseline and baseline_mismatch rows at every corner; review servo run at
-       ss_hot and ff_hot (offset share and C_S current)
+       ss_hot and ff_hot (``make review-s1``): net current on C_S -0.47 pA and
+       -0.65 pA, offset at INT 0.006 mV and 0.031 mV
    * - S2
      - Charge share 96.6 to 96.9% at ff_cold and ff_hot with 500 MHz and 85 dB
      - serious
@@ -42,7 +43,9 @@ First review
      - serious
      - Vov near 0.35 V, VTAU - VCM = 0.05 V with I_TAU = IREF/22, leak gate fed
        through a large res_high_po and C_boot, only gates, MIM and poly on it
-     - decay and startup rows; review replica run at every corner (VG, headroom)
+     - decay and startup rows; review replica run at every corner
+       (``make review-s3``): VG 1.235 to 1.379 V, VDD - VG at least 0.240 V
+       (ss_hot); leak gate peak 1.948 V in the ff_hot full-scale run
    * - S4
      - pfet_01v8 input pairs at 0.3 to 0.41 V leave their tails 0.03 to 0.2 V at
        ss_cold
@@ -55,7 +58,9 @@ First review
      - serious
      - C_S returned to VCM, one-sided assist, every bench checks its operating
        point and prints no figure on a fallback
-     - startup row with its settling time; review noise run with a forced fallback
+     - startup row with its settling time, 0.68 to 2.17 ms over the corners;
+       review noise run with a forced fallback (``make review-s5``) prints no
+       figure
    * - M1
      - x8 recovery timed against the pre-pulse level reads 3600 ns or never settles
      - moderate
@@ -71,7 +76,9 @@ First review
      - moderate
      - R2 current integrated directly, cross-checked with the termination,
        reltol 1e-5, 0.1 ns step
-     - unit test with a known 97.0% share; fullscale prints both figures
+     - unit test with a known 97.0% share; fullscale prints both figures;
+       tt at reltol 1e-5 and 0.1 ns against 1e-4 and 0.25 ns
+       (``make review-m3``): 98.708% both
    * - M4
      - Body effect leaves 0.16 to 0.25%FS of INL with a half-swing drive
      - moderate
