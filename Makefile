@@ -34,22 +34,24 @@ clean:
 	rm -rf build
 
 # REVIEW RUNS
-# Outside CI. Each prints its figures; doc/design_review.rst records them.
+# Outside CI, one target at a time, because targets share bench folders. Each prints
+# its figures and doc/design_review.rst records them. A sim away from tt also judges
+# the tt-only row function_typical and exits 1, so these lines go on regardless.
 REVIEW := signoff sim review/review.toml
 
 review-s1: netlists
-	$(REVIEW) slow_loops --corner ss_hot
-	$(REVIEW) slow_loops --corner ff_hot
+	-$(REVIEW) slow_loops --corner ss_hot
+	-$(REVIEW) slow_loops --corner ff_hot
 
 review-s2: netlists
-	$(REVIEW) openloop --corner ff_hot
+	-$(REVIEW) openloop --corner ff_hot
 
 review-s3: netlists
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(REVIEW) slow_loops --corner $$corner; done
-	signoff sim $(CONFIG) fullscale --corner ff_hot
+	-for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(REVIEW) slow_loops --corner $$corner; done
+	-signoff sim $(CONFIG) fullscale --corner ff_hot
 
 review-s4: netlists
-	$(REVIEW) headroom --corner ss_cold
+	-$(REVIEW) headroom --corner ss_cold
 
 # The forced fallback must print no figure: Newton gets one iteration and no stepping.
 review-s5: netlists build/review/noise_forced_fallback.sp
@@ -79,6 +81,6 @@ CROSSING_BENCHES := fullscale linearity baseline stability noise decay
 
 crossings: netlists
 	@mkdir -p build
-	for corner in $(CROSSING_CORNERS); do \
+	-for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do $(REVIEW) cross_$$bench --corner $$corner | head -n 1; done; \
 	done | tee build/crossings.log

@@ -3,7 +3,7 @@
 .include $ROOT/spice/ilmint_channel.spice
 .include $ROOT/benches/rig.spice
 
-Xch in x1 x8 vcm vref1 vref8 vtau iref vdd 0 ilmint_channel
+.include $ROOT/benches/channel.spice
 .param start=1 ramp=10u vterm=0.3 ipk=0 tpk=50n sig=5.93n
 
 .control

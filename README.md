@@ -22,7 +22,40 @@ baseline, and two inverting amplifiers present the result at gains of 1 and 8 to
                            [-] integrator [+]-- VPLUS <- divider <- follower <- C_S <- servo OTA
 ```
 
-RESULTS_TABLE
+## Results
+
+Figures from `signoff run signoff/ilmint.toml` on the schematics of commit c52663a
+(2026-12-20), at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Every
+figure comes from the transistor-level schematic with estimated wire loads; none
+comes from an extracted layout or from the model yet. The verdict of that run was
+SIGNOFF OPEN: every binding row is met except the model row, which waits for the
+Verilog-A model. The worst value over the corners (and over the mismatch samples,
+where the row has them) is given.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| x1 swing, full scale, tt | 0.72 to 0.88 V | 0.789 V | tt |
+| x1 swing, full scale, every corner | 0.55 to 1.25 V | 0.615 to 1.046 V | ss_hot, ff_cold |
+| x8 recovery after clipping | at most 500 ns | 0 ns | every corner |
+| x1 peak INL, 0.1 to 10 mA | at most 0.5 %FS (stretch 0.2) | 0.238 %FS | ff_hot |
+| charge into SUM within 1 us | at least 97% | 98.04% | ff_hot |
+| INT rise, 10 to 90% | at most 30 ns (stretch 20) | 19.5 ns | ss_hot |
+| x8/x1 ratio at 1/10 full scale | 7.84 to 8.16 | 7.990 | tt |
+| x8/x1 ratio, 40 mismatch runs at tt | 7.84 to 8.16 | 7.948 | tt |
+| x1 baseline | within 25 mV | -0.73 mV | ss_hot |
+| x1 baseline, 40 mismatch runs at every corner | within 25 mV | 7.64 mV | ff_cold |
+| x1 baseline, termination reference 5 mV off VCM | within 25 mV | -0.74 mV | ss_hot |
+| x1 output noise, 10 kHz to 100 MHz | at most 1.5 mV | 1.09 mV | ff_hot |
+| supply power, idle | at most 5 mW | 3.58 mW | tt |
+| phase margin: integrator, x1, x8, servo, replica | at least 45 deg | 57.6, 71.0, 77.5, 78.9, 64.2 deg | ff_cold, ff_cold, ff_hot, ff_hot, ff_cold |
+| decay constant | 1.5 to 2.5 us | 1.61 to 2.31 us | ff_cold, ss_hot |
+| decay constant after start-up from zero | 1.5 to 2.5 us | 1.61 to 2.28 us | ff_cold, ss_hot |
+| model against transistors | at most 1 %FS | not measured | the model is not built yet |
+
+The stretch INL row (0.2 %FS) is missed at ff_hot and is printed by the run without
+gating it. What is not built yet, and why, stands in `signoff/pending`: the
+Verilog-A model and its row, the drawn and extracted core, the crossing runs, the
+planted faults that wait for the model and the layout, and the datasheet.
 
 ## Running it
 

@@ -23,6 +23,28 @@ project's benches (named where they matter).
 - Output quiescent current of 1.51 mA, from DIBL in the output PMOS at 1.5 V.
   The replica ratio was cut to 1/17.
 
+- Second pass, for noise and linearity:
+  - Input pair of 800/0.5 with only 0.18 V across it, because its body on TAIL
+    kept TAIL low. The pair's body now goes to VDD.
+  - Fold mirror of 160/4 cost phase margin (56 degrees at ff_hot), because its
+    gate area lowered the mirror pole. It is 100/4 now, with short-L cascodes.
+  - Output PMOS at L = 0.5 um lost about 11 dB of A0 from its output
+    conductance. It stays at L = 1 um and is wider (800/1).
+  - INL stayed at 0.30 to 0.47% after the output PMOS was widened. The summing
+    node swings to about -80 mV during a full-scale pulse, which compresses the
+    input pair. The tail went up to 0.55 mA.
+  - A tail of 0.66 to 0.88 mA dropped the phase margin to 40 to 46 degrees at
+    the cold corners, because the crossover rose. CC1 doubled and the tail was
+    set back to 0.55 mA.
+  - More T-network capacitance with less output quiescent current overshot
+    after the pulse (102% share and 0.89% INL at ff_cold). The T-network was
+    left as it was. A smaller RM removed the overshoot but put ff_hot INL at
+    0.47% and ss_hot rise at 21 ns.
+  - A 40 uA fold source brought the overshoot back at ff_cold, because the
+    pull-up at GN could not stop INT. It carries 50 uA.
+  - Cutting the class-AB branch to 30 uA raised the output quiescent current and
+    cost 5 degrees of margin. It stays at 50 uA.
+
 ## x1 and x8
 
 - x8 input pair in triode at tt and ff_hot. The NMOS load's Vgs was too high and
@@ -57,7 +79,16 @@ project's benches (named where they matter).
   through VCM's 10 ohm, so the drive on VTAU no longer sees the replica's loop
   alone. The replica's sweep now starts at 10 Hz, where its own loop dominates.
 - x1 output noise of 1.44 to 2.27 mV against 1.5 mV (noise bench, first whole
-  run). The fold mirror of the integrator gives most of it, as 1/f noise.
+  run, commit 1d960c7). The integrator's fold mirror gave most of it as 1/f
+  noise. The mirror went to L = 4 um at a 1:1 ratio, so the bias noise of the
+  tail and the fold sources now cancels. The run of commit c52663a reads 0.71 to
+  1.09 mV.
 - INL of 0.497% FS at ff_hot, against 0.5% (linearity bench, first whole run).
-  INT itself is compressed at full scale, because the integrator's A0 falls from
-  86 dB at rest to 73 dB at INT = 1.40 V when VDD is 1.62 V.
+  INT itself was compressed at full scale: the summing node's swing during the
+  pulse compressed the input pair, and A0 fell from 86 dB at rest to 73 dB at
+  INT = 1.40 V when VDD is 1.62 V. With a larger tail and a wider output PMOS
+  the run of commit c52663a reads 0.09 to 0.24%. A0 at 1.40 V is still 77 dB
+  at ff_hot, short of the 90 dB that the plan asked for.
+- The charge share reads 100.2% at ff_cold (run of commit c52663a). The second
+  integrator of the T-network returns slightly more charge than it diverted
+  within the first microsecond. The row asks only for at least 97%.
