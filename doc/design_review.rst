@@ -99,7 +99,10 @@ First review
      - Full-scale swing reaches 1.10 V at ff_cold
      - minor
      - Output ranges sized for 1.15 V
-     - fullscale and linearity at every corner
+     - fullscale and linearity at every corner; at the crossing of slow
+       transistors with low passives at -40 C (``make crossings``) the x1 swing is
+       1.065 V with INT at 1.37 V, inside the 1.15 V ranges, but INL is 0.636 %FS
+       and stands in the pending list
 
 Second set of cases
 -------------------
@@ -120,14 +123,15 @@ Second set of cases
      - We allow 5 mV between the two references. The servo's VPLUS range covers
        that plus the integrator's 3 sigma offset, in both directions
      - project rows baseline_reference_low and baseline_reference_high at every
-       corner
+       corner: -0.74 to 0.56 mV (sign-off run of commit c52663a)
    * - R2
      - The leak's gate relaxes to VG during a full-scale decay, so tau can leave
        1.5 to 2.5 us while the 1 mA decay passes
      - serious
      - Gate time constant of at least 20 us at the low-resistance,
        low-capacitance corners, and tau measured on the full-scale pulse too
-     - decay row holds the worse of the 1 mA and the full-scale tau
+     - decay row holds the worse of the 1 mA and the full-scale tau; full-scale
+       tau 1.65 to 2.31 us over the corners (sign-off run of commit c52663a)
    * - R3
      - The rise row that the specification wants extracted is judged on a
        schematic only
@@ -142,4 +146,5 @@ Second set of cases
      - moderate
      - Rest levels from before the pulse, gain from an unclipped pulse at the same
        corner
-     - unit tests with an output stuck 60 mV low and with a gain error
+     - unit tests with an output stuck 60 mV low (no recovery) and with a 3%
+       gain error (slow recovery)

@@ -25,9 +25,10 @@ baseline, and two inverting amplifiers present the result at gains of 1 and 8 to
 ## Results
 
 Figures from `signoff run signoff/ilmint.toml` on the schematics of commit c52663a
-(2026-12-20), at the five corners tt, ss_cold, ss_hot, ff_cold and ff_hot. Every
-figure comes from the transistor-level schematic with estimated wire loads; none
-comes from an extracted layout or from the model yet. The verdict of that run was
+(2026-12-20), repeated with the same figures at commit 83d591e, at the five corners
+tt, ss_cold, ss_hot, ff_cold and ff_hot. Every figure comes from the
+transistor-level schematic with estimated wire loads. None comes from an extracted
+layout or from the model yet. The verdict of that run was
 SIGNOFF OPEN: every binding row is met except the model row, which waits for the
 Verilog-A model. The worst value over the corners (and over the mismatch samples,
 where the row has them) is given.
@@ -52,10 +53,14 @@ where the row has them) is given.
 | decay constant after start-up from zero | 1.5 to 2.5 us | 1.61 to 2.28 us | ff_cold, ss_hot |
 | model against transistors | at most 1 %FS | not measured | the model is not built yet |
 
-The stretch INL row (0.2 %FS) is missed at ff_hot and is printed by the run without
-gating it. What is not built yet, and why, stands in `signoff/pending`: the
-Verilog-A model and its row, the drawn and extracted core, the crossing runs, the
-planted faults that wait for the model and the layout, and the datasheet.
+x8 recovery reads 0 ns because x8 stays linear down to about 0.05 V, so it is
+already within 11 mV of its prediction when the prediction comes back into the
+0.15 to 1.30 V range. The stretch INL row (0.2 %FS) is missed at ff_hot and is printed by the run without
+gating it. The crossings of the corners' ranges are run outside CI
+(`doc/crossings.md`). There the x1 peak INL reaches 0.636 %FS with slow transistors,
+low passives and -40 C, over its row. That case, and what is not built yet, stands
+in `signoff/pending`: the Verilog-A model and its row, the drawn and extracted core,
+the planted faults that wait for the model and the layout, and the datasheet.
 
 ## Running it
 
@@ -85,5 +90,5 @@ off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
 | `ilmint/` | measurement code behind the benches (numpy, scipy) |
 | `tests/` | pytest tests of the measurement code, with inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `review/` | runs that the design review asked for, outside CI |
-| `doc/` | design review record and design notes |
+| `review/` | runs that the design review asked for, and the crossing runs, outside CI |
+| `doc/` | design review record, crossing runs and design notes |
