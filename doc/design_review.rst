@@ -1,14 +1,14 @@
 Design review
 =============
 
-The channel's plan was reviewed before design work by readers who had only the
-requirements and the plan. They worked concrete cases through it by hand and
-reported the faults they could show. The plan was fixed, and each finding below
-has a test or a run in the project. A second set of cases, found later by reading
-the plan and the specification, is at the end.
+The channel's plan was reviewed before design work, with only the requirements
+and the plan as input. Concrete cases were worked through it by hand calculation,
+and only faults that a case could show were kept. The plan was fixed, and each
+finding below has a test or a run in the project. A second set of cases, found
+later by reading the plan and the specification, is at the end.
 
-Results name the run that made them. A run marked "review" is a bench of
-``review/review.toml``, run with ``make review-NAME`` outside CI.
+Results name the run that made them. A ``make review-...`` run is a bench of
+``review/review.toml``, run outside CI.
 
 First review
 ------------
