@@ -35,28 +35,31 @@ clean:
 
 # REVIEW RUNS
 # Outside CI, one target at a time, because targets share bench folders. Each prints
-# its figures and doc/design_review.rst records them. A sim away from tt also judges
-# the tt-only row function_typical and exits 1, so these lines go on regardless.
+# its figures and doc/design_review.rst records them. The review configuration's
+# benches match no row, so a sim there fails only when the run itself fails.
 REVIEW := signoff sim review/review.toml
 
 review-s1: netlists
-	-$(REVIEW) slow_loops --corner ss_hot
-	-$(REVIEW) slow_loops --corner ff_hot
+	$(REVIEW) slow_loops --corner ss_hot
+	$(REVIEW) slow_loops --corner ff_hot
 
 review-s2: netlists
-	-$(REVIEW) openloop --corner ff_hot
+	$(REVIEW) openloop --corner ff_hot
 
 review-s3: netlists
-	-for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(REVIEW) slow_loops --corner $$corner; done
-	-signoff sim $(CONFIG) fullscale --corner ff_hot
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(REVIEW) slow_loops --corner $$corner || exit 1; done
+	$(REVIEW) cross_fullscale --corner ff_hot
 
 review-s4: netlists
-	-$(REVIEW) headroom --corner ss_cold
+	$(REVIEW) headroom --corner ss_cold
 
 # The forced fallback must print no figure: Newton gets one iteration and no stepping.
+# The run must also show the refusal, so a run that never started cannot pass.
 review-s5: netlists build/review/noise_forced_fallback.sp
 	signoff sim $(CONFIG) startup --corner tt
-	! $(REVIEW) noise_forced_fallback --corner tt | grep -q 'x1_rms_mv='
+	$(REVIEW) noise_forced_fallback --corner tt > build/review/noise_forced_fallback.log 2>&1 || true
+	grep -q 'fell back to a transient operating point' build/review/noise_forced_fallback.log
+	! grep -q 'x1_rms_mv=' build/review/noise_forced_fallback.log
 
 review-m3: netlists build/review/fullscale_loose.sp
 	signoff sim $(CONFIG) fullscale --corner tt
@@ -79,8 +82,11 @@ CROSSING_CORNERS := x_ss_lowrc_hot x_ss_lowrc_cold x_ff_highrc_cold x_ff_highrc_
                     x_tt_cold_high_supply x_tt_hot_low_supply
 CROSSING_BENCHES := fullscale linearity baseline stability noise decay
 
+# A bench that gives no figure at a crossing is a finding, so the target goes on
+# to the end and then fails on it.
 crossings: netlists
 	@mkdir -p build
-	-for corner in $(CROSSING_CORNERS); do \
+	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do $(REVIEW) cross_$$bench --corner $$corner | head -n 1; done; \
 	done | tee build/crossings.log
+	! grep -E 'exited with|gave no value|ngspice:' build/crossings.log

@@ -8,7 +8,8 @@ finding below has a test or a run in the project. A second set of cases, found
 later by reading the plan and the specification, is at the end.
 
 Results name the run that made them. A ``make review-...`` run is a bench of
-``review/review.toml``, run outside CI.
+``review/review.toml``, run outside CI on the circuits of commit c52663a, and a
+row result comes from the sign-off run of that commit.
 
 First review
 ------------
@@ -71,12 +72,14 @@ First review
      - x8 recovery timed against the pre-pulse level reads 3600 ns or never settles
      - moderate
      - Timed against the x8 output predicted from INT
-     - x8_recovery row; unit tests with a known 200 ns lag and with no recovery
+     - x8_recovery row, 0 ns at every corner (x8 stays linear to about 0.05 V);
+       unit tests with a known 200 ns lag and with no recovery
    * - M2
      - The servo's kick after a large pulse stacks in a one-transient sweep
      - moderate
      - Each sweep point starts from its own operating point
-     - linearity bench
+     - linearity bench, each of the eight points from its own operating point;
+       INL 0.094 to 0.238 %FS over the corners
    * - M3
      - Charge by subtraction multiplies simulator error by nine
      - moderate
@@ -89,12 +92,14 @@ First review
      - Body effect leaves 0.16 to 0.25%FS of INL with a half-swing drive
      - moderate
      - Drive ratio set on the linearity bench
-     - inl row at every corner
+     - inl row at every corner: 0.094 %FS at ff_cold and 0.116 %FS at ss_cold,
+       0.238 %FS worst (ff_hot)
    * - m1
      - Rise stretch missed at ss_hot with 40 pF at the tap
      - minor
      - C_tap near 33 pF
-     - rise and rise_stretch rows
+     - rise and rise_stretch rows: 16.6 to 19.5 ns, the stretch met with 0.5 ns
+       to spare at ss_hot
    * - m2
      - Full-scale swing reaches 1.10 V at ff_cold
      - minor

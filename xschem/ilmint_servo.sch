@@ -79,6 +79,7 @@ C {lab_pin.sym} 770 630 0 0 {name=l43 lab=NG}
 C {lab_pin.sym} 770 600 0 0 {name=l44 lab=VSS}
 T {matches MNH} 780 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MNB L=20 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror WL 80, copies MNA} 1030 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 570 0 0 {name=l45 lab=NH}
 C {lab_pin.sym} 980 600 0 0 {name=l46 lab=NA}
 C {lab_pin.sym} 1020 630 0 0 {name=l47 lab=VSS}
@@ -90,6 +91,7 @@ C {lab_pin.sym} 1270 630 0 0 {name=l51 lab=NH}
 C {lab_pin.sym} 1270 600 0 0 {name=l52 lab=VSS}
 T {cascode} 1280 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MNC L=20 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror WL 80, other side} 1530 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 570 0 0 {name=l53 lab=NF}
 C {lab_pin.sym} 1480 600 0 0 {name=l54 lab=NC}
 C {lab_pin.sym} 1520 630 0 0 {name=l55 lab=VSS}
@@ -101,6 +103,7 @@ C {lab_pin.sym} 1770 630 0 0 {name=l59 lab=NF}
 C {lab_pin.sym} 1770 600 0 0 {name=l60 lab=VSS}
 T {matches MNE} 1780 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MND L=20 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror WL 80, copies MNC into CS} 30 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 770 0 0 {name=l61 lab=ND}
 C {lab_pin.sym} -20 800 0 0 {name=l62 lab=NC}
 C {lab_pin.sym} 20 830 0 0 {name=l63 lab=VSS}
@@ -112,6 +115,7 @@ C {lab_pin.sym} 270 830 0 0 {name=l67 lab=ND}
 C {lab_pin.sym} 270 800 0 0 {name=l68 lab=VSS}
 T {cascode holds MND at the MNC drain voltage, else 6% gain error at ss_cold} 280 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=MPA L=20 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {mirror WL 80, diode of the CS source} 530 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 770 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 480 800 0 0 {name=l70 lab=PD}
 C {lab_pin.sym} 520 830 0 0 {name=l71 lab=PD}

@@ -28,10 +28,10 @@ Figures from `signoff run signoff/ilmint.toml` on the schematics of commit c5266
 (2026-12-20), repeated with the same figures at commit 83d591e, at the five corners
 tt, ss_cold, ss_hot, ff_cold and ff_hot. Every figure comes from the
 transistor-level schematic with estimated wire loads. None comes from an extracted
-layout or from the model yet. The verdict of that run was
-SIGNOFF OPEN: every binding row is met except the model row, which waits for the
-Verilog-A model. The worst value over the corners (and over the mismatch samples,
-where the row has them) is given.
+layout or from the model yet. The verdict of that run was SIGNOFF OPEN: every
+binding row is met except the model row, which waits for the Verilog-A model. The
+worst value over the corners (and over the mismatch samples, where the row has
+them) is given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -55,11 +55,13 @@ where the row has them) is given.
 
 x8 recovery reads 0 ns because x8 stays linear down to about 0.05 V, so it is
 already within 11 mV of its prediction when the prediction comes back into the
-0.15 to 1.30 V range. The stretch INL row (0.2 %FS) is missed at ff_hot and is printed by the run without
-gating it. The crossings of the corners' ranges are run outside CI
-(`doc/crossings.md`). There the x1 peak INL reaches 0.636 %FS with slow transistors,
-low passives and -40 C, over its row. That case, and what is not built yet, stands
-in `signoff/pending`: the Verilog-A model and its row, the drawn and extracted core,
+0.15 to 1.30 V range. The stretch INL row (0.2 %FS) is missed at ff_hot and is
+printed by the run without gating it.
+
+The crossings of the corners' ranges are run outside CI (`doc/crossings.md`).
+There the x1 peak INL reaches 0.636 %FS with slow transistors, low passives and
+-40 C, over its row. That case, and what is not built yet, stands in
+`signoff/pending`: the Verilog-A model and its row, the drawn and extracted core,
 the planted faults that wait for the model and the layout, and the datasheet.
 
 ## Running it

@@ -44,4 +44,5 @@ termination references, tau the worse of the 1 mA and full-scale decays.
   point fell back to a transient one, so the bench refused its figures. Every
   bench that starts at rest now gives Newton the rest levels as a `.nodeset`
   (`benches/channel.spice`), and the operating points converge there.
-- Every other row holds at every crossing.
+- Every other figure of these six benches holds its row at every crossing. The
+  ratio, power and startup benches were not run at the crossings.

@@ -18,11 +18,11 @@ project's benches (named where they matter).
 - First-stage gain stuck at 52 dB, because the uncascoded branch into GP loaded
   GN. A long-channel source with its own cascode (MPF, MPFC) added 5 dB.
 - The class-AB replica stacks did not fit at ss_cold. Bodies to source and wider
-  devices helped, but MB3 still sits in triode there and the quiescent current is
-  only loosely set at that corner.
+  devices helped, but the first cut left MB3 in triode there. After the second
+  pass the headroom review (`make review-s4`, commit c52663a) reads MB3 0.08 V
+  into saturation at ss_cold, the least margin of any tail or load.
 - Output quiescent current of 1.51 mA, from DIBL in the output PMOS at 1.5 V.
   The replica ratio was cut to 1/17.
-
 - Second pass, for noise and linearity:
   - Input pair of 800/0.5 with only 0.18 V across it, because its body on TAIL
     kept TAIL low. The pair's body now goes to VDD.
