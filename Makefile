@@ -3,9 +3,17 @@ CELLS := ilmint_network ilmint_integrator ilmint_feedback ilmint_replica \
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/ilmint.toml
-PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
+# PYTHON ENVIRONMENT
+# Every target that runs Python or signoff's post scripts runs from this venv, so
+# a fresh machine needs nothing installed by hand beyond the system's python3.
+VENV := build/venv
+SYSTEM_PYTHON ?= /usr/bin/python3
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all netlists venv test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
         crossings clean
 
 all: netlists
@@ -20,13 +28,21 @@ build/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no live .subckt"; rm -f $@; exit 1; }
 
-test:
+venv: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run $(CONFIG)
+# Every configuration runs whole, and the target fails at the end if any failed.
+signoff: netlists venv
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-sim: netlists
+sim: netlists venv
 	signoff sim $(CONFIG) fullscale --corner tt
 	$(PYTHON) -m ilmint.plot build/signoff/ilmint.sim.fullscale/spec/fullscale/tt build/fullscale_tt.png
 
@@ -39,29 +55,29 @@ clean:
 # benches match no row, so a sim there fails only when the run itself fails.
 REVIEW := signoff sim review/review.toml
 
-review-s1: netlists
+review-s1: netlists venv
 	$(REVIEW) slow_loops --corner ss_hot
 	$(REVIEW) slow_loops --corner ff_hot
 
-review-s2: netlists
+review-s2: netlists venv
 	$(REVIEW) openloop --corner ff_hot
 
-review-s3: netlists
+review-s3: netlists venv
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(REVIEW) slow_loops --corner $$corner || exit 1; done
 	$(REVIEW) cross_fullscale --corner ff_hot
 
-review-s4: netlists
+review-s4: netlists venv
 	$(REVIEW) headroom --corner ss_cold
 
 # The forced fallback must print no figure: Newton gets one iteration and no stepping.
 # The run must also show the refusal, so a run that never started cannot pass.
-review-s5: netlists build/review/noise_forced_fallback.sp
+review-s5: netlists venv build/review/noise_forced_fallback.sp
 	signoff sim $(CONFIG) startup --corner tt
 	$(REVIEW) noise_forced_fallback --corner tt > build/review/noise_forced_fallback.log 2>&1 || true
 	grep -q 'fell back to a transient operating point' build/review/noise_forced_fallback.log
 	! grep -q 'x1_rms_mv=' build/review/noise_forced_fallback.log
 
-review-m3: netlists build/review/fullscale_loose.sp
+review-m3: netlists venv build/review/fullscale_loose.sp
 	signoff sim $(CONFIG) fullscale --corner tt
 	$(REVIEW) fullscale_loose --corner tt
 
@@ -84,7 +100,7 @@ CROSSING_BENCHES := fullscale linearity baseline stability noise decay
 
 # A bench that gives no figure at a crossing is a finding, so the target goes on
 # to the end and then fails on it.
-crossings: netlists
+crossings: netlists venv
 	@mkdir -p build
 	for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do $(REVIEW) cross_$$bench --corner $$corner | head -n 1; done; \

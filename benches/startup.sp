@@ -20,7 +20,7 @@ option numdgt=8
 
 * WAKE-UP AND PULSE
 tran 1u 5.008m 0 1u
-wrdata wake.txt v(xch.int) v(vcm)
+wrdata wake.txt v(xch.int) v(vcm) v(x1)
 echo "pulse_time 5e-3" > marks.txt
 echo "guard 1e-4" >> marks.txt
 .endc

@@ -211,26 +211,32 @@ def band_noise_rms(frequency, density, f_low, f_high):
 
 # RECOVERY
 
-def x8_recovery(time, x8, integrator, rest_x8, rest_integrator, gain, low_edge, tolerance):
-    """Time from re-entry of the predicted x8 output into its range until x8 stays within tolerance.
+def x8_recovery(time, x8, integrator, rest_x8, rest_integrator, gain, tolerance):
+    """Time from re-entry of the predicted x8 output until x8 stays within tolerance of it.
 
     The prediction is rest_x8 - gain * (integrator - rest_integrator). Re-entry is the
-    last rise of the prediction through low_edge. Returns None when x8 never settles
-    within the record, and raises when the prediction never leaves or re-enters the range.
+    last rise of the prediction through the record's own lowest x8 level plus the
+    tolerance, where the clipped output could first meet it. Returns None when x8
+    never settles within the record, and raises when the prediction never leaves or
+    re-enters the output's range.
     """
     t, out = _series(time, x8, "recovery")
     _, vint = _series(time, integrator, "recovery")
     if not gain > 0:
         raise MeasureError("recovery: gain must be positive")
+    if not tolerance > 0:
+        raise MeasureError("recovery: tolerance must be positive")
+    out = out.astype(float)
     predicted = rest_x8 - gain * (vint.astype(float) - rest_integrator)
-    below = np.nonzero(predicted < low_edge)[0]
+    floor = float(np.min(out)) + tolerance
+    below = np.nonzero(predicted < floor)[0]
     if below.size == 0:
         raise MeasureError("recovery: the predicted output never leaves its range")
     last_below = int(below[-1])
     if last_below == len(t) - 1:
         raise MeasureError("recovery: the predicted output does not re-enter its range")
-    t_entry = _crossing(t, predicted, low_edge, start=last_below, rising=True)
-    error = np.abs(out.astype(float) - predicted)
+    t_entry = _crossing(t, predicted, floor, start=last_below, rising=True)
+    error = np.abs(out - predicted)
     outside = np.nonzero((error > tolerance) & (t >= t_entry))[0]
     if outside.size == 0:
         return 0.0

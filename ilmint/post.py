@@ -18,7 +18,6 @@ from .waves import column, read_table, read_values
 
 TERMINATION_OHM = 50.0
 X1_NOMINAL_V = 1.30
-X8_RANGE_V = 1.15
 X8_TOLERANCE_V = 0.011
 INT_WINDOW_V = 0.025
 RAIL_MARGIN_V = 0.1
@@ -168,8 +167,7 @@ def fullscale(folder, report):
         run = read_table(long_path)
         delay = measure.x8_recovery(
             column(run, "time", long_path), column(run, "v(x8)", long_path),
-            column(run, "v(xch.int)", long_path), op["x8"], op["int"], gain,
-            op["x8"] - X8_RANGE_V, X8_TOLERANCE_V)
+            column(run, "v(xch.int)", long_path), op["x8"], op["int"], gain, X8_TOLERANCE_V)
         return None if delay is None else 1e9 * delay
 
     report.attempt("x8_recovery_ns", recovery)
@@ -337,8 +335,9 @@ def startup(folder, report):
     level = float(np.interp(ready, t, vint))
     offset = level - float(np.interp(ready, t, vcm))
     report.figure("int_offset_mv", 1e3 * offset)
-    if abs(offset) > INT_WINDOW_V:
-        raise MeasureError(f"start-up: INT is {offset * 1e3:.1f} mV from VCM when the pulse comes")
+    report.figure("x1_error_mv", 1e3 * (float(np.interp(ready, t, column(run, "v(x1)", path))) - X1_NOMINAL_V))
+    if abs(offset) > SETTLE_V:
+        raise MeasureError(f"start-up: INT is {offset * 1e3:.2f} mV from VCM when the pulse comes")
     if abs(float(np.interp(ready - marks["guard"], t, vint)) - level) > SETTLE_V:
         raise MeasureError("start-up: INT is still moving by more than 1 mV when the pulse comes")
     after = t >= marks["pulse_time"] - 1e-7

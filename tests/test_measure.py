@@ -201,54 +201,62 @@ def test_noise_band_outside_sweep():
 
 # X8 RECOVERY
 
-def _recovery_case(lag):
+def _recovery_case(lag, clip=0.02):
     t = np.linspace(0, 8e-6, 80001)
     rest_int, rest_x8, gain = 0.30, 1.30, 8.0
     vint = rest_int + 0.83 * np.where(t > 0.1e-6, np.exp(-(t - 0.1e-6) / 2e-6), 0)
     predicted = rest_x8 - gain * (vint - rest_int)
-    x8 = np.maximum(predicted, 0.02)
+    x8 = np.maximum(predicted, clip)
     if lag is not None:
-        entry = t[np.nonzero(predicted < 0.15)[0][-1]]
+        entry = t[np.nonzero(predicted < clip + 0.011)[0][-1]]
         late = (t > entry) & (t < entry + lag)
-        x8 = np.where(late, 0.02, x8)
+        x8 = np.where(late, clip, x8)
     else:
-        x8 = np.where(t > 1e-6, 0.02, x8)
+        x8 = np.where(t > 1e-6, clip, x8)
     return t, x8, vint, rest_x8, rest_int, gain
 
 
 def test_recovery_with_known_lag():
     t, x8, vint, rest_x8, rest_int, gain = _recovery_case(200e-9)
-    delay = x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.15, 0.011)
+    delay = x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.011)
     assert delay == pytest.approx(200e-9, abs=2e-9)
+
+
+def test_short_lag_below_the_old_range_edge():
+    # clipped at 10 mV, the prediction needs about 200 ns to climb to 0.15 V, so a
+    # timer started there would read this 60 ns lag as zero
+    t, x8, vint, rest_x8, rest_int, gain = _recovery_case(60e-9, clip=0.01)
+    delay = x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.011)
+    assert delay == pytest.approx(60e-9, abs=2e-9)
 
 
 def test_recovery_with_no_lag():
     t, x8, vint, rest_x8, rest_int, gain = _recovery_case(0.0)
-    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.15, 0.011) < 2e-9
+    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.011) < 2e-9
 
 
 def test_no_recovery_in_the_record():
     t, x8, vint, rest_x8, rest_int, gain = _recovery_case(None)
-    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.15, 0.011) is None
+    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.011) is None
 
 
 def test_recovery_needs_a_clipping_pulse():
     t = np.linspace(0, 1e-6, 101)
     vint = np.full(101, 0.3)
     with pytest.raises(MeasureError):
-        x8_recovery(t, np.full(101, 1.3), vint, 1.3, 0.3, 8.0, 0.15, 0.011)
+        x8_recovery(t, np.full(101, 1.3), vint, 1.3, 0.3, 8.0, 0.011)
 
 
 def test_output_stuck_low_after_clipping_is_no_recovery():
     # x8 comes back 60 mV low and stays there: the rest level from before the
     # pulse must expose it, where a fit over the end of the record would not
     t, x8, vint, rest_x8, rest_int, gain = _recovery_case(0.0)
-    entry = t[np.nonzero(rest_x8 - gain * (vint - rest_int) < 0.15)[0][-1]]
+    entry = t[np.nonzero(rest_x8 - gain * (vint - rest_int) < 0.031)[0][-1]]
     x8 = np.where(t > entry, x8 - 0.060, x8)
-    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.15, 0.011) is None
+    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain, 0.011) is None
 
 
 def test_gain_error_reads_as_slow_recovery():
     # a prediction 3% off in gain is not fitted away: x8 only meets it once INT has decayed
     t, x8, vint, rest_x8, rest_int, gain = _recovery_case(0.0)
-    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain * 0.97, 0.15, 0.011) > 1e-6
+    assert x8_recovery(t, x8, vint, rest_x8, rest_int, gain * 0.97, 0.011) > 1e-6

@@ -1,6 +1,7 @@
 import io
 import math
 import os
+import shutil
 
 import numpy as np
 import pytest
@@ -202,7 +203,6 @@ def test_device_table_missing():
 
 
 def test_headroom_margins_and_sign(tmp_path):
-    import shutil
     shutil.copy(case("op_good.txt"), tmp_path / "op.txt")
     shutil.copy(case("log_clean.txt"), tmp_path / "run.log")
     shutil.copy(case("show_two_blocks.txt"), tmp_path / "devices.txt")
@@ -211,3 +211,44 @@ def test_headroom_margins_and_sign(tmp_path):
     figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
     assert float(figures["margin_m_xcore_xamp_xmt_msk_v"]) == pytest.approx(0.32)
     assert float(figures["margin_m_xservo_xmpb_msky13_v"]) == pytest.approx(-0.05)
+
+
+# START-UP
+
+def _startup_folder(folder, offset, x1_rest=1.29):
+    t = np.linspace(0, 5.008e-3, 50081)
+    vcm = np.full_like(t, 0.3)
+    vint = 0.3 + offset - 0.3 * np.exp(-t / 2e-4)
+    since = np.maximum(t - 5e-3, 0)
+    vint = vint + 0.1 * np.exp(-since / 2e-6) * (1 - np.exp(-since / 1e-8))
+    x1 = x1_rest + 0.3 * np.exp(-t / 2e-4)
+    _write_table(folder / "wake.txt", ["time", "v(xch.int)", "v(vcm)", "v(x1)"], [t, vint, vcm, x1])
+    with open(folder / "marks.txt", "w") as handle:
+        handle.write("pulse_time 5e-3\nguard 1e-4\n")
+    shutil.copy(case("log_clean.txt"), folder / "run.log")
+
+
+def test_startup_reports_tau_and_x1_error(tmp_path):
+    _startup_folder(tmp_path, 0.0004)
+    out = io.StringIO()
+    post.startup(str(tmp_path), post.Report(out))
+    figures = dict(line.split(" = ") for line in out.getvalue().splitlines())
+    assert float(figures["int_offset_mv"]) == pytest.approx(0.4, abs=0.01)
+    assert float(figures["x1_error_mv"]) == pytest.approx(-10.0, abs=0.1)
+    assert float(figures["tau_us"]) == pytest.approx(2.0, rel=0.05)
+
+
+@pytest.mark.parametrize("offset", [0.002, -0.002])
+def test_startup_refuses_int_away_from_vcm(tmp_path, offset):
+    _startup_folder(tmp_path, offset)
+    with pytest.raises(MeasureError):
+        post.startup(str(tmp_path), post.Report(io.StringIO()))
+
+
+def test_startup_needs_x1(tmp_path):
+    _startup_folder(tmp_path, 0.0)
+    table = read_table(str(tmp_path / "wake.txt"))
+    _write_table(tmp_path / "wake.txt", ["time", "v(xch.int)", "v(vcm)"],
+                 [table["time"], table["v(xch.int)"], table["v(vcm)"]])
+    with pytest.raises(MeasureError):
+        post.startup(str(tmp_path), post.Report(io.StringIO()))

@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 570 0 0 {name=l5 lab=SUM}
 C {lab_pin.sym} -20 600 0 0 {name=l6 lab=LG}
 C {lab_pin.sym} 20 630 0 0 {name=l7 lab=LK1}
 C {lab_pin.sym} 20 600 0 0 {name=l8 lab=VSS}
-T {12 x 2.5/2 in series, 110 kohm at Vov 0.35 V} 30 590 0 0 0.2 0.2 {}
+T {12 x 2.5/2 in series, about 120 kohm at Vov 0.35 V, since the replica sets 10 kohm a unit} 30 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 600 0 0 {name=ML2 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 570 0 0 {name=l9 lab=LK1}
 C {lab_pin.sym} 230 600 0 0 {name=l10 lab=LG}

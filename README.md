@@ -66,16 +66,18 @@ the planted faults that wait for the model and the layout, and the datasheet.
 
 ## Running it
 
-On a fresh machine with the EDA tools and the SKY130 PDK under `$PDK_ROOT`:
+On a fresh machine with the EDA tools and the SKY130 PDK under `$PDK_ROOT`, and
+Python 3 with its venv module:
 
 ```
 make sim     # full-scale pulse at typical: prints the x1 and x8 peaks, writes build/fullscale_tt.png
 make test    # measurement tests (pytest); CI runs this, then signoff
 ```
 
-Python packages are listed in `requirements.txt` (numpy, scipy, pytest, matplotlib).
-`.ci/run` installs them into `build/venv`, builds the netlists from the schematics,
-runs `make test` and then `signoff run` on each configuration in `signoff/`.
+Both make their own virtual environment in `build/venv` from `requirements.txt`
+(numpy, scipy, pytest, matplotlib) the first time, and run from it. `.ci/run`
+installs the system packages that it needs and calls `make netlists`, `make test`
+and `make signoff`, which runs `signoff run` on each configuration in `signoff/`.
 
 The project needs the sign-off command `signoff`, which is installed on the team's
 machines. It simulates every bench at the five corners and judges each figure
