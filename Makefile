@@ -96,13 +96,19 @@ build/review/fullscale_loose.sp: benches/fullscale.sp
 # Outside CI. Transistors against passives and supply against temperature.
 CROSSING_CORNERS := x_ss_lowrc_hot x_ss_lowrc_cold x_ff_highrc_cold x_ff_highrc_hot \
                     x_tt_cold_high_supply x_tt_hot_low_supply
-CROSSING_BENCHES := fullscale linearity baseline stability noise decay
+CROSSING_BENCHES := fullscale linearity baseline stability noise decay ratio power startup
 
 # A bench that gives no figure at a crossing is a finding, so the target goes on
-# to the end and then fails on it.
+# to the end and then fails on it. Corners run side by side, each in its own run
+# folder, one ngspice thread each.
 crossings: netlists venv
-	@mkdir -p build
-	for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do $(REVIEW) cross_$$bench --corner $$corner | head -n 1; done; \
-	done | tee build/crossings.log
+	rm -rf build/crossings
+	@mkdir -p build/crossings
+	$(MAKE) -j $(words $(CROSSING_CORNERS)) $(CROSSING_CORNERS:%=build/crossings/%.log)
+	cat $(CROSSING_CORNERS:%=build/crossings/%.log) | tee build/crossings.log
 	! grep -E 'exited with|gave no value|ngspice:' build/crossings.log
+
+build/crossings/%.log:
+	for bench in $(CROSSING_BENCHES); do \
+	  $(REVIEW) cross_$$bench --corner $* --out build/crossings/$* 2>> build/crossings/$*.err | head -n 1; \
+	done > $@
