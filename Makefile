@@ -4,8 +4,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/ilmint.toml
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CHILDREN := ilmint_integrator ilmint_feedback ilmint_replica
 
-.PHONY: all netlists test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
+.PHONY: all netlists layout layout-picture test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
         crossings clean
 
 all: netlists
@@ -22,6 +24,28 @@ build/xschem/%.spice: xschem/%.sch
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# LAYOUT
+layout: build/layout/ilmint_core.gds build/layout/ilmint_core.spice
+
+build/layout/ilmint_core.gds: layout/ilmint_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep -q '^ilmint_core: ' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# LVS reference. The schematics still carry their wire loads and the MIM bottom-plate
+# estimates as ideal capacitors, which the layout now supplies by extraction and which
+# LVS would refuse as ideal elements, so every element whose name starts with C goes.
+build/layout/ilmint_core.spice: spice/ilmint_core.spice $(CORE_CHILDREN:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $^ | sed -e '/^[Cc]/d' > $@
+
+layout-picture: doc/ilmint_core.png
+
+# Generated from the GDS by layout/picture.py
+doc/ilmint_core.png: build/layout/ilmint_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 480 800
 
 signoff: netlists
 	signoff run $(CONFIG)
