@@ -153,23 +153,24 @@ proc place {geometry x y} {
 set pin_reach 0.9
 set device_gap 1.2
 
-proc fet {model w l nf drain gate source} {
+proc fet {model w l nf drain gate source args} {
     global cursor pin_reach device_gap
-    set geometry [device_cell $model w $w l $l nf $nf guard 0 topc 1 botc 0]
+    set geometry [device_cell $model w $w l $l nf $nf guard 0 topc 1 botc 0 {*}$args]
     set strips [dict get $geometry strips]
     set first [lindex $strips 0 0]
     set last [lindex $strips end 0]
-    set half [lindex $strips 0 2]
+    set center [expr {([lindex $strips 0 1] + [lindex $strips 0 2]) / 2.0}]
+    set half [expr {([lindex $strips 0 2] - [lindex $strips 0 1]) / 2.0}]
     set left_reach [expr {$pin_reach + 0.2}]
     set origin [expr {$cursor + $left_reach - $first}]
     place $geometry $origin 0
 
     if {$nf == 1} {
-        set source_y 0.0
-        set drain_y 0.0
+        set source_y $center
+        set drain_y $center
     } else {
-        set source_y [expr {$half / 2.0}]
-        set drain_y [expr {-$half / 2.0}]
+        set source_y [expr {$center + $half / 2.0}]
+        set drain_y [expr {$center - $half / 2.0}]
     }
     set source_pin [expr {$origin + $first - $pin_reach}]
     set drain_pin [expr {$origin + $last + $pin_reach}]
@@ -197,20 +198,21 @@ proc fet {model w l nf drain gate source} {
     add_pin $drain $drain_pin $drain_y
 
     # Gate
-    set bar_left [expr {$origin + $first}]
-    set bar_right [expr {$origin + $last}]
-    set top_pad [lindex [dict get $geometry top] 0]
-    set top_low [expr {[lindex $top_pad 1] - 0.03}]
-    set top_high [expr {[lindex $top_pad 3] + 0.03}]
+    set top_pads [lsort -real -index 0 [dict get $geometry top]]
+    set bar_left [expr {$origin + [lindex $top_pads 0 0] - 0.03}]
+    set bar_right [expr {$origin + [lindex $top_pads end 2] + 0.03}]
+    set top_low [expr {[lindex $top_pads 0 1] - 0.03}]
+    set top_high [expr {[lindex $top_pads 0 3] + 0.03}]
     set bottom_pads [dict get $geometry bottom]
     if {[llength $bottom_pads] > 0} {
         # Short gates get contacts at both ends in turn: join the two bars at the left.
-        set bottom_pad [lindex $bottom_pads 0]
-        set bottom_low [expr {[lindex $bottom_pad 1] - 0.03}]
-        set bottom_high [expr {[lindex $bottom_pad 3] + 0.03}]
+        set bottom_pads [lsort -real -index 0 $bottom_pads]
+        set bottom_low [expr {[lindex $bottom_pads 0 1] - 0.03}]
+        set bottom_high [expr {[lindex $bottom_pads 0 3] + 0.03}]
+        set bottom_right [expr {$origin + [lindex $bottom_pads end 2] + 0.03}]
         set joint [expr {$origin + $first - 0.465}]
         rect m1 [expr {$joint - 0.3}] $bottom_low $joint $top_high
-        rect m1 [expr {$joint - 0.3}] $bottom_low $bar_right $bottom_high
+        rect m1 [expr {$joint - 0.3}] $bottom_low $bottom_right $bottom_high
         set bar_left [expr {$joint - 0.3}]
     }
     rect m1 $bar_left $top_low $bar_right $top_high
@@ -474,6 +476,7 @@ proc trunks {} {
         set x [dict get $trunk_x $net]
         set low [tcl::mathfunc::min {*}$taps]
         set high [tcl::mathfunc::max {*}$taps]
+        if {$high - $low < 0.6} {set high [expr {$low + 0.6}]}
         rect m3 [expr {$x - 0.2}] [expr {$low - 0.2}] [expr {$x + 0.2}] [expr {$high + 0.2}]
     }
 }
