@@ -350,18 +350,25 @@ set mim_pitch_y 34.0
 set mim_slots {10.2 6.8 3.4 0.0 -3.4 -6.8 -10.2}
 set mim_lines {}
 
+# Dummies are tied to VSS: a node held only by capacitors leaves the operating point
+# without a solution.
+proc mim_row_nets {row} {
+    set nets {}
+    foreach unit $row {
+        if {$unit eq "D"} {set unit {VSS VSS}}
+        foreach net $unit {
+            if {$net ni $nets} {lappend nets $net}
+        }
+    }
+    return $nets
+}
+
 proc mim_block {top_y rows} {
     global mim_side mim_pitch_x mim_pitch_y mim_slots mim_lines
     set geometry [device_cell sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side]
     set y [expr {$top_y - $mim_pitch_y / 2.0}]
     foreach row $rows {
-        set nets {}
-        foreach unit $row {
-            if {$unit eq "D"} continue
-            foreach net $unit {
-                if {$net ni $nets} {lappend nets $net}
-            }
-        }
+        set nets [mim_row_nets $row]
         set column 0
         set reach [dict create]
         foreach unit $row {
@@ -369,6 +376,8 @@ proc mim_block {top_y rows} {
             place $geometry $x $y
             if {$unit eq "D"} {
                 rect m4 [expr {$x + 14.0}] [expr {$y - 14.8}] [expr {$x + 15.5}] [expr {$y + 14.8}]
+                via4 [expr {$x - 0.7}] [expr {$y + [lindex $mim_slots [lsearch $nets VSS]]}]
+                dict set reach VSS [expr {$x - 0.7}]
             } else {
                 lassign $unit top bottom
                 rect m4 [expr {$x + 15.43}] [expr {$y - 15.14}] [expr {$x + 17.43}] [expr {$y + 15.14}]
@@ -761,14 +770,7 @@ foreach row $rows {
 }
 foreach block [list $feedback_array $compensation_block] {
     foreach row $block {
-        set seen {}
-        foreach unit $row {
-            if {$unit eq "D"} continue
-            foreach net $unit {
-                if {$net ni $seen} {lappend seen $net}
-            }
-        }
-        foreach net $seen {dict incr use_count $net}
+        foreach net [mim_row_nets $row] {dict incr use_count $net}
     }
 }
 set index 0
