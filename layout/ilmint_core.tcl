@@ -340,64 +340,71 @@ proc resistor_chain {w l segments pitch end_a end_b} {
 }
 
 # MIM ARRAYS
-# Units on a fixed pitch. Each net of a row runs on its own m5 line across the row
-# and out to its trunk; a unit reaches the line by via4 on its top plate, or on
-# a pad widened from the strip that brings its bottom plate up to m4. Dummies
-# have their two plates shorted.
+# Units on a fixed pitch. A row's top-plate nets run on m5 lines across the row,
+# reached by via4 on each top plate. Its bottom-plate nets run on m5 lines in the
+# gap below the row, reached by via4 on a pad that widens the strip bringing each
+# bottom plate up to m4 and reaches into the gap. No line crosses a plate of
+# another net's bottom, which keeps wiring out of Cf.
 set mim_side 30
 set mim_pitch_x 36.0
-set mim_pitch_y 34.0
+set mim_pitch_y 38.0
 set mim_slots {10.2 6.8 3.4 0.0 -3.4 -6.8 -10.2}
+set mim_gap_slots {-17.5 -20.9}
 set mim_lines {}
 
-# Dummies are tied to VSS: a node held only by capacitors leaves the operating point
-# without a solution.
-proc mim_row_nets {row} {
+# Dummies have their plates shorted and tied to VSS: a node held only by
+# capacitors leaves the operating point without a solution.
+proc mim_row_nets {row which} {
     set nets {}
     foreach unit $row {
-        if {$unit eq "D"} {set unit {VSS VSS}}
-        foreach net $unit {
-            if {$net ni $nets} {lappend nets $net}
+        if {$unit eq "D"} {
+            if {$which eq "top" && "VSS" ni $nets} {lappend nets VSS}
+            continue
         }
+        set net [lindex $unit [expr {$which eq "top" ? 0 : 1}]]
+        if {$net ni $nets} {lappend nets $net}
     }
     return $nets
 }
 
 proc mim_block {top_y rows} {
-    global mim_side mim_pitch_x mim_pitch_y mim_slots mim_lines
+    global mim_side mim_pitch_x mim_pitch_y mim_slots mim_gap_slots mim_lines
     set geometry [device_cell sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side]
-    set y [expr {$top_y - $mim_pitch_y / 2.0}]
+    set y [expr {$top_y - 16.0}]
     foreach row $rows {
-        set nets [mim_row_nets $row]
+        set tops [mim_row_nets $row top]
+        set bottoms [mim_row_nets $row bottom]
         set column 0
         set reach [dict create]
         foreach unit $row {
             set x [expr {$mim_pitch_x / 2.0 + $column * $mim_pitch_x}]
             place $geometry $x $y
             if {$unit eq "D"} {
+                set top VSS
                 rect m4 [expr {$x + 14.0}] [expr {$y - 14.8}] [expr {$x + 15.5}] [expr {$y + 14.8}]
-                via4 [expr {$x - 0.7}] [expr {$y + [lindex $mim_slots [lsearch $nets VSS]]}]
-                dict set reach VSS [expr {$x - 0.7}]
             } else {
                 lassign $unit top bottom
-                rect m4 [expr {$x + 15.43}] [expr {$y - 15.14}] [expr {$x + 17.43}] [expr {$y + 15.14}]
-                set top_line [expr {$y + [lindex $mim_slots [lsearch $nets $top]]}]
-                set bottom_line [expr {$y + [lindex $mim_slots [lsearch $nets $bottom]]}]
-                via4 [expr {$x - 0.7}] $top_line
-                via4 [expr {$x + 16.43}] $bottom_line
-                dict set reach $top [expr {$x - 0.7}]
+                set line [expr {$y + [lindex $mim_gap_slots [lsearch $bottoms $bottom]]}]
+                rect m4 [expr {$x + 15.43}] [expr {$line - 0.8}] [expr {$x + 17.43}] [expr {$y + 15.14}]
+                via4 [expr {$x + 16.43}] $line
                 dict set reach $bottom [expr {$x + 16.43}]
             }
+            via4 [expr {$x - 0.7}] [expr {$y + [lindex $mim_slots [lsearch $tops $top]]}]
+            dict set reach $top [expr {$x - 0.7}]
             incr column
         }
-        foreach net $nets {
-            lappend mim_lines [list $net [expr {$y + [lindex $mim_slots [lsearch $nets $net]]}] \
+        foreach net $tops {
+            lappend mim_lines [list $net [expr {$y + [lindex $mim_slots [lsearch $tops $net]]}] \
                                    [dict get $reach $net]]
         }
-        grow_extent 0 [expr {$y - $mim_pitch_y / 2.0}] [expr {$column * $mim_pitch_x}] [expr {$y + $mim_pitch_y / 2.0}]
+        foreach net $bottoms {
+            lappend mim_lines [list $net [expr {$y + [lindex $mim_gap_slots [lsearch $bottoms $net]]}] \
+                                   [dict get $reach $net]]
+        }
+        grow_extent 0 [expr {$y - $mim_pitch_y + 16.0}] [expr {$column * $mim_pitch_x}] [expr {$y + 16.0}]
         set y [expr {$y - $mim_pitch_y}]
     }
-    return [expr {$y + $mim_pitch_y / 2.0}]
+    return [expr {$y + 16.0}]
 }
 
 # CHANNELS AND TRUNKS
@@ -770,7 +777,9 @@ foreach row $rows {
 }
 foreach block [list $feedback_array $compensation_block] {
     foreach row $block {
-        foreach net [mim_row_nets $row] {dict incr use_count $net}
+        foreach net [lsort -unique [concat [mim_row_nets $row top] [mim_row_nets $row bottom]]] {
+            dict incr use_count $net
+        }
     }
 }
 set index 0
