@@ -508,18 +508,20 @@ proc mim_line {net y reach} {
     tap_trunk $net [expr {$y - 1.3}]
 }
 
-# FEEDBACK ELEMENT AND REPLICA UNITS
-# The leak's twelve units and the replica's eleven alternate in one row, so the
-# ratio that sets the decay constant tracks across the row.
+# DEVICE MODELS
 set nfet sky130_fd_pr__nfet_01v8
 set nfet_lvt sky130_fd_pr__nfet_01v8_lvt
 set pfet sky130_fd_pr__pfet_01v8
 set pfet_lvt sky130_fd_pr__pfet_01v8_lvt
 
+# A size is {width of one finger, length, fingers} as drawn.
+proc sized {model size drain gate source} {
+    fet $model {*}$size $drain $gate $source
+}
+
+# FEEDBACK ELEMENT
 set leak_units 12
-set replica_units 11
-set leak_w 2.5
-set leak_l 2
+set leak_size {2.5 2 1}
 set rbig_w 0.35
 set rbig_l 6000
 set rbig_segments 48
@@ -528,6 +530,72 @@ set cf_units 10
 set cboot_units 2
 set clg_units 1
 
+# REPLICA BIAS
+set replica_units 11                    ;# same size as the leak units
+set mirror_units 11
+set replica {
+    MN0  {4 16 1}
+    MN1  {4 16 1}
+    MN2  {4 16 2}
+    MP1  {12 12 1}
+    MP2  {12 12 1}
+    MP3  {4 1 2}
+    MP4  {4 1 1}
+    MP5  {4 1 1}
+    M1   {10 12 4}
+    M2   {10 12 4}
+    M3   {14 14 1}
+    M4   {14 14 1}
+    M5   {10 5 1}
+}
+set replica_cc_units 1
+
+# INTEGRATOR
+# The pair is drawn as ten units of M1 and ten of M2 in ABBA order.
+set integrator {
+    M1   {10 0.8 5}
+    M2   {10 0.8 5}
+    MT   {10 1 22}
+    MP1  {16.455 2 22}
+    MP2  {17 2 10}
+    MPF  {12 2 16}
+    MPC1 {16 0.5 8}
+    MPC2 {16 0.5 8}
+    MPFC {12 1 16}
+    MPO  {10 1 80}
+    MPOR {13.75 1 4}
+    MPB1 {4 1 1}
+    MPB2 {4 1 1}
+    MPB3 {16 1 2}
+    MPBL {16 1 1}
+    MPBC {0.6 1 1}
+    MPBF {2.5 1 1}
+    MFP  {8 0.35 4}
+    MFPR {10 0.35 2}
+    MN1  {10 4 10}
+    MN2  {10 4 10}
+    MC1  {10 0.35 12}
+    MC2  {10 0.35 12}
+    MNO  {5 1 32}
+    MFN  {4 0.25 4}
+    MFNR {5 0.25 2}
+    MNOR {5 1 1}
+    MBC  {0.6 2 1}
+    MB0  {4 3 1}
+    MB1  {4 3 1}
+    MB2  {4 3 1}
+    MB3  {4 3 2}
+    MB4  {4 3 1}
+    MB5  {4 3 1}
+}
+set pair_order {A B B A A B B A A B B A A B B A A B B A}
+set pair_dummy {10 0.8 2}
+set cc1_units 10
+set cc2_units 2
+
+# FEEDBACK AND REPLICA ROWS
+# The leak's units and the replica's alternate in one row, so the ratio that sets
+# the decay constant tracks across the row.
 proc chain_node {prefix index count first last} {
     if {$index == 0} {return $first}
     if {$index == $count} {return $last}
@@ -535,22 +603,23 @@ proc chain_node {prefix index count first last} {
 }
 
 proc row_leak {} {
-    global nfet leak_units replica_units leak_w leak_l
+    global nfet leak_units replica_units leak_size
     group_begin
-    fet $nfet $leak_w $leak_l 1 VSS VSS VSS
-    for {set index 1} {$index <= $leak_units} {incr index} {
-        fet $nfet $leak_w $leak_l 1 [chain_node LK [expr {$index - 1}] $leak_units SUM SUM] \
-            LG [chain_node LK $index $leak_units SUM INT]
+    sized $nfet $leak_size VSS VSS VSS
+    for {set index 1} {$index <= max($leak_units, $replica_units)} {incr index} {
+        if {$index <= $leak_units} {
+            sized $nfet $leak_size [chain_node LK [expr {$index - 1}] $leak_units SUM INT] \
+                LG [chain_node LK $index $leak_units SUM INT]
+        }
         if {$index <= $replica_units} {
-            fet $nfet $leak_w $leak_l 1 [chain_node r_RP [expr {$index - 1}] $replica_units r_DREP VCM] \
+            sized $nfet $leak_size [chain_node r_RP [expr {$index - 1}] $replica_units r_DREP VCM] \
                 VG [chain_node r_RP $index $replica_units r_DREP VCM]
         }
     }
-    fet $nfet $leak_w $leak_l 1 VSS VSS VSS
+    sized $nfet $leak_size VSS VSS VSS
     group_end n VSS
 }
 
-# Rbig is drawn as equal segments in series; the model ignores the bends' metal.
 proc row_resistors {} {
     global rbig_w rbig_l rbig_segments rbig_pitch
     group_begin
@@ -559,193 +628,177 @@ proc row_resistors {} {
     group_end n VSS
 }
 
-# REPLICA BIAS
-set mirror_w 4
-set mirror_l 16
-set mirror_units 11
-set tau_source_w 12
-set tau_source_l 12
-set loop_pair_w 10
-set loop_pair_l 12
-set loop_pair_nf 4
-set loop_load_w 14
-set loop_load_l 14
-set loop_output_w 10
-set loop_output_l 5
-
 proc row_replica_mirror {} {
-    global nfet mirror_w mirror_l mirror_units
+    global nfet replica mirror_units
     group_begin
     for {set index 0} {$index < $mirror_units} {incr index} {
-        fet $nfet $mirror_w $mirror_l 1 IB_REP IB_REP VSS
+        sized $nfet [dict get $replica MN0] IB_REP IB_REP VSS
     }
     group_end n VSS
 }
 
 proc row_replica_nmos {} {
-    global nfet mirror_w mirror_l loop_load_w loop_load_l loop_output_w loop_output_l
+    global nfet replica
     # Loop amplifier load and output stage
     group_begin
-    fet $nfet $loop_load_w $loop_load_l 1 r_Y r_Y VSS
-    fet $nfet $loop_load_w $loop_load_l 1 r_X r_Y VSS
-    fet $nfet $loop_output_w $loop_output_l 1 VG r_X VSS
+    sized $nfet [dict get $replica M3] r_Y r_Y VSS
+    sized $nfet [dict get $replica M4] r_X r_Y VSS
+    sized $nfet [dict get $replica M5] VG r_X VSS
     group_end n VSS
     group_begin
-    fet $nfet $mirror_w $mirror_l 1 r_PTAU IB_REP VSS
-    fet $nfet $mirror_w $mirror_l 2 r_PB IB_REP VSS
+    sized $nfet [dict get $replica MN1] r_PTAU IB_REP VSS
+    sized $nfet [dict get $replica MN2] r_PB IB_REP VSS
     group_end n VSS
 }
 
 proc row_replica_pmos {} {
-    global pfet pfet_lvt tau_source_w tau_source_l loop_pair_w loop_pair_l loop_pair_nf
+    global pfet pfet_lvt replica
     # Loop amplifier pair, in its own well on TAIL
     group_begin
-    fet $pfet_lvt $loop_pair_w $loop_pair_l $loop_pair_nf r_X r_DREP r_TAIL
-    fet $pfet_lvt $loop_pair_w $loop_pair_l $loop_pair_nf r_Y VTAU r_TAIL
+    sized $pfet_lvt [dict get $replica M1] r_X r_DREP r_TAIL
+    sized $pfet_lvt [dict get $replica M2] r_Y VTAU r_TAIL
     group_end p r_TAIL
     group_begin
-    fet $pfet $tau_source_w $tau_source_l 1 r_PTAU r_PTAU VDD
-    fet $pfet $tau_source_w $tau_source_l 1 r_DREP r_PTAU VDD
-    fet $pfet $tau_source_w $tau_source_l 1 r_PTAU r_PTAU VDD
-    fet $pfet 4 1 2 r_PB r_PB VDD
-    fet $pfet 4 1 1 r_TAIL r_PB VDD
-    fet $pfet 4 1 1 VG r_PB VDD
+    sized $pfet [dict get $replica MP1] r_PTAU r_PTAU VDD
+    sized $pfet [dict get $replica MP2] r_DREP r_PTAU VDD
+    sized $pfet [dict get $replica MP1] r_PTAU r_PTAU VDD
+    sized $pfet [dict get $replica MP3] r_PB r_PB VDD
+    sized $pfet [dict get $replica MP4] r_TAIL r_PB VDD
+    sized $pfet [dict get $replica MP5] VG r_PB VDD
     group_end p VDD
 }
 
-# INTEGRATOR
-# Input pair as units of pair_nf fingers in ABBA order, with a dummy at each end.
-set pair_w 10
-set pair_l 0.8
-set pair_nf 5
-set pair_order {A B B A A B B A A B B A A B B A A B B A}
-set tail_w 10
-set tail_nf 22
-set fold_l 2
-set fold_w 16.455
-set fold_nf 22
-set fold2_w 17
-set fold2_nf 10
-set cascode_w 16
-set cascode_l 0.5
-set cascode_nf 8
-set fold_source_w 12
-set fold_source_nf 16
-set output_p_w 10
-set output_p_nf 80
-set output_n_w 5
-set output_n_nf 32
-set mirror_n_w 10
-set mirror_n_l 4
-set mirror_n_nf 10
-set cascode_n_w 10
-set cascode_n_l 0.35
-set cascode_n_nf 12
-set replica_p_w 13.75
-set replica_p_nf 4
-
+# INTEGRATOR ROWS
 proc row_input_pair {} {
-    global pfet_lvt pair_w pair_l pair_nf pair_order
+    global pfet_lvt integrator pair_order pair_dummy
     group_begin
-    fet $pfet_lvt $pair_w $pair_l 2 VDD VDD VDD
+    sized $pfet_lvt $pair_dummy VDD VDD VDD
     foreach unit $pair_order {
         if {$unit eq "A"} {
-            fet $pfet_lvt $pair_w $pair_l $pair_nf a_F1 SUM a_TAIL
+            sized $pfet_lvt [dict get $integrator M1] a_F1 SUM a_TAIL
         } else {
-            fet $pfet_lvt $pair_w $pair_l $pair_nf a_F2 VPLUS a_TAIL
+            sized $pfet_lvt [dict get $integrator M2] a_F2 VPLUS a_TAIL
         }
     }
-    fet $pfet_lvt $pair_w $pair_l 2 VDD VDD VDD
+    sized $pfet_lvt $pair_dummy VDD VDD VDD
     group_end p VDD
 }
 
 proc row_integrator_bias_p {} {
-    global pfet_lvt tail_w tail_nf
+    global pfet_lvt integrator
     group_begin
-    fet $pfet_lvt $tail_w 1 $tail_nf a_TAIL a_PB VDD
-    fet $pfet_lvt 4 1 1 a_PB a_PB VDD
-    fet $pfet_lvt 4 1 1 a_NBC a_PB VDD
-    fet $pfet_lvt 16 1 1 a_PBL a_PBL VDD
-    fet $pfet_lvt 0.6 1 1 a_PBC a_PBC VDD
-    fet $pfet_lvt 2.5 1 1 a_PBF a_PBF VDD
-    fet $pfet_lvt 16 1 2 a_VBN2 a_PBL VDD
+    sized $pfet_lvt [dict get $integrator MT] a_TAIL a_PB VDD
+    sized $pfet_lvt [dict get $integrator MPB1] a_PB a_PB VDD
+    sized $pfet_lvt [dict get $integrator MPB2] a_NBC a_PB VDD
+    sized $pfet_lvt [dict get $integrator MPBL] a_PBL a_PBL VDD
+    sized $pfet_lvt [dict get $integrator MPBC] a_PBC a_PBC VDD
+    sized $pfet_lvt [dict get $integrator MPBF] a_PBF a_PBF VDD
+    sized $pfet_lvt [dict get $integrator MPB3] a_VBN2 a_PBL VDD
     group_end p VDD
 }
 
 proc row_integrator_fold_p {} {
-    global pfet_lvt fold_l fold_w fold_nf fold2_w fold2_nf fold_source_w fold_source_nf
+    global pfet_lvt integrator
     group_begin
-    fet $pfet_lvt $fold_w $fold_l $fold_nf a_E1 a_PBL VDD
-    fet $pfet_lvt $fold2_w $fold_l $fold2_nf a_E2 a_PBL VDD
-    fet $pfet_lvt $fold_source_w $fold_l $fold_source_nf a_EF a_PBL VDD
+    sized $pfet_lvt [dict get $integrator MP1] a_E1 a_PBL VDD
+    sized $pfet_lvt [dict get $integrator MP2] a_E2 a_PBL VDD
+    sized $pfet_lvt [dict get $integrator MPF] a_EF a_PBL VDD
     group_end p VDD
 }
 
 proc row_integrator_cascode_p {} {
-    global pfet_lvt cascode_w cascode_l cascode_nf fold_source_w fold_source_nf replica_p_w replica_p_nf
+    global pfet_lvt integrator
     group_begin
-    fet $pfet_lvt $cascode_w $cascode_l $cascode_nf a_D1 a_PBC a_E1
-    fet $pfet_lvt $cascode_w $cascode_l $cascode_nf a_GN a_PBC a_E2
-    fet $pfet_lvt $fold_source_w 1 $fold_source_nf a_GP a_PBF a_EF
-    fet $pfet_lvt $replica_p_w 1 $replica_p_nf a_RP a_RP VDD
+    sized $pfet_lvt [dict get $integrator MPC1] a_D1 a_PBC a_E1
+    sized $pfet_lvt [dict get $integrator MPC2] a_GN a_PBC a_E2
+    sized $pfet_lvt [dict get $integrator MPFC] a_GP a_PBF a_EF
+    sized $pfet_lvt [dict get $integrator MPOR] a_RP a_RP VDD
     group_end p VDD
-    # Class-AB pair halves with the body on the source
+    # Class-AB devices with the body on the source, each in its own well
     group_begin
-    fet $pfet_lvt 8 0.35 4 a_GN a_VBP2 a_GP
+    sized $pfet_lvt [dict get $integrator MFP] a_GN a_VBP2 a_GP
     group_end p a_GP
     group_begin
-    fet $pfet_lvt 10 0.35 2 a_VBP2 a_VBP2 a_RP
+    sized $pfet_lvt [dict get $integrator MFPR] a_VBP2 a_VBP2 a_RP
     group_end p a_RP
 }
 
 proc row_integrator_output_p {} {
-    global pfet_lvt output_p_w output_p_nf
+    global pfet_lvt integrator
     group_begin
-    fet $pfet_lvt $output_p_w 1 $output_p_nf INT a_GP VDD
+    sized $pfet_lvt [dict get $integrator MPO] INT a_GP VDD
     group_end p VDD
 }
 
 proc row_integrator_fold_n {} {
-    global nfet mirror_n_w mirror_n_l mirror_n_nf
+    global nfet integrator
     group_begin
-    fet $nfet $mirror_n_w $mirror_n_l $mirror_n_nf a_F1 a_D1 VSS
-    fet $nfet $mirror_n_w $mirror_n_l $mirror_n_nf a_F2 a_D1 VSS
+    sized $nfet [dict get $integrator MN1] a_F1 a_D1 VSS
+    sized $nfet [dict get $integrator MN2] a_F2 a_D1 VSS
     group_end n VSS
 }
 
 proc row_integrator_n {} {
-    global nfet nfet_lvt cascode_n_w cascode_n_l cascode_n_nf output_n_w output_n_nf
+    global nfet nfet_lvt integrator
     group_begin
-    fet $nfet $cascode_n_w $cascode_n_l $cascode_n_nf a_D1 a_NBC a_F1
-    fet $nfet $cascode_n_w $cascode_n_l $cascode_n_nf a_GN a_NBC a_F2
-    fet $nfet_lvt $output_n_w 1 $output_n_nf INT a_GN VSS
-    fet $nfet_lvt 4 0.25 4 a_GP a_VBN2 a_GN
-    fet $nfet_lvt 5 0.25 2 a_VBN2 a_VBN2 a_RN
-    fet $nfet_lvt 5 1 1 a_RN a_RN VSS
-    fet $nfet 0.6 2 1 a_NBC a_NBC VSS
-    fet $nfet 4 3 1 IB_INT IB_INT VSS
-    fet $nfet 4 3 1 a_PB IB_INT VSS
-    fet $nfet 4 3 1 a_PBL IB_INT VSS
-    fet $nfet 4 3 1 a_PBC IB_INT VSS
-    fet $nfet 4 3 1 a_PBF IB_INT VSS
-    fet $nfet 4 3 2 a_VBP2 IB_INT VSS
+    sized $nfet [dict get $integrator MC1] a_D1 a_NBC a_F1
+    sized $nfet [dict get $integrator MC2] a_GN a_NBC a_F2
+    sized $nfet_lvt [dict get $integrator MNO] INT a_GN VSS
+    sized $nfet_lvt [dict get $integrator MFN] a_GP a_VBN2 a_GN
+    sized $nfet_lvt [dict get $integrator MFNR] a_VBN2 a_VBN2 a_RN
+    sized $nfet_lvt [dict get $integrator MNOR] a_RN a_RN VSS
+    sized $nfet [dict get $integrator MBC] a_NBC a_NBC VSS
+    sized $nfet [dict get $integrator MB0] IB_INT IB_INT VSS
+    sized $nfet [dict get $integrator MB1] a_PB IB_INT VSS
+    sized $nfet [dict get $integrator MB5] a_PBL IB_INT VSS
+    sized $nfet [dict get $integrator MB2] a_PBC IB_INT VSS
+    sized $nfet [dict get $integrator MB4] a_PBF IB_INT VSS
+    sized $nfet [dict get $integrator MB3] a_VBP2 IB_INT VSS
     group_end n VSS
 }
 
-# MIM UNITS
-# Feedback array: Cf, C_boot and C_lg share one array inside a ring of dummies.
-# The integrator's compensation units and the replica's Cc form a second block.
-set feedback_array {
-    {D D D D D D D D D}
-    {D {SUM INT} {SUM INT} {SUM INT} {LG INT} {SUM INT} {SUM INT} {SUM INT} D}
-    {D {SUM INT} {SUM INT} {LG VSS} {LG INT} D {SUM INT} {SUM INT} D}
-    {D D D D D D D D D}
+# MIM UNIT ARRAYS
+# Feedback array: C_boot and C_lg take the places nearest the centre and Cf the
+# rest, a spare place holds a dummy, and a ring of dummies surrounds it all.
+proc feedback_array {cf cboot clg columns} {
+    set count [expr {$cf + $cboot + $clg}]
+    set rows [expr {($count + $columns - 1) / $columns}]
+    set places {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set distance [expr {(2 * $row - $rows + 1) ** 2 + (2 * $column - $columns + 1) ** 2}]
+            lappend places [list $distance $row $column]
+        }
+    }
+    set units [concat [lrepeat $cboot {LG INT}] [lrepeat $clg {LG VSS}] [lrepeat $cf {SUM INT}]]
+    set grid [lrepeat $rows [lrepeat $columns D]]
+    foreach place [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $places]]] \
+            unit [concat $units [lrepeat [expr {$rows * $columns - $count}] D]] {
+        lset grid [lindex $place 1] [lindex $place 2] $unit
+    }
+    set ring [lrepeat [expr {$columns + 2}] D]
+    set array [list $ring]
+    foreach row $grid {
+        lappend array [concat D [list {*}$row] D]
+    }
+    lappend array $ring
+    return $array
 }
-set compensation_block {
-    {{a_GP a_CM} {a_GP a_CM} {INT a_CM} {INT a_CM} {INT a_CM}}
-    {{INT a_CM} {INT a_CM} {INT a_CM} {INT a_CM} {INT a_CM}}
-    {{INT a_CM} {INT a_CM} {a_GN a_CM} {a_GN a_CM} {r_X VG}}
+
+# Compensation block: the integrator's Miller and class-AB units and the
+# replica's Cc, five to a row.
+proc compensation_block {cc1 cc2 cc} {
+    set units [concat [lrepeat $cc2 {a_GP a_CM}] [lrepeat $cc1 {INT a_CM}] \
+                   [lrepeat $cc2 {a_GN a_CM}] [lrepeat $cc {r_X VG}]]
+    set rows {}
+    for {set index 0} {$index < [llength $units]} {incr index 5} {
+        lappend rows [lrange $units $index [expr {$index + 4}]]
+    }
+    return $rows
 }
+
+set feedback_array [feedback_array $cf_units $cboot_units $clg_units 7]
+set compensation_block [compensation_block $cc1_units $cc2_units $replica_cc_units]
 
 # ASSEMBLY
 set rows {
@@ -833,5 +886,5 @@ select top cell
 port makeall
 writeall force ilmint_core
 gds write [file join $out ilmint_core.gds]
-puts "ilmint_core: [llength $rows] rows, [dict size $trunk_x] trunks, extent $extent"
+puts "ilmint_core: [llength $rows] rows, [dict size $trunk_x] trunks"
 quit -noprompt
