@@ -6,7 +6,6 @@ file mkdir $work
 foreach stale [glob -nocomplain -directory $work *.mag] {file delete $stale}
 cd $work
 drc off
-snap internal
 load ilmint_core -force
 
 # Every shape goes through rect, so a row can first be built dry to learn its size
@@ -102,7 +101,6 @@ proc device_cell {generator args} {
     set strips {}
     set top {}
     set bottom {}
-    set heads {}
     set bounds {}
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
@@ -120,7 +118,6 @@ proc device_cell {generator args} {
                             [expr {max($r, $c)}] [expr {max($s, $d)}]]
         }
         if {$layer ne "viali"} continue
-        lappend heads [list $a $b $c $d]
         if {$b < 0 && $d > 0} {
             lappend strips [list [expr {($a + $c) / 2.0}] $b $d]
         } elseif {$b >= 0} {
@@ -129,7 +126,7 @@ proc device_cell {generator args} {
             lappend bottom [list $a $b $c $d]
         }
     }
-    set geometry [dict create name $name bounds $bounds heads $heads \
+    set geometry [dict create name $name bounds $bounds \
                       strips [lsort -real -index 0 $strips] top $top bottom $bottom]
     dict set cells $key $geometry
     return $geometry
@@ -141,7 +138,6 @@ proc place {geometry x y} {
     grow_extent [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]
     set name [dict get $geometry name]
     if {$drawing} {
-        box values [um $x] [um [expr {$y + $yoffset}]] [um $x] [um [expr {$y + $yoffset}]]
         getcell $name child 0 0 parent [um $x] [um [expr {$y + $yoffset}]]
     }
 }
@@ -258,7 +254,6 @@ proc group_end {kind body} {
         set diffusion psd
         set contact psc
     }
-    set inset [expr {$ring_width - 0.2}]
     set sides [list \
         [list $x1 $y1 $x2 [expr {$y1 + $ring_width}]] \
         [list $x1 [expr {$y2 - $ring_width}] $x2 $y2] \
@@ -269,21 +264,14 @@ proc group_end {kind body} {
     }
     foreach side $sides {
         lassign $side a b c d
-        set horizontal [expr {($c - $a) > ($d - $b)}]
-        if {$horizontal} {
-            rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-            rect mcon [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-        } else {
-            rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-            rect mcon [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-        }
+        rect $contact [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
+        rect mcon [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
     }
     set pin_x [expr {$x1 + 0.3}]
     via1 $pin_x [expr {$y1 + 0.3}]
     rect m2 [expr {$pin_x - 0.2}] [expr {$y1 - 0.5}] [expr {$pin_x + 0.2}] [expr {$y1 + 0.3}]
     via2 $pin_x [expr {$y1 - 0.5}]
     add_pin $body $pin_x [expr {$y1 - 0.5}]
-    set inner $extent
     set extent $group_saved
     grow_extent $x1 [expr {$y1 - 0.8}] $x2 [expr {$y2 + 0.3}]
     set cursor [expr {$x2 + 2.0}]
@@ -294,6 +282,8 @@ proc group_end {kind body} {
 # heads. An even count leaves both ends at the top.
 proc resistor_chain {w l segments pitch end_a end_b} {
     global cursor
+    # No sized res_high_po cell is 2 um wide (RM): the 0.35 um generator draws it
+    # with its width limit raised.
     set options [list w $w l $l guard 0]
     if {$w > 0.35} {lappend options wmax $w}
     set geometry [device_cell sky130_fd_pr__res_high_po_0p35 {*}$options]
@@ -345,7 +335,7 @@ proc resistor_chain {w l segments pitch end_a end_b} {
 # gap below the row, reached by via4 on a pad that widens the strip bringing each
 # bottom plate up to m4 and reaches into the gap. No line crosses a plate of
 # another net's bottom, which keeps wiring out of Cf.
-set mim_side 30
+set mim_side 30                         ;# the plate offsets below are this unit's
 set mim_pitch_x 36.0
 set mim_pitch_y 38.0
 set mim_slots {10.2 6.8 3.4 0.0 -3.4 -6.8 -10.2}
@@ -447,7 +437,7 @@ proc channel {row_pins top} {
         if {[dict exists $trunk_x $net]} {
             set low [dict get $trunk_x $net]
         } elseif {$low == $high} {
-            puts stderr "warning: $net has one pin in its row and no trunk"
+            error "$net has one pin in its row and no trunk"
         }
         lappend order [list $net $low $high]
     }
