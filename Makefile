@@ -6,6 +6,7 @@ CONFIG := signoff/ilmint.toml
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_CHILDREN := ilmint_integrator ilmint_feedback ilmint_replica
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 
 .PHONY: all netlists layout layout-picture test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
         crossings clean
@@ -28,8 +29,10 @@ test:
 # LAYOUT
 layout: build/layout/ilmint_core.gds build/layout/ilmint_core.spice
 
+# Magic exits 0 even when the script stops on an error, so the last line it prints is checked.
 build/layout/ilmint_core.gds: layout/ilmint_core.tcl
 	@mkdir -p $(@D)
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 \
 	  || { tail -n 20 build/layout/magic.log; exit 1; }
 	@grep -q '^ilmint_core: ' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
