@@ -330,11 +330,9 @@ proc resistor_chain {w l segments pitch end_a end_b} {
 }
 
 # MIM ARRAYS
-# Units on a fixed pitch. A row's top-plate nets run on m5 lines across the row,
-# reached by via4 on each top plate. Its bottom-plate nets run on m5 lines in the
-# gap below the row, reached by via4 on a pad that widens the strip bringing each
-# bottom plate up to m4 and reaches into the gap. No line crosses a plate of
-# another net's bottom, which keeps wiring out of Cf.
+# Top-plate nets run on m5 lines over the row and bottom-plate nets on m5 lines in
+# the gap below it, so INT never crosses a Cf top plate. A bottom plate reaches its
+# line through the generator's m4 strip, widened into the gap.
 set mim_side 30                         ;# the plate offsets below are this unit's
 set mim_pitch_x 36.0
 set mim_pitch_y 38.0
@@ -798,7 +796,7 @@ set rows {
 }
 set ports {SUM INT VPLUS VCM VTAU IB_INT IB_REP VDD VSS}
 
-# Dry run: pins and extents of every row
+# Dry run of every row
 set row_shapes [dict create]
 foreach row $rows {
     set pins {}
@@ -833,7 +831,7 @@ foreach net [lsort [dict keys $use_count]] {
     }
 }
 
-# Drawing
+# Blocks, rows and channels from the top down
 set drawing 1
 set yoffset 0.0
 set extent {}
