@@ -4,6 +4,9 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/ilmint.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_CHILDREN := ilmint_integrator ilmint_feedback ilmint_replica
+PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 
 # PYTHON ENVIRONMENT
 # Every target that runs Python or signoff's post scripts runs from this venv, so
@@ -13,7 +16,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists venv test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
+.PHONY: all netlists venv layout layout-picture test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
         crossings clean
 
 all: netlists
@@ -38,8 +41,32 @@ $(VENV)/ready: requirements.txt
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# LAYOUT
+layout: build/layout/ilmint_core.gds build/layout/ilmint_core.spice
+
+# Magic exits 0 even when the script stops on an error, so the last line it prints is checked.
+build/layout/ilmint_core.gds: layout/ilmint_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/magic.log; exit 1; }
+	@grep -q '^ilmint_core: ' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
+
+# LVS reference. The schematics still carry their wire loads and the MIM bottom-plate
+# estimates as ideal capacitors, which the layout now supplies by extraction and which
+# LVS would refuse as ideal elements, so every element whose name starts with C goes.
+build/layout/ilmint_core.spice: spice/ilmint_core.spice $(CORE_CHILDREN:%=build/xschem/%.spice)
+	@mkdir -p $(@D)
+	cat $^ | sed -e '/^[Cc]/d' > $@
+
+layout-picture: doc/ilmint_core.png
+
+# Generated from the GDS by layout/picture.py
+doc/ilmint_core.png: build/layout/ilmint_core.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py $< $@ 480 800
+
 # Every configuration runs whole, and the target fails at the end if any failed.
-signoff: netlists venv
+signoff: netlists layout venv
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 sim: netlists venv
