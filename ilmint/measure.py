@@ -83,6 +83,44 @@ def peak_excursion(signal, baseline):
     return float(excursion[int(np.argmax(np.abs(excursion)))])
 
 
+def largest_departure(time, signal, rest, start, stop):
+    """Largest |signal - rest| over start to stop, both ends included."""
+    t, v = _series(time, signal, "departure")
+    if not math.isfinite(float(rest)):
+        raise MeasureError("departure: the rest level is not finite")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("departure: the window lies outside the record")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("departure: fewer than two samples in the window")
+    return float(np.max(np.abs(v[inside].astype(float) - float(rest))))
+
+
+# PAIR STEERING
+
+def pair_steering(time, drain_one, drain_two, tail, start, stop):
+    """Largest |I1 - I2| / |I_tail| of a differential pair over start to stop.
+
+    Each sample is divided by the tail current of the same instant. The tail must
+    keep one sign and not vanish, and neither drain may carry more than the tail.
+    """
+    t, one = _series(time, drain_one, "steering")
+    _, two = _series(time, drain_two, "steering")
+    _, bias = _series(time, tail, "steering")
+    if not t[0] <= start < stop <= t[-1]:
+        raise MeasureError("steering: the window lies outside the record")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("steering: fewer than two samples in the window")
+    one, two, bias = (np.asarray(x[inside], dtype=float) for x in (one, two, bias))
+    if not (np.all(bias > 0) or np.all(bias < 0)):
+        raise MeasureError("steering: the tail current vanishes or changes sign")
+    magnitude = np.abs(bias)
+    if np.any(np.abs(one) > 1.05 * magnitude) or np.any(np.abs(two) > 1.05 * magnitude):
+        raise MeasureError("steering: a drain carries more than the tail")
+    return float(np.max(np.abs(one - two) / magnitude))
+
+
 # DECAY
 
 def decay_tau(time, signal, baseline, upper=0.8, lower=0.2):

@@ -27,6 +27,7 @@ VG_HEADROOM_V = 0.2
 NOISE_BAND_HZ = (1e4, 1e8)
 TAU_CENTRE_US = 2.0
 SETTLE_V = 0.001
+PAIR_WINDOW_S = 1e-6
 
 
 class Report:
@@ -157,6 +158,23 @@ def fullscale(folder, report):
     report.attempt("rise_ns", lambda: 1e9 * measure.rise_time(t, vint, baseline=op["int"]))
     report.attempt("x1_swing_v", lambda: -measure.peak_excursion(column(fine, "v(x1)", fine_path), op["x1"]))
     report.attempt("int_swing_v", lambda: measure.peak_excursion(vint, op["int"]))
+
+    def sum_excursion():
+        if "sum" not in op:
+            raise MeasureError("op.txt: no SUM rest level")
+        return 1e3 * measure.largest_departure(
+            t, column(fine, "v(xch.sum)", fine_path), op["sum"], t[0], PAIR_WINDOW_S)
+
+    def steering():
+        pair_path = os.path.join(folder, "pair.txt")
+        pair = read_table(pair_path)
+        return 100.0 * measure.pair_steering(
+            column(pair, "time", pair_path), column(pair, "pair_one", pair_path),
+            column(pair, "pair_two", pair_path), column(pair, "pair_tail", pair_path),
+            t[0], PAIR_WINDOW_S)
+
+    report.attempt("sum_excursion_mv", sum_excursion)
+    report.attempt("pair_steering_pct", steering)
 
     def recovery():
         small_path = os.path.join(folder, "small.txt")

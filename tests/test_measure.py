@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from ilmint.measure import (MeasureError, band_noise_rms, best_fit_inl, decay_tau, integrate,
-                            peak_excursion, phase_margin, return_ratio_injection,
-                            return_ratio_reference, rise_time, worst_from_centre, x8_recovery)
+                            largest_departure, pair_steering, peak_excursion, phase_margin,
+                            return_ratio_injection, return_ratio_reference, rise_time,
+                            worst_from_centre, x8_recovery)
 
 
 # INL
@@ -67,6 +68,114 @@ def test_rise_needs_an_edge_in_the_record():
 def test_peak_excursion_sign():
     assert peak_excursion([1.3, 1.0, 0.5, 0.9], 1.3) == pytest.approx(-0.8)
     assert peak_excursion([0.3, 0.9, 1.1, 0.5], 0.3) == pytest.approx(0.8)
+
+
+# SUMMING NODE DEPARTURE
+
+def _dip(t, centre, depth):
+    return depth * np.exp(-((t - centre) ** 2) / (2 * (10e-9) ** 2))
+
+
+def test_departure_of_a_dip():
+    t = np.linspace(0, 1e-6, 10001)
+    v = 0.3 - _dip(t, 60e-9, 0.082)
+    assert largest_departure(t, v, 0.3, 0, 1e-6) == pytest.approx(0.082, rel=1e-6)
+
+
+def test_departure_takes_the_worst_side_in_both_orders():
+    t = np.linspace(0, 1e-6, 10001)
+    down_first = 0.3 - _dip(t, 60e-9, 0.040) + _dip(t, 400e-9, 0.020)
+    up_first = 0.3 + _dip(t, 60e-9, 0.020) - _dip(t, 400e-9, 0.040)
+    assert largest_departure(t, down_first, 0.3, 0, 1e-6) == pytest.approx(0.040, rel=1e-6)
+    assert largest_departure(t, up_first, 0.3, 0, 1e-6) == pytest.approx(0.040, rel=1e-6)
+
+
+def test_departure_is_from_the_rest_level():
+    t = np.linspace(0, 1e-6, 10001)
+    v = 0.3 - _dip(t, 60e-9, 0.050)
+    assert largest_departure(t, v, 0.31, 0, 1e-6) == pytest.approx(0.060, rel=1e-6)
+
+
+def test_departure_ignores_what_lies_outside_the_window():
+    t = np.linspace(0, 2e-6, 20001)
+    v = 0.3 - _dip(t, 60e-9, 0.030) - _dip(t, 1.5e-6, 0.090)
+    assert largest_departure(t, v, 0.3, 0, 1e-6) == pytest.approx(0.030, rel=1e-6)
+
+
+def test_departure_refuses_bad_input():
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(MeasureError):
+        largest_departure(t, np.full(11, 0.3), 0.3, 0, 2e-6)
+    with pytest.raises(MeasureError):
+        largest_departure(t, np.full(10, 0.3), 0.3, 0, 1e-6)
+    with pytest.raises(MeasureError):
+        largest_departure(t, np.where(t > 0.5e-6, np.nan, 0.3), 0.3, 0, 1e-6)
+    with pytest.raises(MeasureError):
+        largest_departure(t, np.full(11, 0.3), float("nan"), 0, 1e-6)
+
+
+# PAIR STEERING
+
+def _pair(t, share, tail=0.55e-3, centre=60e-9):
+    """Drain currents that steer share of the tail towards the first device at the peak."""
+    steer = share * tail * np.exp(-((t - centre) ** 2) / (2 * (10e-9) ** 2))
+    return tail / 2 + steer / 2, tail / 2 - steer / 2, np.full_like(t, tail)
+
+
+def test_steering_known_answer():
+    t = np.linspace(0, 1e-6, 10001)
+    assert pair_steering(t, *_pair(t, 0.49), 0, 1e-6) == pytest.approx(0.49, rel=1e-6)
+
+
+def test_steering_is_the_same_either_way_round():
+    t = np.linspace(0, 1e-6, 10001)
+    one, two, tail = _pair(t, 0.30)
+    assert pair_steering(t, one, two, tail, 0, 1e-6) == pytest.approx(0.30, rel=1e-6)
+    assert pair_steering(t, two, one, tail, 0, 1e-6) == pytest.approx(0.30, rel=1e-6)
+
+
+def test_steering_divides_by_the_tail_of_the_same_instant():
+    # 304 uA steered of a tail that has risen to 0.57 mA, not of its 0.55 mA rest
+    t = np.linspace(0, 1e-6, 10001)
+    tail = np.where(t > 30e-9, 0.57e-3, 0.55e-3)
+    one = np.where((t > 50e-9) & (t < 70e-9), 437e-6, tail / 2)
+    two = tail - one
+    assert pair_steering(t, one, two, tail, 0, 1e-6) == pytest.approx(304 / 570, rel=1e-6)
+
+
+def test_steering_takes_the_worst_in_both_orders():
+    t = np.linspace(0, 1e-6, 10001)
+    first = _pair(t, 0.45, centre=60e-9)
+    second = _pair(t, -0.20, centre=500e-9)
+    early = [a + b - c for a, b, c in zip(first, second, _pair(t, 0.0))]
+    first = _pair(t, -0.20, centre=60e-9)
+    second = _pair(t, 0.45, centre=500e-9)
+    late = [a + b - c for a, b, c in zip(first, second, _pair(t, 0.0))]
+    assert pair_steering(t, *early, 0, 1e-6) == pytest.approx(0.45, rel=1e-6)
+    assert pair_steering(t, *late, 0, 1e-6) == pytest.approx(0.45, rel=1e-6)
+
+
+def test_steering_with_the_tail_read_as_negative():
+    t = np.linspace(0, 1e-6, 10001)
+    one, two, tail = _pair(t, 0.40)
+    assert pair_steering(t, -one, -two, -tail, 0, 1e-6) == pytest.approx(0.40, rel=1e-6)
+
+
+def test_steering_refuses_bad_input():
+    t = np.linspace(0, 1e-6, 101)
+    one, two, tail = _pair(t, 0.40)
+    with pytest.raises(MeasureError):
+        pair_steering(t, one, two, np.zeros_like(t), 0, 1e-6)
+    with pytest.raises(MeasureError):
+        pair_steering(t, one, two, np.where(t > 0.5e-6, -tail, tail), 0, 1e-6)
+    with pytest.raises(MeasureError):
+        pair_steering(t, one, tail, one, 0, 1e-6)
+    with pytest.raises(MeasureError):
+        pair_steering(t, one[:-1], two, tail, 0, 1e-6)
+    with pytest.raises(MeasureError):
+        pair_steering(t, np.where(t > 0.5e-6, np.inf, one), two, tail, 0, 1e-6)
+    with pytest.raises(MeasureError):
+        pair_steering(t, one, two, tail, 0, 2e-6)
 
 
 # TAU
