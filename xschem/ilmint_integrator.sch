@@ -27,37 +27,37 @@ C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 620 30 0 0 {name=l11 lab=PB}
 C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-T {tail bias diode, MT is 55x} 640 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MT L=1 W=220 nf=22 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tail bias diode, MT is 90x} 640 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MT L=1 W=360 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 880 0 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 920 30 0 0 {name=l15 lab=TAIL}
 C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-T {tail 0.55 mA, slew for the full-scale pulse} 940 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M1 L=0.8 W=500 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {tail 0.87 mA, holds full-scale pair steering near 40%} 940 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M1 L=1 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=TAIL}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=INN}
 C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=F1}
 C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {input pair, 0.55 mV Avt, body to VDD for fold headroom} 1240 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M2 L=0.8 W=500 nf=50 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {input pair, gm/Id 8.5 so the larger tail keeps f_t, 0.70 mV sigma, body to VDD} 1240 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M2 L=1 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=TAIL}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=INP}
 C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=F2}
 C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {input pair, 0.55 mV Avt, body to VDD for fold headroom} 1540 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MN1 L=4 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+T {input pair, gm/Id 8.5 so the larger tail keeps f_t, 0.70 mV sigma, body to VDD} 1540 -70 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MN1 L=4 W=165 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 0 {name=l25 lab=F1}
 C {lab_pin.sym} -20 250 0 0 {name=l26 lab=D1}
 C {lab_pin.sym} 20 280 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 250 0 0 {name=l28 lab=VSS}
-T {fold mirror 1:1, L=4 for 1/f noise, area sets the D1 pole} 40 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=MN2 L=4 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+T {fold mirror 1:1 at 0.58 mA, L=4 for 1/f noise, W for F1 headroom} 40 180 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=MN2 L=4 W=165 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 220 0 0 {name=l29 lab=F2}
 C {lab_pin.sym} 280 250 0 0 {name=l30 lab=D1}
 C {lab_pin.sym} 320 280 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 320 250 0 0 {name=l32 lab=VSS}
-T {fold mirror 1:1, L=4 for 1/f noise, area sets the D1 pole} 340 180 0 0 0.18 0.18 {}
+T {fold mirror 1:1 at 0.58 mA, L=4 for 1/f noise, W for F2 headroom} 340 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MC1 L=0.35 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 220 0 0 {name=l33 lab=D1}
 C {lab_pin.sym} 580 250 0 0 {name=l34 lab=NBC}
@@ -70,18 +70,18 @@ C {lab_pin.sym} 880 250 0 0 {name=l38 lab=NBC}
 C {lab_pin.sym} 920 280 0 0 {name=l39 lab=F2}
 C {lab_pin.sym} 920 250 0 0 {name=l40 lab=VSS}
 T {NMOS cascode, short L keeps the fold pole high} 940 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MP1 L=2 W=362 nf=22 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MP1 L=2 W=532 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1180 250 0 0 {name=l42 lab=PBL}
 C {lab_pin.sym} 1220 280 0 0 {name=l43 lab=E1}
 C {lab_pin.sym} 1220 250 0 0 {name=l44 lab=VDD}
 T {fold source, MP2 plus the class-AB branch so PBL noise cancels} 1240 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 250 0 0 {name=MP2 L=2 W=170 nf=10 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 250 0 0 {name=MP2 L=2 W=340 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1480 250 0 0 {name=l46 lab=PBL}
 C {lab_pin.sym} 1520 280 0 0 {name=l47 lab=E2}
 C {lab_pin.sym} 1520 250 0 0 {name=l48 lab=VDD}
-T {fold source 50 uA, L=2 for low gm and 1/f noise} 1540 180 0 0 0.18 0.18 {}
+T {fold source 95 uA keeps MC2 on while INT is stopped after full scale, L=2 for 1/f noise} 1540 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MPC1 L=0.5 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l49 lab=E1}
 C {lab_pin.sym} -20 500 0 0 {name=l50 lab=PBC}
