@@ -172,6 +172,63 @@ def test_ratio_post_reads_both_outputs(tmp_path):
     assert float(figures["x8_x1"]) == pytest.approx(8.08, rel=1e-4)
 
 
+def _fullscale_run(folder, pair=True, sum_rest=True):
+    with open(folder / "op.txt", "w") as handle:
+        handle.write("int 0.3\nvcm 0.3\nvg 1.2\nx1 1.30\nx8 1.30\nvdd 1.8\n")
+        if sum_rest:
+            handle.write("sum 0.301\n")
+    with open(folder / "network.txt", "w") as handle:
+        handle.write("copy_current 2e-3\ncopy_tap 0.8\n")
+    with open(folder / "run.log", "w") as handle:
+        handle.write("clean\n")
+    t = np.linspace(0, 1e-6, 10001)
+    dip = np.exp(-((t - 60e-9) ** 2) / (2 * (10e-9) ** 2))
+    shape = np.clip((t - 40e-9) / 40e-9, 0, 1)
+    _write_table(folder / "fine.txt",
+                 ["time", "v(in)", "v(xch.sum)", "v(xch.xnet.tap)", "v(xch.int)", "v(x1)", "v(x8)",
+                  "i(vpmt_probe)", "i(vterm_probe)"],
+                 [t, 0.3 - 0.1 * dip, 0.301 - 0.064 * dip, 0.3 - 0.08 * dip, 0.3 + 0.8 * shape,
+                  1.3 - 0.8 * shape, 1.3 - 0.8 * shape, 10e-3 * dip, 9e-3 * dip])
+    if pair:
+        _write_table(folder / "pair.txt", ["time", "pair_one", "pair_two", "pair_tail"],
+                     [t, 0.435e-3 + 0.15e-3 * dip, 0.435e-3 - 0.15e-3 * dip, np.full_like(t, 0.87e-3)])
+
+
+def _fullscale_figures(folder):
+    out = io.StringIO()
+    report = post.Report(out)
+    post.fullscale(str(folder), report)
+    return dict(line.split(" = ") for line in out.getvalue().splitlines()), report.failed
+
+
+def test_fullscale_post_gives_steering_and_excursion(tmp_path):
+    _fullscale_run(tmp_path)
+    figures, _ = _fullscale_figures(tmp_path)
+    assert float(figures["pair_steering_pct"]) == pytest.approx(100 * 0.30 / 0.87, rel=1e-4)
+    assert float(figures["sum_excursion_mv"]) == pytest.approx(64.0, rel=1e-4)
+
+
+def test_fullscale_post_without_pair_currents(tmp_path):
+    _fullscale_run(tmp_path, pair=False)
+    figures, failed = _fullscale_figures(tmp_path)
+    assert "pair_steering_pct" not in figures and "pair_steering_pct" in failed
+    assert "sum_excursion_mv" in figures
+
+
+def test_fullscale_post_with_garbled_pair_currents(tmp_path):
+    _fullscale_run(tmp_path)
+    with open(tmp_path / "pair.txt", "a") as handle:
+        handle.write("1.1e-6 4.3e-4 oops 8.7e-4\n")
+    figures, failed = _fullscale_figures(tmp_path)
+    assert "pair_steering_pct" not in figures and "pair_steering_pct" in failed
+
+
+def test_fullscale_post_without_the_sum_rest_level(tmp_path):
+    _fullscale_run(tmp_path, sum_rest=False)
+    figures, failed = _fullscale_figures(tmp_path)
+    assert "sum_excursion_mv" not in figures and "sum_excursion_mv" in failed
+
+
 def test_post_without_a_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["ratio"]) == 2

@@ -81,7 +81,7 @@ C {lab_pin.sym} 1520 220 0 0 {name=l45 lab=VDD}
 C {lab_pin.sym} 1480 250 0 0 {name=l46 lab=PBL}
 C {lab_pin.sym} 1520 280 0 0 {name=l47 lab=E2}
 C {lab_pin.sym} 1520 250 0 0 {name=l48 lab=VDD}
-T {fold source 95 uA keeps MC2 on while INT is stopped after full scale, L=2 for 1/f noise} 1540 180 0 0 0.18 0.18 {}
+T {fold source 93 uA keeps MC2 on while INT is stopped after full scale, L=2 for 1/f noise} 1540 180 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MPC1 L=0.5 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l49 lab=E1}
 C {lab_pin.sym} -20 500 0 0 {name=l50 lab=PBC}

@@ -44,6 +44,22 @@ project's benches (named where they matter).
     pull-up at GN could not stop INT. It carries 50 uA.
   - Cutting the class-AB branch to 30 uA raised the output quiescent current and
     cost 5 degrees of margin. It stays at 50 uA.
+- Third pass, for the input pair's linear range at full scale. The fullscale
+  bench prints `pair_steering_pct`, the largest |I1 - I2| of the input pair over
+  the tail current of the same instant up to 1 us, and `sum_excursion_mv`, the
+  largest departure of SUM from its rest level over the same window.
+  - Pair steering of 46 to 60% at full scale (commit b12ade7): 58.5% at ff_hot
+    and 59.9% at ss, 1.62 V, 85 C with low passives. The steered current is the
+    Miller network's current, about the INT slope times 5 pF, so steering is set
+    by the tail against the compensation and hardly by the pair's gm. The tail
+    went from 0.55 to 0.87 mA and the pair from 500/0.8 to 240/1, which takes
+    gm/Id from 13.4 to 8.5 per volt and holds gm (3.7 mS) and the crossover.
+    The worst steering is now 40.1%.
+  - A 0.9 mA tail on a 300/1 pair raised gm and left the integrator 53.0
+    degrees at ss_cold. A 360/1.5 pair, for less 1/f noise, gave 54.5 degrees
+    there and saved only 0.04 mV of noise. Neither was kept.
+  - The fold mirror at 0.58 mA lost 20 mV of its saturation margin at ss_cold.
+    MN1 and MN2 went from 100/4 to 165/4, which keeps their current density.
 
 ## x1 and x8
 
@@ -92,3 +108,41 @@ project's benches (named where they matter).
 - The charge share reads 100.2% at ff_cold (run of commit c52663a). The second
   integrator of the T-network returns slightly more charge than it diverted
   within the first microsecond. The row asks only for at least 97%.
+- x1 peak INL of 0.636 %FS at ss, 1.62 V, -40 C with low passives (crossing
+  run, commit 83d591e). The full-scale point lay 1.9% above the line of the
+  smaller pulses, so the error is an expansion, and three candidates could be
+  ruled out:
+  - x1 followed INT within 0.1% at every pulse height, so x1's own swing at
+    1.37 V is not the cause.
+  - A lack of output headroom or a saturating leak would both lower the
+    full-scale point. Instead INT peaked 1.9% high and 15 ns early, and then
+    fell faster than at 5 mA, so the bootstrapped leak conducted more, not less.
+  - The charge share read 101.6% at full scale against 99.4% at 5.2 mA. SUM
+    rose 38 mV above its rest for about 30 ns after the pulse and drew the
+    extra charge. During that time the fold cascode MC2 was cut off, because
+    the pair's recovery steering (about 110 uA) exceeded MC2's rest current of
+    83 uA. GN then rose only on the 40 uA of MP2, so INT could not be stopped.
+
+  The fix is more fold current. MP2 went from 170/2 to 340/2 (93 uA at tt) and
+  MP1 from 362/2 to 532/2, so it still carries MP2 plus the class-AB branch and
+  the PBL noise still cancels. MC2 now rests at 143 uA and falls to 19 uA at
+  that crossing, SUM rises by at most 27 mV, and the INL there is 0.172 %FS.
+  The larger tail alone made the case worse (38.8% steering, but 102.4%
+  charge and 0.854 %FS), because it does not change the current that the
+  recovery asks of MC2.
+- The levers for the pair's range were weighed as follows:
+  - Spreading at the tap. R1 = 200 ohm and R2 = 250 ohm already give the
+    largest tau_s = C_tap (R1 + 50) R2 / (R_net + 50) for a 450 ohm network,
+    so only C_tap is left. For the Gaussian pulse through a single pole,
+    doubling C_tap lowers the peak current into SUM by only 18% and puts the
+    ss_hot rise near 28 ns, which gives up the 20 ns stretch. The network was
+    left as it was.
+  - A smaller Miller network raises the crossover, and the integrator had
+    57.6 degrees at ff_cold against the 55 that we design for.
+  - A larger tail with gm held, and more fold current, were taken. They cost
+    0.77 mW (3.58 to 4.35 mW at tt) and 0.16 mV of noise at ff_hot (1.09 to
+    1.25 mV), from the smaller pair area and the larger fold currents. The
+    pair's offset sigma rises from 0.55 to 0.70 mV.
+- The fullscale bench reads the pair's drain currents by device name
+  (@m.xch.xcore.xamp.xm1 and its kin). An extracted core renames its devices,
+  so the steering figure must come from a schematic run of the core.
