@@ -58,8 +58,11 @@ project's benches (named where they matter).
   - A 0.9 mA tail on a 300/1 pair raised gm and left the integrator 53.0
     degrees at ss_cold. A 360/1.5 pair, for less 1/f noise, gave 54.5 degrees
     there and saved only 0.04 mV of noise. Neither was kept.
-  - The fold mirror at 0.58 mA lost 20 mV of its saturation margin at ss_cold.
-    MN1 and MN2 went from 100/4 to 165/4, which keeps their current density.
+  - At 0.58 mA and 150/4 the fold mirror kept only 0.108 V of saturation
+    margin at ss_cold (0.127 V before). MN1 and MN2 are 165/4, which holds
+    their current density and gives 0.119 V (`make review-s4`). The tail's
+    margin there fell from 0.26 to 0.16 V, because the narrower pair needs
+    more Vsg. MB3 keeps the least margin, 0.08 V as before.
 
 ## x1 and x8
 
