@@ -34,13 +34,7 @@ echo "copy_tap $&copy_tap" >> network.txt
 
 * CHARGE, RISE AND PAIR STEERING
 * Drain currents of the integrator's input pair (M1 on SUM, M2 on VPLUS) and its tail.
-let pair_one = @m.xch.xcore.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-let pair_two = @m.xch.xcore.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-let pair_tail = @m.xch.xcore.xamp.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "sum $&v(xch.sum)" >> op.txt
-echo "pair_one $&pair_one" >> op.txt
-echo "pair_two $&pair_two" >> op.txt
-echo "pair_tail $&pair_tail" >> op.txt
 save v(in) v(xch.sum) v(xch.xnet.tap) v(xch.int) v(x1) v(x8) i(vpmt_probe) i(vterm_probe)
 save @m.xch.xcore.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xch.xcore.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
 save @m.xch.xcore.xamp.xmt.msky130_fd_pr__pfet_01v8_lvt[id] v(xch.xcore.xfb.lg)
