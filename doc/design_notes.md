@@ -149,3 +149,25 @@ project's benches (named where they matter).
 - The fullscale bench reads the pair's drain currents by device name
   (@m.xch.xcore.xamp.xm1 and its kin). An extracted core renames its devices,
   so the steering figure must come from a schematic run of the core.
+
+## Drawn core
+
+`layout/ilmint_core.tcl` places the kit's devices with Magic's own generators,
+one guard ring a device group, and draws the wires from its own size tables.
+Each row's pins drop to metal 2 tracks in a channel below the row, and nets used
+in more than one place run on metal 3 trunks at the left.
+
+- Every device shorted to the substrate in the first LVS. The ring around a
+  group was sized from the script's wires only and cut through the devices. Each
+  placed cell now adds its own outline to the group's size.
+- Metal 1 spacing of 0.125 um at MBC, a single 0.6 um finger. The generator moves
+  a narrow finger's contacts off the gate's centre line, and the vias sat on the
+  centre line. Vias now sit at each contact's own centre.
+- Metal 3 below its minimum area on trunks used once. Every trunk is now at least
+  0.6 um long.
+- Extracted INT rested at 0.24 V instead of 0.30 V. The dummy MIM units had their
+  plates tied to each other and to nothing else, the operating point had no
+  solution, and ngspice fell back to a transient one. The dummies are tied to VSS.
+- Extracted Cf about 4% high. Magic adds about 79 fF between the plates of each
+  30x30 unit to the model's value, so the swing falls by about 4% and the decay
+  constant rises by as much (2.43 us at ss_hot on the first drawn core).
