@@ -539,13 +539,13 @@ set replica {
 set replica_cc_units 1
 
 # INTEGRATOR
-# The pair is drawn as ten units of M1 and ten of M2 in ABBA order.
+# The pair is drawn as twelve units of M1 and twelve of M2 in ABBA order.
 set integrator {
-    M1   {10 0.8 5}
-    M2   {10 0.8 5}
-    MT   {10 1 22}
-    MP1  {16.455 2 22}
-    MP2  {17 2 10}
+    M1   {10 1 2}
+    M2   {10 1 2}
+    MT   {10 1 36}
+    MP1  {16.625 2 32}
+    MP2  {17 2 20}
     MPF  {12 2 16}
     MPC1 {16 0.5 8}
     MPC2 {16 0.5 8}
@@ -560,8 +560,8 @@ set integrator {
     MPBF {2.5 1 1}
     MFP  {8 0.35 4}
     MFPR {10 0.35 2}
-    MN1  {10 4 10}
-    MN2  {10 4 10}
+    MN1  {11 4 15}
+    MN2  {11 4 15}
     MC1  {10 0.35 12}
     MC2  {10 0.35 12}
     MNO  {5 1 32}
@@ -576,8 +576,8 @@ set integrator {
     MB4  {4 3 1}
     MB5  {4 3 1}
 }
-set pair_order {A B B A A B B A A B B A A B B A A B B A}
-set pair_dummy {10 0.8 2}
+set pair_order {A B B A A B B A A B B A A B B A A B B A A B B A}
+set pair_dummy {10 1 2}
 set cc1_units 10
 set cc2_units 2
 
