@@ -330,14 +330,25 @@ proc resistor_chain {w l segments pitch end_a end_b} {
 }
 
 # MIM ARRAYS
-# Top-plate nets run on m5 lines over the row and bottom-plate nets on m5 lines in
-# the gap below it, so INT never crosses a Cf top plate. A bottom plate reaches its
-# line through the generator's m4 strip, widened into the gap.
-set mim_side 30                         ;# the plate offsets below are this unit's
+# Every net runs on m5 lines in the gaps between unit rows, so no line crosses a
+# plate: top-plate lines in the gap above the row, bottom-plate lines in the gap
+# below it. A bottom plate reaches its line through the generator's m4 strip,
+# widened into the gap, and a top plate through its m4 strap, drawn up into the
+# gap above.
+#
+# Magic orders the capm plane outside m3 to m4, so the top plate does not shield
+# m4 from the bottom plate, and every um2 of m4 over a plate is extracted as
+# m4-to-m3 capacitance in parallel with the unit. Physically the plate holds that
+# field, so the unit is contacted through a narrow strap (3% contact coverage)
+# instead of full m4 cover.
+set mim_side 30                         ;# the offsets below are this unit's
+set mim_coverage 3
+set mim_strap {-1.18 -0.28}             ;# m4 over the contact strip, about the unit's origin
+set mim_strap_x -0.73
+set mim_plate_top 14.8
 set mim_pitch_x 36.0
-set mim_pitch_y 38.0
-set mim_slots {10.2 6.8 3.4 0.0 -3.4 -6.8 -10.2}
-set mim_gap_slots {-17.5 -20.9}
+set mim_line_first 16.5                 ;# clear of the bottom plate's edge at 15.2
+set mim_line_pitch 3.4
 set mim_lines {}
 
 # Dummies have their plates shorted and tied to VSS: a node held only by
@@ -356,9 +367,21 @@ proc mim_row_nets {row which} {
 }
 
 proc mim_block {top_y rows} {
-    global mim_side mim_pitch_x mim_pitch_y mim_slots mim_gap_slots mim_lines
-    set geometry [device_cell sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side]
-    set y [expr {$top_y - 16.0}]
+    global mim_side mim_coverage mim_strap mim_strap_x mim_plate_top mim_pitch_x \
+        mim_line_first mim_line_pitch mim_lines
+    set geometry [device_cell sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side ccov $mim_coverage]
+
+    # Row pitch from the busiest gap
+    set busiest 0
+    set above 0
+    foreach row $rows {
+        set busiest [expr {max($busiest, $above + [llength [mim_row_nets $row top]])}]
+        set above [llength [mim_row_nets $row bottom]]
+    }
+    set pitch [expr {2 * $mim_line_first + ($busiest - 1) * $mim_line_pitch}]
+
+    set first_tops [llength [mim_row_nets [lindex $rows 0] top]]
+    set y [expr {$top_y - $mim_line_first - ($first_tops - 1) * $mim_line_pitch - 0.9}]
     foreach row $rows {
         set tops [mim_row_nets $row top]
         set bottoms [mim_row_nets $row bottom]
@@ -366,33 +389,38 @@ proc mim_block {top_y rows} {
         set reach [dict create]
         foreach unit $row {
             set x [expr {$mim_pitch_x / 2.0 + $column * $mim_pitch_x}]
+            set strap [expr {$x + $mim_strap_x}]
             place $geometry $x $y
             if {$unit eq "D"} {
                 set top VSS
-                rect m4 [expr {$x + 14.0}] [expr {$y - 14.8}] [expr {$x + 15.5}] [expr {$y + 14.8}]
+                rect m4 $strap [expr {$y - 1.0}] [expr {$x + 15.5}] [expr {$y + 1.0}]
             } else {
                 lassign $unit top bottom
-                set line [expr {$y + [lindex $mim_gap_slots [lsearch $bottoms $bottom]]}]
+                set line [expr {$y - $mim_line_first - [lsearch $bottoms $bottom] * $mim_line_pitch}]
                 rect m4 [expr {$x + 15.43}] [expr {$line - 0.8}] [expr {$x + 17.43}] [expr {$y + 15.14}]
                 via4 [expr {$x + 16.43}] $line
                 dict set reach $bottom [expr {$x + 16.43}]
             }
-            via4 [expr {$x - 0.7}] [expr {$y + [lindex $mim_slots [lsearch $tops $top]]}]
-            dict set reach $top [expr {$x - 0.7}]
+            set line [expr {$y + $mim_line_first + [lsearch $tops $top] * $mim_line_pitch}]
+            lassign $mim_strap left right
+            rect m4 [expr {$x + $left}] [expr {$y + $mim_plate_top}] [expr {$x + $right}] [expr {$line + 0.8}]
+            via4 $strap $line
+            dict set reach $top $strap
             incr column
         }
         foreach net $tops {
-            lappend mim_lines [list $net [expr {$y + [lindex $mim_slots [lsearch $tops $net]]}] \
+            lappend mim_lines [list $net [expr {$y + $mim_line_first + [lsearch $tops $net] * $mim_line_pitch}] \
                                    [dict get $reach $net]]
         }
         foreach net $bottoms {
-            lappend mim_lines [list $net [expr {$y + [lindex $mim_gap_slots [lsearch $bottoms $net]]}] \
+            lappend mim_lines [list $net [expr {$y - $mim_line_first - [lsearch $bottoms $net] * $mim_line_pitch}] \
                                    [dict get $reach $net]]
         }
-        grow_extent 0 [expr {$y - $mim_pitch_y + 16.0}] [expr {$column * $mim_pitch_x}] [expr {$y + 16.0}]
-        set y [expr {$y - $mim_pitch_y}]
+        set low [expr {$y - $mim_line_first - max([llength $bottoms] - 1, 0) * $mim_line_pitch - 0.9}]
+        grow_extent 0 $low [expr {$column * $mim_pitch_x}] [expr {$y + $mim_line_first + ([llength $tops] - 1) * $mim_line_pitch + 0.9}]
+        set y [expr {$y - $pitch}]
     }
-    return [expr {$y + 16.0}]
+    return $low
 }
 
 # CHANNELS AND TRUNKS
