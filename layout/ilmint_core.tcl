@@ -861,12 +861,14 @@ foreach net [lsort [dict keys $use_count]] {
 
 # Blocks, rows and channels from the top down
 set drawing 1
+set row_bands {}
 set yoffset 0.0
 set extent {}
 set top 0.0
 set top [mim_block $top $feedback_array]
 set top [mim_block [expr {$top - 6.0}] $compensation_block]
 set top [expr {$top - 4.0}]
+set array_right [lindex $extent 2]
 foreach line $mim_lines {
     mim_line {*}$line
 }
@@ -884,10 +886,30 @@ foreach row $rows {
     }
     set saved $yoffset
     set yoffset 0.0
+    set row_top [expr {$y2 + $saved}]
     set top [expr {[channel $placed [expr {$y1 + $saved}]] - 1.0}]
+    lappend row_bands [list $row $x2 $top $row_top]
 }
 set yoffset 0.0
 trunks
+
+# CLAMP SITE
+# Room for the overload clamp (SUM, VDD, VSS) is kept empty at the right of the
+# input pair, below the compensation block, so the pair row's SUM and VDD tracks
+# can be carried over to it. No row or channel may reach into it.
+set clamp_size {60.0 40.0}
+set clamp_clearance 4.0
+lassign $clamp_size clamp_width clamp_height
+set pair_top [lindex [lsearch -inline -index 0 $row_bands row_input_pair] 3]
+set clamp_site [list [expr {$array_right - $clamp_width}] [expr {$pair_top - $clamp_height}] \
+                    $array_right $pair_top]
+foreach band $row_bands {
+    lassign $band row right low high
+    if {$low < [lindex $clamp_site 3] && $high > [lindex $clamp_site 1]
+        && $right + $clamp_clearance > [lindex $clamp_site 0]} {
+        error "$row reaches into the clamp site $clamp_site"
+    }
+}
 
 # PORTS
 foreach net $ports {
@@ -902,5 +924,5 @@ select top cell
 port makeall
 writeall force ilmint_core
 gds write [file join $out ilmint_core.gds]
-puts "ilmint_core: [llength $rows] rows, [dict size $trunk_x] trunks"
+puts "ilmint_core: [llength $rows] rows, [dict size $trunk_x] trunks, clamp site $clamp_site"
 quit -noprompt
