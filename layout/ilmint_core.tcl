@@ -894,16 +894,20 @@ set yoffset 0.0
 trunks
 
 # CLAMP SITE
-# Room for the overload clamp (SUM, VDD, VSS) is kept empty at the right of the
+# Room for the overload clamp (SUM, VDD, VSS) is kept empty just right of the
 # input pair, below the compensation block, so the pair row's SUM and VDD tracks
 # can be carried over to it. No row or channel may reach into it.
 set clamp_size {60.0 40.0}
 set clamp_clearance 4.0
 lassign $clamp_size clamp_width clamp_height
-set pair_top [lindex [lsearch -inline -index 0 $row_bands row_input_pair] 3]
-set clamp_site [list [expr {$array_right - $clamp_width}] [expr {$pair_top - $clamp_height}] \
-                    $array_right $pair_top]
-foreach band $row_bands {
+lassign [lsearch -inline -index 0 $row_bands row_input_pair] - pair_right - pair_top
+set clamp_left [expr {$pair_right + $clamp_clearance}]
+set clamp_site [list $clamp_left [expr {$pair_top - $clamp_height}] \
+                    [expr {$clamp_left + $clamp_width}] $pair_top]
+if {[lindex $clamp_site 2] > $array_right} {
+    error "the clamp site $clamp_site runs past the MIM arrays"
+}
+foreach band [lrange $row_bands 1 end] {
     lassign $band row right low high
     if {$low < [lindex $clamp_site 3] && $high > [lindex $clamp_site 1]
         && $right + $clamp_clearance > [lindex $clamp_site 0]} {
