@@ -344,7 +344,6 @@ proc resistor_chain {w l segments pitch end_a end_b} {
 set mim_side 30                         ;# the offsets below are this unit's
 set mim_coverage 3
 set mim_strap {-1.18 -0.28}             ;# m4 over the contact strip, about the unit's origin
-set mim_strap_x -0.73
 set mim_plate_top 14.8
 set mim_pitch_x 36.0
 set mim_line_first 16.5                 ;# clear of the bottom plate's edge at 15.2
@@ -367,9 +366,10 @@ proc mim_row_nets {row which} {
 }
 
 proc mim_block {top_y rows} {
-    global mim_side mim_coverage mim_strap mim_strap_x mim_plate_top mim_pitch_x \
+    global mim_side mim_coverage mim_strap mim_plate_top mim_pitch_x \
         mim_line_first mim_line_pitch mim_lines
     set geometry [device_cell sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side ccov $mim_coverage]
+    lassign $mim_strap left right
 
     # Row pitch from the busiest gap
     set busiest 0
@@ -389,7 +389,7 @@ proc mim_block {top_y rows} {
         set reach [dict create]
         foreach unit $row {
             set x [expr {$mim_pitch_x / 2.0 + $column * $mim_pitch_x}]
-            set strap [expr {$x + $mim_strap_x}]
+            set strap [expr {$x + ($left + $right) / 2.0}]
             place $geometry $x $y
             if {$unit eq "D"} {
                 set top VSS
@@ -402,7 +402,6 @@ proc mim_block {top_y rows} {
                 dict set reach $bottom [expr {$x + 16.43}]
             }
             set line [expr {$y + $mim_line_first + [lsearch $tops $top] * $mim_line_pitch}]
-            lassign $mim_strap left right
             rect m4 [expr {$x + $left}] [expr {$y + $mim_plate_top}] [expr {$x + $right}] [expr {$line + 0.8}]
             via4 $strap $line
             dict set reach $top $strap
@@ -928,5 +927,5 @@ select top cell
 port makeall
 writeall force ilmint_core
 gds write [file join $out ilmint_core.gds]
-puts "ilmint_core: [llength $rows] rows, [dict size $trunk_x] trunks, clamp site $clamp_site"
+puts "ilmint_core: [llength $rows] rows, [dict size $trunk_x] trunks, clamp site [format {%.1f %.1f %.1f %.1f} {*}$clamp_site]"
 quit -noprompt
