@@ -168,6 +168,13 @@ in more than one place run on metal 3 trunks at the left.
 - Extracted INT rested at 0.24 V instead of 0.30 V. The dummy MIM units had their
   plates tied to each other and to nothing else, the operating point had no
   solution, and ngspice fell back to a transient one. The dummies are tied to VSS.
-- Extracted Cf about 4% high. Magic adds about 79 fF between the plates of each
-  30x30 unit to the model's value, so the swing falls by about 4% and the decay
-  constant rises by as much (2.43 us at ss_hot on the first drawn core).
+- Extracted Cf about 4% high (19.01 pF for 18.20 pF). The kit's Magic rules keep
+  the MIM top plate out of the metal 3 to metal 4 plane order, so metal 4 over
+  the whole plate was counted against the bottom plate at the metal 4 to metal 3
+  rate, about 81 fF a unit. The top plate is now reached by a narrow metal 4
+  strap down its centre, and the array's lines run on metal 5 in the gaps between
+  unit rows. Cf extracts at 18.26 pF. The remaining 6.5 fF a unit is the strap
+  itself over the bottom plate, which Magic always counts.
+- LVS failed on MT, M1, M2, MN1, MN2 and MP1 after the integrator's third pass
+  resized them. The script's size tables and the pair's unit count (12 units a
+  side in ABBA order) follow the schematic again.
