@@ -12,6 +12,20 @@ Xnetwork_copy copy_in copy_sum 0 ilmint_network
 Vcopy_in copy_in 0 1.3
 Vcopy_sum copy_sum 0 0.3
 
+* PAIR SHADOWS
+* The drawn pair's units carry extraction names, so the current of each side is read
+* from a copy of its device driven with the pair's own terminal voltages. Inner nets
+* of the core carry the extracted netlist's flat names (xamp_tail for xamp/tail).
+Bshadow_gate_one shadow_gate_one 0 V = v(xch.sum)
+Bshadow_gate_two shadow_gate_two 0 V = v(xch.vplus)
+Bshadow_tail shadow_tail 0 V = v(xch.xcore.xamp_tail)
+Bshadow_drain_one shadow_drain_one 0 V = v(xch.xcore.xamp_f1)
+Bshadow_drain_two shadow_drain_two 0 V = v(xch.xcore.xamp_f2)
+Vshadow_one shadow_drain_one shadow_device_one 0
+Vshadow_two shadow_drain_two shadow_device_two 0
+Xshadow_one shadow_device_one shadow_gate_one shadow_tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+Xshadow_two shadow_device_two shadow_gate_two shadow_tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+
 .options reltol=1e-5
 .control
 set num_threads=1
@@ -33,21 +47,21 @@ echo "copy_current $&copy_current" > network.txt
 echo "copy_tap $&copy_tap" >> network.txt
 
 * CHARGE, RISE AND PAIR STEERING
-* Drain currents of the integrator's input pair (M1 on SUM, M2 on VPLUS) and its tail.
+* Drain currents of the input pair's shadows (M1 on SUM, M2 on VPLUS); their sum is the tail.
 echo "sum $&v(xch.sum)" >> op.txt
 save v(in) v(xch.sum) v(xch.xnet.tap) v(xch.int) v(x1) v(x8) i(vpmt_probe) i(vterm_probe)
-save @m.xch.xcore.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xch.xcore.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-save @m.xch.xcore.xamp.xmt.msky130_fd_pr__pfet_01v8_lvt[id] v(xch.xcore.xfb.lg)
+save i(vshadow_one) i(vshadow_two) v(xch.xcore.xfb_lg)
 tran 0.1n 1u 0 0.1n
 wrdata fine.txt v(in) v(xch.sum) v(xch.xnet.tap) v(xch.int) v(x1) v(x8) i(vpmt_probe) i(vterm_probe)
-let pair_one = @m.xch.xcore.xamp.xm1.msky130_fd_pr__pfet_01v8_lvt[id]
-let pair_two = @m.xch.xcore.xamp.xm2.msky130_fd_pr__pfet_01v8_lvt[id]
-let pair_tail = @m.xch.xcore.xamp.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
+let pair_one = -i(vshadow_one)
+let pair_two = -i(vshadow_two)
+let pair_tail = pair_one + pair_two
 wrdata pair.txt pair_one pair_two pair_tail
 
 * RECOVERY
 tran 1n 8u 0 2n
-wrdata long.txt v(xch.int) v(x8) v(xch.xcore.xfb.lg)
+let leak_gate = v(xch.xcore.xfb_lg)
+wrdata long.txt v(xch.int) v(x8) leak_gate
 
 * X8 GAIN, UNCLIPPED
 alterparam ipk=0.5m

@@ -64,6 +64,7 @@ alter @vref8_source[acmag] = 0
 * source through VCM's 10 ohm and the drive no longer sees the replica's loop alone.
 alter @vtau_source[acmag] = 1
 ac dec 20 10 10g
-wrdata loop_replica.txt v(vtau) v(xcore.xrep.drep)
+let replica_drain = v(xcore.xrep.drep)
+wrdata loop_replica.txt v(vtau) replica_drain
 .endc
 .end

@@ -192,7 +192,7 @@ def fullscale(folder, report):
 
     def leak_gate_peak():
         long_path = os.path.join(folder, "long.txt")
-        return float(np.max(column(read_table(long_path), "v(xch.xcore.xfb.lg)", long_path)))
+        return float(np.max(column(read_table(long_path), "leak_gate", long_path)))
 
     report.attempt("lg_peak_v", leak_gate_peak)
 
@@ -286,7 +286,7 @@ LOOPS = {
     "servo": ("loop_int.txt", "injection", "v(vplus_amp)", "v(vplus_servo)"),
     "x1": ("loop_x1.txt", "reference", "v(vref1)", "v(xx1.inv)"),
     "x8": ("loop_x8.txt", "reference", "v(vref8)", "v(xx8.inv)"),
-    "replica": ("loop_replica.txt", "reference", "v(vtau)", "v(xcore.xrep.drep)"),
+    "replica": ("loop_replica.txt", "reference", "v(vtau)", "replica_drain"),
 }
 
 
