@@ -1,4 +1,4 @@
-CELLS := ilmint_network ilmint_integrator ilmint_feedback ilmint_replica \
+CELLS := ilmint_network ilmint_integrator ilmint_feedback ilmint_replica ilmint_clamp \
          ilmint_servo ilmint_x1 ilmint_x8 ilmint_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc

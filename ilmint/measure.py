@@ -246,3 +246,74 @@ def x8_recovery(time, x8, integrator, rest_x8, rest_integrator, gain, tolerance)
     t_settle = t[settle] + (t[settle + 1] - t[settle]) * (error[settle] - tolerance) / (
         error[settle] - error[settle + 1])
     return float(t_settle - t_entry)
+
+
+# OVERLOAD
+
+def oxide_peak(waves, devices):
+    """Largest voltage across any listed gate oxide over the record.
+
+    waves maps a node name to its samples. devices maps a device name to its gate
+    node and the nodes of its other terminals (body, source, drain). Returns the
+    voltage, the device and the terminal node where it occurs.
+    """
+    if not devices:
+        raise MeasureError("oxide: no devices")
+    length = None
+    worst = None
+    for device, (gate, others) in devices.items():
+        if not others:
+            raise MeasureError(f"oxide: {device} has no terminals besides its gate")
+        for node in (gate, *others):
+            if node not in waves:
+                raise MeasureError(f"oxide: no node {node} for {device}")
+            values = np.asarray(waves[node], dtype=float)
+            if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+                raise MeasureError(f"oxide: node {node} is empty or not finite")
+            if length is None:
+                length = values.size
+            elif values.size != length:
+                raise MeasureError(f"oxide: node {node} has {values.size} samples, not {length}")
+        gate_v = np.asarray(waves[gate], dtype=float)
+        for node in others:
+            across = float(np.max(np.abs(gate_v - np.asarray(waves[node], dtype=float))))
+            if worst is None or across > worst[0]:
+                worst = (across, device, node)
+    return worst
+
+
+def return_time(time, signal, rest, tolerance, start):
+    """Time after start until the signal comes back within tolerance of rest for good.
+
+    Returns 0 when the signal never leaves the band after start, and raises when
+    the record ends outside it.
+    """
+    t, v = _series(time, signal, "return")
+    v = v.astype(float)
+    if not tolerance > 0:
+        raise MeasureError("return: tolerance must be positive")
+    if not t[0] <= start < t[-1]:
+        raise MeasureError("return: the start lies outside the record")
+    error = np.abs(v - float(rest))
+    if error[-1] > tolerance:
+        raise MeasureError("return: the record ends before the signal comes back")
+    outside = np.nonzero((error > tolerance) & (t >= start))[0]
+    if outside.size == 0:
+        return 0.0
+    k = int(outside[-1])
+    t_back = t[k] + (t[k + 1] - t[k]) * (error[k] - tolerance) / (error[k] - error[k + 1])
+    return float(t_back - start)
+
+
+def pulse_swing(time, signal, before, stop):
+    """Largest departure, signed, from the level at time before, within before to stop."""
+    t, v = _series(time, signal, "swing")
+    v = v.astype(float)
+    if not t[0] <= before < stop <= t[-1]:
+        raise MeasureError("swing: the window lies outside the record")
+    level = float(np.interp(before, t, v))
+    inside = (t >= before) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("swing: fewer than two samples in the window")
+    excursion = v[inside] - level
+    return float(excursion[int(np.argmax(np.abs(excursion)))])

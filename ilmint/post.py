@@ -386,6 +386,99 @@ def headroom(folder, report):
         report.figure(f"margin_{label}_v", abs(values["vds"]) - abs(values["vdsat"]))
 
 
+# OVERLOAD
+
+RETURN_TOLERANCE_V = 0.008
+SWING_LEAD_S = 50e-9
+SWING_SPAN_S = 1e-6
+OVERLOAD_RECORDS = ("alone.txt", "pair.txt", "single.txt")
+
+
+def _leak_devices():
+    chain = ["sum"] + [f"lk{k}" for k in range(1, 11)] + ["int"]
+    return {f"ml{k}": ("lg", ["vss", chain[k - 1], chain[k]]) for k in range(1, len(chain))}
+
+
+# Gate oxides on LG, SUM and INT: the leak string, the integrator's input pair and
+# every device of the catcher, each gate against its body, source and drain.
+OXIDE_DEVICES = {
+    **_leak_devices(),
+    "m1": ("sum", ["vdd", "amp_tail", "f1"]),
+    "m2": ("vplus", ["vdd", "amp_tail", "f2"]),
+    "mnb": ("nb", ["vss", "vl", "nb"]),
+    "mnp": ("nb", ["vss", "vl", "pb"]),
+    "mgs": ("nb", ["vss", "vl", "g"]),
+    "mpb": ("pb", ["vdd", "pb"]),
+    "mpt": ("pb", ["vdd", "tail"]),
+    "mpy": ("pb", ["vdd", "e"]),
+    "ma": ("vss", ["tail"]),
+    "mb": ("sum", ["tail", "d"]),
+    "md": ("d", ["vss", "d"]),
+    "mn": ("d", ["vss", "e"]),
+    "mpe": ("e", ["vdd", "e"]),
+    "mpg": ("e", ["vdd", "g"]),
+    "mgd": ("g", ["vss", "g"]),
+    "mc": ("g", ["vss", "sum", "vdd"]),
+}
+
+OXIDE_COLUMNS = {
+    "vdd": "v(vdd)", "sum": "v(xch.sum)", "int": "v(xch.int)", "vplus": "v(xch.vplus)",
+    "lg": "v(xch.xcore.xfb.lg)", "amp_tail": "v(xch.xcore.xamp.tail)",
+    "f1": "v(xch.xcore.xamp.f1)", "f2": "v(xch.xcore.xamp.f2)",
+    **{f"lk{k}": f"v(xch.xcore.xfb.lk{k})" for k in range(1, 11)},
+    **{name: f"v(xch.xcore.xclamp.{name})" for name in ("g", "d", "e", "tail", "nb", "pb", "vl")},
+}
+
+
+def oxide_waves(table, path):
+    """Node voltages by the short names of OXIDE_DEVICES, with VSS at 0 V."""
+    waves = {name: column(table, vector, path) for name, vector in OXIDE_COLUMNS.items()}
+    waves["vss"] = np.zeros_like(waves["sum"])
+    return waves
+
+
+def overload(folder, report):
+    op = checked_operating_point(folder)
+    marks = read_values(os.path.join(folder, "marks.txt"))
+    runs = {}
+    for name in OVERLOAD_RECORDS:
+        path = os.path.join(folder, name)
+        runs[name] = (read_table(path), path)
+
+    def oxide():
+        peaks = [measure.oxide_peak(oxide_waves(table, path), OXIDE_DEVICES) for table, path in runs.values()]
+        volts, device, node = max(peaks, key=lambda peak: peak[0])
+        print(f"oxide_v: worst on {device}, gate against {node}", file=sys.stderr)
+        return volts
+
+    report.attempt("oxide_v", oxide)
+    report.attempt("sum_min_v", lambda: min(float(np.min(column(table, "v(xch.sum)", path)))
+                                            for table, path in runs.values()))
+    report.attempt("lg_peak_v", lambda: max(float(np.max(column(table, "v(xch.xcore.xfb.lg)", path)))
+                                            for table, path in runs.values()))
+
+    alone, alone_path = runs["alone.txt"]
+    t = column(alone, "time", alone_path)
+    for name, vector in (("int", "v(xch.int)"), ("x1", "v(x1)")):
+        report.attempt(f"{name}_return_us", lambda vector=vector, name=name: 1e6 * measure.return_time(
+            t, column(alone, vector, alone_path), op[name], RETURN_TOLERANCE_V, marks["tpk"]))
+
+    def swing(run, peak):
+        table, path = runs[run]
+        return -measure.pulse_swing(column(table, "time", path), column(table, "v(x1)", path),
+                                    peak - SWING_LEAD_S, peak + SWING_SPAN_S)
+
+    isolated = report.attempt("x1_isolated_swing_v", lambda: swing("single.txt", marks["tpk"]))
+    second = report.attempt("x1_second_swing_v", lambda: swing("pair.txt", marks["tpk_second"]))
+    if isolated is None or second is None:
+        report.fail("second_pulse_error_pct_fs", "a swing was not measured")
+        return
+    if not isolated > 0:
+        report.fail("second_pulse_error_pct_fs", "the isolated pulse gave no x1 swing")
+        return
+    report.figure("second_pulse_error_pct_fs", 100.0 * (second - isolated) / isolated)
+
+
 BENCHES = {
     "fullscale": fullscale,
     "linearity": linearity,
@@ -397,6 +490,7 @@ BENCHES = {
     "decay": decay,
     "startup": startup,
     "headroom": headroom,
+    "overload": overload,
 }
 
 

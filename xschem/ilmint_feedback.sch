@@ -17,13 +17,13 @@ C {capa.sym} 250 200 0 0 {name=CpF value=270f}
 C {lab_pin.sym} 250 170 0 0 {name=l3 lab=INT}
 C {lab_pin.sym} 250 230 0 0 {name=l4 lab=VSS}
 T {MIM bottom plate to substrate estimate} 280 190 0 0 0.2 0.2 {}
-T {LEAK, 12 SERIES UNITS} 0 400 0 0 0.3 0.3 {}
+T {LEAK, 11 SERIES UNITS} 0 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=ML1 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l5 lab=SUM}
 C {lab_pin.sym} -20 600 0 0 {name=l6 lab=LG}
 C {lab_pin.sym} 20 630 0 0 {name=l7 lab=LK1}
 C {lab_pin.sym} 20 600 0 0 {name=l8 lab=VSS}
-T {12 x 2.5/2 in series, about 120 kohm at Vov 0.35 V, since the replica sets 10 kohm a unit} 30 590 0 0 0.2 0.2 {}
+T {11 x 2.5/2 in series, one to one with the replica, about 110 kohm at Vov 0.35 V. Eleven units centre the full-scale decay, which the lower drive ratio slows} 30 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 600 0 0 {name=ML2 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 270 570 0 0 {name=l9 lab=LK1}
 C {lab_pin.sym} 230 600 0 0 {name=l10 lab=LG}
@@ -72,31 +72,26 @@ C {lab_pin.sym} 270 800 0 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=ML11 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 770 0 0 {name=l45 lab=LK10}
 C {lab_pin.sym} 480 800 0 0 {name=l46 lab=LG}
-C {lab_pin.sym} 520 830 0 0 {name=l47 lab=LK11}
+C {lab_pin.sym} 520 830 0 0 {name=l47 lab=INT}
 C {lab_pin.sym} 520 800 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 750 800 0 0 {name=ML12 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 770 0 0 {name=l49 lab=LK11}
-C {lab_pin.sym} 730 800 0 0 {name=l50 lab=LG}
-C {lab_pin.sym} 770 830 0 0 {name=l51 lab=INT}
-C {lab_pin.sym} 770 800 0 0 {name=l52 lab=VSS}
 T {GATE DRIVE} 0 1000 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1200 0 0 {name=Rbig W=0.35 L=6000 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l53 lab=VG}
 C {lab_pin.sym} 0 1230 0 0 {name=l54 lab=LG}
 C {lab_pin.sym} -20 1200 0 0 {name=l55 lab=VSS}
 T {R_big, serpentine, LG time constant over 20 us at ff} 30 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 1200 0 0 {name=Cboot W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 1200 0 0 {name=Cboot W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 250 1170 0 0 {name=l56 lab=LG}
 C {lab_pin.sym} 250 1230 0 0 {name=l57 lab=INT}
-T {C_boot, couples INT onto LG} 280 1190 0 0 0.2 0.2 {}
-C {capa.sym} 500 1200 0 0 {name=CpB value=54f}
+T {C_boot, one unit, couples INT onto LG} 280 1190 0 0 0.2 0.2 {}
+C {capa.sym} 500 1200 0 0 {name=CpB value=27f}
 C {lab_pin.sym} 500 1170 0 0 {name=l58 lab=INT}
 C {lab_pin.sym} 500 1230 0 0 {name=l59 lab=VSS}
 T {MIM bottom plate to substrate estimate} 530 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 1200 0 0 {name=Clg W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 1200 0 0 {name=Clg W=30 L=40 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 750 1170 0 0 {name=l60 lab=LG}
 C {lab_pin.sym} 750 1230 0 0 {name=l61 lab=VSS}
-T {sets the drive ratio near 0.6} 780 1190 0 0 0.2 0.2 {}
+T {4/3 of C_boot, drive ratio k near 0.38 so LG stays under 1.98 V with INT at the rail} 780 1190 0 0 0.2 0.2 {}
 T {wire load estimate} 0 1400 0 0 0.3 0.3 {}
 C {capa.sym} 0 1600 0 0 {name=CwSUM value=20f}
 C {lab_pin.sym} 0 1570 0 0 {name=l62 lab=SUM}
@@ -140,6 +135,3 @@ C {lab_pin.sym} 1000 1830 0 0 {name=l87 lab=VSS}
 C {capa.sym} 1250 1800 0 0 {name=CwLK10 value=2f}
 C {lab_pin.sym} 1250 1770 0 0 {name=l88 lab=LK10}
 C {lab_pin.sym} 1250 1830 0 0 {name=l89 lab=VSS}
-C {capa.sym} 1500 1800 0 0 {name=CwLK11 value=2f}
-C {lab_pin.sym} 1500 1770 0 0 {name=l90 lab=LK11}
-C {lab_pin.sym} 1500 1830 0 0 {name=l91 lab=VSS}

@@ -1,0 +1,66 @@
+* ilmint overload: five times full scale, a full-scale pulse 10 us later, and the same pulse alone
+.include $ROOT/spice/ilmint_core.spice
+.include $ROOT/spice/ilmint_channel.spice
+.include $ROOT/benches/rig.spice
+
+.include $ROOT/benches/channel.spice
+.param start=1 ramp=10u vterm=0.3 ipk=50m tpk=50n sig=5.93n
+.param ipk_second=0 tpk_second=10.05u
+
+* SECOND PULSE
+* Same shape as the rig's PMT, into the same node.
+Bsecond pmt 0 I = {ipk_second}*(exp(-((time-{tpk_second})^2)/(2*{sig}^2)) + 0.01*exp(-max(time-{tpk_second},0)/60n)*0.5*(1+tanh((time-{tpk_second})/1n))*u({tpk_second}+300n-time))
+
+.options reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+
+* OPERATING POINT
+op
+echo "int $&v(xch.int)" > op.txt
+echo "vcm $&v(vcm)" >> op.txt
+echo "vg $&v(xch.xcore.vg)" >> op.txt
+echo "x1 $&v(x1)" >> op.txt
+echo "x8 $&v(x8)" >> op.txt
+echo "vdd $&v(vdd)" >> op.txt
+echo "tpk 50e-9" > marks.txt
+echo "tpk_second 10.05e-6" >> marks.txt
+
+* OXIDE NODES
+* Every terminal of the leak string, the integrator's input pair and the catcher.
+save v(x1) v(vdd) v(xch.sum) v(xch.int) v(xch.vplus) v(xch.xcore.xfb.lg)
++ v(xch.xcore.xfb.lk1) v(xch.xcore.xfb.lk2) v(xch.xcore.xfb.lk3) v(xch.xcore.xfb.lk4) v(xch.xcore.xfb.lk5) v(xch.xcore.xfb.lk6) v(xch.xcore.xfb.lk7) v(xch.xcore.xfb.lk8) v(xch.xcore.xfb.lk9) v(xch.xcore.xfb.lk10)
++ v(xch.xcore.xamp.tail) v(xch.xcore.xamp.f1) v(xch.xcore.xamp.f2)
++ v(xch.xcore.xclamp.g) v(xch.xcore.xclamp.d) v(xch.xcore.xclamp.e) v(xch.xcore.xclamp.tail) v(xch.xcore.xclamp.nb) v(xch.xcore.xclamp.pb) v(xch.xcore.xclamp.vl)
+
+* OVERLOAD ALONE
+* 40 us, so INT and X1 come back within the record.
+tran 2n 40u 0 4n
+wrdata alone.txt v(x1) v(vdd) v(xch.sum) v(xch.int) v(xch.vplus) v(xch.xcore.xfb.lg)
++ v(xch.xcore.xfb.lk1) v(xch.xcore.xfb.lk2) v(xch.xcore.xfb.lk3) v(xch.xcore.xfb.lk4) v(xch.xcore.xfb.lk5) v(xch.xcore.xfb.lk6) v(xch.xcore.xfb.lk7) v(xch.xcore.xfb.lk8) v(xch.xcore.xfb.lk9) v(xch.xcore.xfb.lk10)
++ v(xch.xcore.xamp.tail) v(xch.xcore.xamp.f1) v(xch.xcore.xamp.f2)
++ v(xch.xcore.xclamp.g) v(xch.xcore.xclamp.d) v(xch.xcore.xclamp.e) v(xch.xcore.xclamp.tail) v(xch.xcore.xclamp.nb) v(xch.xcore.xclamp.pb) v(xch.xcore.xclamp.vl)
+
+* OVERLOAD, THEN FULL SCALE
+alterparam ipk_second=10m
+reset
+tran 2n 12u 0 4n
+wrdata pair.txt v(x1) v(vdd) v(xch.sum) v(xch.int) v(xch.vplus) v(xch.xcore.xfb.lg)
++ v(xch.xcore.xfb.lk1) v(xch.xcore.xfb.lk2) v(xch.xcore.xfb.lk3) v(xch.xcore.xfb.lk4) v(xch.xcore.xfb.lk5) v(xch.xcore.xfb.lk6) v(xch.xcore.xfb.lk7) v(xch.xcore.xfb.lk8) v(xch.xcore.xfb.lk9) v(xch.xcore.xfb.lk10)
++ v(xch.xcore.xamp.tail) v(xch.xcore.xamp.f1) v(xch.xcore.xamp.f2)
++ v(xch.xcore.xclamp.g) v(xch.xcore.xclamp.d) v(xch.xcore.xclamp.e) v(xch.xcore.xclamp.tail) v(xch.xcore.xclamp.nb) v(xch.xcore.xclamp.pb) v(xch.xcore.xclamp.vl)
+
+* FULL SCALE ALONE
+alterparam ipk=10m
+alterparam ipk_second=0
+reset
+tran 2n 2u 0 4n
+wrdata single.txt v(x1) v(vdd) v(xch.sum) v(xch.int) v(xch.vplus) v(xch.xcore.xfb.lg)
++ v(xch.xcore.xfb.lk1) v(xch.xcore.xfb.lk2) v(xch.xcore.xfb.lk3) v(xch.xcore.xfb.lk4) v(xch.xcore.xfb.lk5) v(xch.xcore.xfb.lk6) v(xch.xcore.xfb.lk7) v(xch.xcore.xfb.lk8) v(xch.xcore.xfb.lk9) v(xch.xcore.xfb.lk10)
++ v(xch.xcore.xamp.tail) v(xch.xcore.xamp.f1) v(xch.xcore.xamp.f2)
++ v(xch.xcore.xclamp.g) v(xch.xcore.xclamp.d) v(xch.xcore.xclamp.e) v(xch.xcore.xclamp.tail) v(xch.xcore.xclamp.nb) v(xch.xcore.xclamp.pb) v(xch.xcore.xclamp.vl)
+.endc
+.end
