@@ -84,12 +84,12 @@ C {lab_pin.sym} 1270 370 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1230 400 0 0 {name=l54 lab=PTAU}
 C {lab_pin.sym} 1270 430 0 0 {name=l55 lab=PTAU}
 C {lab_pin.sym} 1270 400 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MP2 L=12 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MP2 L=12 W=11.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 370 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1480 400 0 0 {name=l58 lab=PTAU}
 C {lab_pin.sym} 1520 430 0 0 {name=l59 lab=DREP}
 C {lab_pin.sym} 1520 400 0 0 {name=l60 lab=VDD}
-T {one unit, I_TAU = IBIAS/22} 1530 390 0 0 0.2 0.2 {}
+T {one unit narrowed to 11.7, I_TAU = IBIAS/22.56, centres the decay constant between ff_cold at 1 mA and ss_cold at full scale} 1530 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN2 L=16 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l61 lab=PB}
 C {lab_pin.sym} -20 600 0 0 {name=l62 lab=IBIAS}
@@ -114,59 +114,59 @@ C {lab_pin.sym} 730 600 0 0 {name=l74 lab=PB}
 C {lab_pin.sym} 770 630 0 0 {name=l75 lab=VG}
 C {lab_pin.sym} 770 600 0 0 {name=l76 lab=VDD}
 T {0.9 uA, W/L 4 for 0.2 V headroom at ss_hot} 780 590 0 0 0.2 0.2 {}
-T {REPLICA, 11 SERIES UNITS (LEAK HAS 12)} 0 800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1000 0 0 {name=MR1 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {REPLICA, 11 SERIES UNITS (LEAK HAS 11)} 0 800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MR1 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l77 lab=DREP}
 C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=VG}
 C {lab_pin.sym} 20 1030 0 0 {name=l79 lab=RP1}
 C {lab_pin.sym} 20 1000 0 0 {name=l80 lab=VSS}
-T {11 leak units of 2.5/2, the 12/11 ratio covers Vds 0.05 V} 30 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 1000 0 0 {name=MR2 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {11 leak units of 2.5/2 lvt, matched one to one with the leak} 30 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 1000 0 0 {name=MR2 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 970 0 0 {name=l81 lab=RP1}
 C {lab_pin.sym} 230 1000 0 0 {name=l82 lab=VG}
 C {lab_pin.sym} 270 1030 0 0 {name=l83 lab=RP2}
 C {lab_pin.sym} 270 1000 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=MR3 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1000 0 0 {name=MR3 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 970 0 0 {name=l85 lab=RP2}
 C {lab_pin.sym} 480 1000 0 0 {name=l86 lab=VG}
 C {lab_pin.sym} 520 1030 0 0 {name=l87 lab=RP3}
 C {lab_pin.sym} 520 1000 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 750 1000 0 0 {name=MR4 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 1000 0 0 {name=MR4 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 770 970 0 0 {name=l89 lab=RP3}
 C {lab_pin.sym} 730 1000 0 0 {name=l90 lab=VG}
 C {lab_pin.sym} 770 1030 0 0 {name=l91 lab=RP4}
 C {lab_pin.sym} 770 1000 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MR5 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1000 0 0 {name=MR5 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 0 {name=l93 lab=RP4}
 C {lab_pin.sym} 980 1000 0 0 {name=l94 lab=VG}
 C {lab_pin.sym} 1020 1030 0 0 {name=l95 lab=RP5}
 C {lab_pin.sym} 1020 1000 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 1000 0 0 {name=MR6 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 1000 0 0 {name=MR6 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1270 970 0 0 {name=l97 lab=RP5}
 C {lab_pin.sym} 1230 1000 0 0 {name=l98 lab=VG}
 C {lab_pin.sym} 1270 1030 0 0 {name=l99 lab=RP6}
 C {lab_pin.sym} 1270 1000 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1000 0 0 {name=MR7 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=MR7 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 970 0 0 {name=l101 lab=RP6}
 C {lab_pin.sym} 1480 1000 0 0 {name=l102 lab=VG}
 C {lab_pin.sym} 1520 1030 0 0 {name=l103 lab=RP7}
 C {lab_pin.sym} 1520 1000 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 1000 0 0 {name=MR8 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 1000 0 0 {name=MR8 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1770 970 0 0 {name=l105 lab=RP7}
 C {lab_pin.sym} 1730 1000 0 0 {name=l106 lab=VG}
 C {lab_pin.sym} 1770 1030 0 0 {name=l107 lab=RP8}
 C {lab_pin.sym} 1770 1000 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MR9 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MR9 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l109 lab=RP8}
 C {lab_pin.sym} -20 1200 0 0 {name=l110 lab=VG}
 C {lab_pin.sym} 20 1230 0 0 {name=l111 lab=RP9}
 C {lab_pin.sym} 20 1200 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 1200 0 0 {name=MR10 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 1200 0 0 {name=MR10 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 270 1170 0 0 {name=l113 lab=RP9}
 C {lab_pin.sym} 230 1200 0 0 {name=l114 lab=VG}
 C {lab_pin.sym} 270 1230 0 0 {name=l115 lab=RP10}
 C {lab_pin.sym} 270 1200 0 0 {name=l116 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1200 0 0 {name=MR11 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1200 0 0 {name=MR11 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 1170 0 0 {name=l117 lab=RP10}
 C {lab_pin.sym} 480 1200 0 0 {name=l118 lab=VG}
 C {lab_pin.sym} 520 1230 0 0 {name=l119 lab=VCM}
