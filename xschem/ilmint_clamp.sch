@@ -92,18 +92,18 @@ C {lab_pin.sym} 480 1000 0 0 {name=l53 lab=E}
 C {lab_pin.sym} 520 1000 0 0 {name=l54 lab=VDD}
 T {four units of MPE, drives the catcher gate} 530 990 0 0 0.2 0.2 {}
 T {CATCHER} 0 1200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MGD L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MGD L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l55 lab=G}
 C {lab_pin.sym} 20 1430 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} -20 1400 0 0 {name=l57 lab=G}
 C {lab_pin.sym} 20 1400 0 0 {name=l58 lab=VSS}
-T {replica of one MC finger, sets G} 30 1390 0 0 0.2 0.2 {}
+T {sets G, a 33rd of MC, low enough in loop gain for 50 degrees of margin while MC conducts} 30 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=MC L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 520 1430 0 0 {name=l60 lab=SUM}
 C {lab_pin.sym} 480 1400 0 0 {name=l61 lab=G}
 C {lab_pin.sym} 520 1400 0 0 {name=l62 lab=VSS}
-T {fifty units of MGD, 5.4 mA into SUM near 0 V} 530 1390 0 0 0.2 0.2 {}
+T {ten fingers of 10/0.15, 5.4 mA into SUM near 0 V} 530 1390 0 0 0.2 0.2 {}
 T {wire load estimate} 0 1600 0 0 0.3 0.3 {}
 C {capa.sym} 0 1800 0 0 {name=CwG value=5f}
 C {lab_pin.sym} 0 1770 0 0 {name=l63 lab=G}
