@@ -66,7 +66,7 @@ C {lab_pin.sym} 520 770 0 0 {name=l35 lab=TAIL}
 C {lab_pin.sym} 520 830 0 0 {name=l36 lab=D}
 C {lab_pin.sym} 480 800 0 0 {name=l37 lab=SUM}
 C {lab_pin.sym} 520 800 0 0 {name=l38 lab=TAIL}
-T {four units of MA, trip near SUM = 0.1 V} 530 790 0 0 0.2 0.2 {}
+T {four units of MA, trip at SUM = 0.08 V (ss_cold) to 0.16 V (ss_hot)} 530 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MD L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 770 0 0 {name=l39 lab=D}
 C {lab_pin.sym} 1020 830 0 0 {name=l40 lab=VSS}

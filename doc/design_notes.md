@@ -92,3 +92,68 @@ project's benches (named where they matter).
 - The charge share reads 100.2% at ff_cold (run of commit c52663a). The second
   integrator of the T-network returns slightly more charge than it diverted
   within the first microsecond. The row asks only for at least 97%.
+
+## Overload catcher and leak drive
+
+A pulse far over full scale makes the integrator slew. SUM then falls below ground
+within a few nanoseconds, well before INT reaches the rail, so the input pair's
+gate (body at VDD) and the leak's junction on SUM are stressed first. The catcher
+(`ilmint_clamp`) holds SUM instead of INT. It draws no bias port and no current
+from SUM below its trip point.
+
+| Port | Use |
+|---|---|
+| SUM | summing node, sensed by MB and fed by MC |
+| VDD | supply, and the drain of MC |
+| VSS | ground |
+
+- A pfet_01v8 pair with a 1:4 width ratio and a 16 uA tail compares SUM with VSS.
+  MB takes half the tail when SUM is near 0.11 V at -40 C and near 0.16 V at
+  85 C.
+- MB's current is mirrored five times into E, where MPY cancels it up to half the
+  tail. E therefore stays at VDD until the trip, and nothing after it conducts.
+- Past the trip, MPE and MPG drive up to about 160 uA into MGD, which sets the
+  gate of MC (100/0.15, 33 times MGD). MC is a follower from VDD onto SUM.
+- Bias comes from RB (res_high_po) into MNB, about 8 uA at tt. The cell draws 33 uA
+  at tt and 41 uA at ff_cold when SUM rests at 0.3 V.
+- RS lifts the sources of the NMOS mirrors to VL, about 80 mV, and MGS holds G
+  there at rest. G then stays above VSS when SUM's fall pulls it down through
+  MC's gate capacitance, and MC never sees more than VDD from gate to drain.
+
+The leak's drive ratio k (the share of the INT swing that C_boot puts on LG) had
+to come down from 0.62, because LG reached 2.08 to 2.27 V at five times full scale.
+The leak and the replica are now in nfet_01v8_lvt, which puts VG 0.13 to 0.15 V
+lower, and k is near 0.48 (C_boot one 30x30 unit, C_lg 30x27). We did not go
+lower in k, because the full-scale decay slows as k falls (see the entries
+below). The leak has 11 units, one to one with the replica, and I_TAU is trimmed
+by MP2 (11.7/12) to centre the decay constant.
+
+### Failures met
+
+- The first detector mirrored MB in subthreshold with L = 0.15 um. DIBL gave the
+  mirror a gain of about 21 instead of 5, so E sat at the trip with SUM at rest.
+  MD and MN are now 0.25 um long, and the dead zone sits at E, where the currents
+  are five times larger.
+- With G floating at rest, SUM's fall coupled G down through MC, and at 85 C the
+  leakage into G held it at 0.4 to 0.5 V, so MC passed 30 nA to 2 uA during a
+  full-scale pulse. MGS now holds G. A pfet_01v8_lvt pair for MPE and MPG leaked
+  enough at 85 C to lift G to 0.5 V, so they are pfet_01v8.
+- SUM reached -0.10 to -0.14 V at 5x full scale because D rose too slowly (6 uA
+  into the gates of MD and MN at L = 0.5 um). A smaller pair, L = 0.25 um for MD
+  and MN and a 16 uA tail brought ff_cold to +0.02 V.
+- MC's gate against its drain read 2.02 V at ff_cold (overload bench), because
+  G went 40 mV below VSS while VDD was 1.98 V. VL fixed it (1.96 V, now on the
+  input pair).
+- The catcher rang for two or three cycles at 3 ns. With SUM held by a 1 mA sink
+  at ff_cold, its loop had 21 degrees of margin (loop broken at MB's gate). MGD
+  went from 2/0.15 to 3/0.15, which gives 54 degrees and a clean catch. A 60 fF
+  feed-forward capacitor from SUM to E helped the margin but slowed the catch.
+- With nfet_01v8 and k = 0.40 the full-scale decay constant was 2.71 us at
+  ss_cold (decay bench), and with k = 0.43 it was 2.62 us. The 1 mA decay at
+  ff_cold (1.52 us) fixes the low end, so the full-scale decay needs k near 0.48,
+  while LG stays under 1.98 V with INT at the rail only for k below about 0.44.
+  The low-threshold leak removes the conflict.
+- A 12-unit replica to re-centre the decay put VG at 1.422 V at ss_hot, over
+  VDD - 0.2 V. The leak went to 11 units instead, which leaves VG alone.
+- The smaller C_boot and C_lg shortened the LG time constant to about 19 us at
+  ff. R_big is 6300 um long now.
