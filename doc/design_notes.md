@@ -108,14 +108,14 @@ from SUM below its trip point.
 | VSS | ground |
 
 - A pfet_01v8 pair with a 1:4 width ratio and a 16 uA tail compares SUM with VSS.
-  MB takes half the tail when SUM is near 0.11 V at -40 C and near 0.16 V at
-  85 C.
+  The catcher trips (E halfway down) at SUM = 0.083 V at ss_cold, 0.102 V at
+  ff_cold, 0.130 V at tt, 0.152 V at ff_hot and 0.163 V at ss_hot.
 - MB's current is mirrored five times into E, where MPY cancels it up to half the
   tail. E therefore stays at VDD until the trip, and nothing after it conducts.
 - Past the trip, MPE and MPG drive up to about 160 uA into MGD, which sets the
   gate of MC (100/0.15, 33 times MGD). MC is a follower from VDD onto SUM.
-- Bias comes from RB (res_high_po) into MNB, about 8 uA at tt. The cell draws 33 uA
-  at tt and 41 uA at ff_cold when SUM rests at 0.3 V.
+- Bias comes from RB (res_high_po) into MNB, about 8 uA at tt. The cell draws 32 uA
+  at tt and 39 uA at ff_cold when SUM rests at 0.3 V.
 - RS lifts the sources of the NMOS mirrors to VL, about 80 mV, and MGS holds G
   there at rest. G then stays above VSS when SUM's fall pulls it down through
   MC's gate capacitance, and MC never sees more than VDD from gate to drain.
@@ -157,3 +157,24 @@ by MP2 (11.7/12) to centre the decay constant.
   VDD - 0.2 V. The leak went to 11 units instead, which leaves VG alone.
 - The smaller C_boot and C_lg shortened the LG time constant to about 19 us at
   ff. R_big is 6300 um long now.
+
+### Checks outside the benches
+
+These come from scratch decks around the same netlists, outside the sign-off
+configuration.
+
+| Check | Corner | Result |
+|---|---|---|
+| catcher current with SUM held at 0.185 V, nominal | ff_hot | 26 nA |
+| same, 40 mismatch samples | ff_hot | up to 563 nA (sigma 89 nA) |
+| catcher current with SUM held at 0 V | ss_cold, ff_cold | 2.2 mA, 10.4 mA |
+| loop margin, SUM held by a 0.5, 1 and 2 mA sink, loop broken at MB's gate | ff_cold | 54, 54 and 89 deg |
+| same, 0.5 and 1 mA | tt, ss_cold, ff_hot, ss_hot | 88 deg or more |
+
+The mismatch figure is open. The trip moves by about 0.6 mV/K, far more than
+the pair's width ratio explains, so a few millivolts of offset at 85 C move the
+catcher's current at 0.185 V by a decade. Lowering the trip at 85 C alone would
+need a trip that does not follow temperature. A gate on VL for MA, a cascode on
+MN and a 1:1 or 1:2 pair were tried, and each left about 70 mV between the cold
+and hot trips. The integrator's steering fix raises SUM's full-scale minimum,
+which relaxes this check.
