@@ -98,8 +98,8 @@ project's benches (named where they matter).
 A pulse far over full scale makes the integrator slew. SUM then falls below ground
 within a few nanoseconds, well before INT reaches the rail, so the input pair's
 gate (body at VDD) and the leak's junction on SUM are stressed first. The catcher
-(`ilmint_clamp`) holds SUM instead of INT. It draws no bias port and no current
-from SUM below its trip point.
+(`ilmint_clamp`) holds SUM instead of INT. It needs no bias port and draws no
+current from SUM above its trip point.
 
 | Port | Use |
 |---|---|
@@ -142,8 +142,8 @@ by MP2 (11.7/12) to centre the decay constant.
   into the gates of MD and MN at L = 0.5 um). A smaller pair, L = 0.25 um for MD
   and MN and a 16 uA tail brought ff_cold to +0.02 V.
 - MC's gate against its drain read 2.02 V at ff_cold (overload bench), because
-  G went 40 mV below VSS while VDD was 1.98 V. VL fixed it (1.96 V, now on the
-  input pair).
+  G went 40 mV below VSS while VDD was 1.98 V. VL fixed it. The worst oxide is
+  now the input pair's gate against VDD, 1.960 V at ff_cold.
 - The catcher rang for two or three cycles at 3 ns. With SUM held by a 1 mA sink
   at ff_cold, its loop had 21 degrees of margin (loop broken at MB's gate). MGD
   went from 2/0.15 to 3/0.15, which gives 54 degrees and a clean catch. A 60 fF
@@ -169,12 +169,13 @@ configuration.
 | same, 40 mismatch samples | ff_hot | up to 563 nA (sigma 89 nA) |
 | catcher current with SUM held at 0 V | ss_cold, ff_cold | 2.2 mA, 10.4 mA |
 | loop margin, SUM held by a 0.5, 1 and 2 mA sink, loop broken at MB's gate | ff_cold | 54, 54 and 89 deg |
-| same, 0.5 and 1 mA | tt, ss_cold, ff_hot, ss_hot | 88 deg or more |
+| same at 0.5 and 1 mA (0.5 and 2 mA at ss_hot) | tt, ss_cold, ff_hot, ss_hot | 88 deg or more, or a loop gain below 1 |
 
-The mismatch figure is open. The trip moves by about 0.6 mV/K, far more than
-the pair's width ratio explains, so a few millivolts of offset at 85 C move the
-catcher's current at 0.185 V by a decade. Lowering the trip at 85 C alone would
+The mismatch figure is open. The trip moves by about 0.6 mV/K. Part of that is
+DIBL in MN, whose gain over MD is 6.2 at ss_cold and 7.6 at ss_hot, and the rest
+is the pair's slope in moderate inversion. Near 0.185 V at 85 C a few millivolts
+of offset move the catcher's current by a decade. Lowering the trip at 85 C alone would
 need a trip that does not follow temperature. A gate on VL for MA, a cascode on
-MN and a 1:1 or 1:2 pair were tried, and each left about 70 mV between the cold
+MN and a 1:1 or 1:2 pair were tried, and each left 70 to 90 mV between the cold
 and hot trips. The integrator's steering fix raises SUM's full-scale minimum,
 which relaxes this check.
