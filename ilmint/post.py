@@ -439,7 +439,12 @@ def oxide_waves(table, path):
 
 def overload(folder, report):
     op = checked_operating_point(folder)
+    if "x1" not in op:
+        raise MeasureError("op.txt: no x1")
     marks = read_values(os.path.join(folder, "marks.txt"))
+    for name in ("tpk", "tpk_second"):
+        if name not in marks:
+            raise MeasureError(f"marks.txt: no {name}")
     runs = {}
     for name in OVERLOAD_RECORDS:
         path = os.path.join(folder, name)

@@ -222,3 +222,11 @@ def test_overload_post_without_the_isolated_pulse(tmp_path):
     os.remove(tmp_path / "single.txt")
     with pytest.raises(MeasureError):
         post.overload(str(tmp_path), post.Report(io.StringIO()))
+
+
+def test_overload_post_without_the_second_pulse_time(tmp_path):
+    _overload_folder(tmp_path)
+    with open(tmp_path / "marks.txt", "w") as handle:
+        handle.write("tpk 50e-9\n")
+    with pytest.raises(MeasureError):
+        post.overload(str(tmp_path), post.Report(io.StringIO()))
