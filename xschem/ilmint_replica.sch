@@ -184,19 +184,19 @@ C {lab_pin.sym} 230 1600 0 0 {name=l126 lab=VTAU}
 C {lab_pin.sym} 270 1630 0 0 {name=l127 lab=Y}
 C {lab_pin.sym} 270 1600 0 0 {name=l128 lab=TAIL}
 T {matched to M1} 280 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=M3 L=14 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=M3 L=14 W=56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1570 0 0 {name=l129 lab=Y}
 C {lab_pin.sym} 480 1600 0 0 {name=l130 lab=Y}
 C {lab_pin.sym} 520 1630 0 0 {name=l131 lab=VSS}
 C {lab_pin.sym} 520 1600 0 0 {name=l132 lab=VSS}
-T {near weak inversion keeps the pair saturated, WL 196 um2} 530 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 1600 0 0 {name=M4 L=14 W=14 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {deep in weak inversion, X and Y sit low enough to keep the lvt-chain pair saturated at ff_hot, WL 784 um2} 530 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 750 1600 0 0 {name=M4 L=14 W=56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 770 1570 0 0 {name=l133 lab=X}
 C {lab_pin.sym} 730 1600 0 0 {name=l134 lab=Y}
 C {lab_pin.sym} 770 1630 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 770 1600 0 0 {name=l136 lab=VSS}
 T {matched to M3} 780 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=M5 L=5 W=10 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=M5 L=5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1570 0 0 {name=l137 lab=VG}
 C {lab_pin.sym} 980 1600 0 0 {name=l138 lab=X}
 C {lab_pin.sym} 1020 1630 0 0 {name=l139 lab=VSS}
