@@ -157,6 +157,12 @@ by MP2 (11.7/12) to centre the decay constant.
   VDD - 0.2 V. The leak went to 11 units instead, which leaves VG alone.
 - The smaller C_boot and C_lg shortened the LG time constant to about 19 us at
   ff. R_big is 6300 um long now.
+- With the lvt chain, the replica's loop read as positive feedback at 10 Hz at
+  ff_hot (stability bench, pm_replica not measured). DREP followed VTAU with a
+  gain of 1.002, because the lvt pair had only 60 mV of Vds over Vdsat and turned
+  the loop amplifier's output swing back into input offset. The loads went from
+  14/14 to 56/14 and M5 from 10/5 to 40/5, which lowers X and Y. The gain is now
+  0.9998 and the margin 52 to 72 degrees (51.6 at ff_cold, down from 62).
 
 ### Checks outside the benches
 
