@@ -166,8 +166,8 @@ by MP2 (11.7/12) to centre the decay constant.
 
 ### Checks outside the benches
 
-These come from scratch decks around the same netlists, outside the sign-off
-configuration.
+These come from scratch decks and configurations around the same netlists and
+decks, outside the sign-off configuration.
 
 | Check | Corner | Result |
 |---|---|---|
@@ -176,6 +176,8 @@ configuration.
 | catcher current with SUM held at 0 V | ss_cold, ff_cold | 2.2 mA, 10.4 mA |
 | loop margin, SUM held by a 0.5, 1 and 2 mA sink, loop broken at MB's gate | ff_cold | 54, 54 and 89 deg |
 | same at 0.5 and 1 mA (0.5 and 2 mA at ss_hot) | tt, ss_cold, ff_hot, ss_hot | 88 deg or more, or a loop gain below 1 |
+| overload bench at the six crossings, oxide_v and second_pulse_error_pct_fs | crossings | 1.962 V at most (x_tt_cold_high_supply), 0.28 to 0.58 %FS |
+| cross_decay and the replica's margin in cross_stability | crossings | 1.67 to 2.25 us, 49.8 deg at least (x_ss_lowrc_cold) |
 
 The mismatch figure is open. The trip moves by about 0.6 mV/K. Part of that is
 DIBL in MN, whose gain over MD is 6.2 at ss_cold and 7.6 at ss_hot, and the rest
