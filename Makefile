@@ -1,11 +1,11 @@
-CELLS := ilmint_network ilmint_integrator ilmint_feedback ilmint_replica \
+CELLS := ilmint_network ilmint_integrator ilmint_feedback ilmint_replica ilmint_clamp \
          ilmint_servo ilmint_x1 ilmint_x8 ilmint_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/ilmint.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_CHILDREN := ilmint_integrator ilmint_feedback ilmint_replica
+CORE_CHILDREN := ilmint_integrator ilmint_feedback ilmint_replica ilmint_clamp
 PYTHON_EXE ?= $(error PYTHON_EXE must name a Python with the klayout module)
 
 # PYTHON ENVIRONMENT
@@ -123,7 +123,7 @@ build/review/fullscale_loose.sp: benches/fullscale.sp
 # Outside CI. Transistors against passives and supply against temperature.
 CROSSING_CORNERS := x_ss_lowrc_hot x_ss_lowrc_cold x_ff_highrc_cold x_ff_highrc_hot \
                     x_tt_cold_high_supply x_tt_hot_low_supply
-CROSSING_BENCHES := fullscale linearity baseline stability noise decay ratio power startup
+CROSSING_BENCHES := fullscale linearity baseline stability noise decay ratio power startup overload
 
 # A bench that gives no figure at a crossing is a finding, so the target goes on
 # to the end and then fails on it. Corners run side by side, each in its own run
