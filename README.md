@@ -5,11 +5,15 @@ calorimeter, on SKY130 at transistor level. The anode current divides between th
 off-chip 50 ohm termination and an on-chip network of 450 ohm, so a tenth of the
 charge reaches an integrator with 18 pF of feedback. The network is tapped, with a
 MIM capacitor to ground at the tap, so the pulse is spread before it reaches the
-integrator and the share is set by resistors rather than by amplifier speed. The
-integrator decays through a long-channel NMOS whose gate a replica loop sets for a
-2 us time constant, a slow servo on the op-amp's non-inverting input holds the
-baseline, and two inverting amplifiers present the result at gains of 1 and 8 to
-1 pF sampling loads.
+integrator. The op-amp's input pair stays in its linear range at full scale, so the
+share is set by resistors rather than by amplifier speed. The integrator decays
+through a string of long-channel low-threshold NMOS whose gate a replica loop sets
+for a 2 us time constant, a slow servo on the op-amp's non-inverting input holds
+the baseline, and two inverting amplifiers present the result at gains of 1 and 8
+to 1 pF sampling loads. Pulses far over full scale are caught at the summing node:
+a detector trips when SUM falls to about 0.1 V and a follower from VDD holds it
+there, so no gate oxide in the core sees more than 1.98 V up to five times full
+scale.
 
 ```
  PMT --+-- 50R -- 0.3 V (bench)
@@ -19,6 +23,8 @@ baseline, and two inverting amplifiers present the result at gains of 1 and 8 to
              C_tap           +-- leak NMOS ---+         +-- x8 ---- X8 (1 pF)
                |             |    gate <- R_big <- VG (replica: IREF, VTAU, VCM)
               VSS            |    gate <- C_boot <- INT
+                             +-- catcher (trips below about 0.1 V, feeds SUM from VDD)
+                             |
                            [-] integrator [+]-- VPLUS <- divider <- follower <- C_S <- servo OTA
 ```
 
@@ -90,9 +96,10 @@ off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, netlisted by `make` into `build/xschem/` |
 | `spice/` | `ilmint_core` and `ilmint_channel`, hand-written SPICE above the leaf cells |
+| `layout/` | the Magic script that draws `ilmint_core` (`make layout`), and the script that writes its picture (`make layout-picture`) |
 | `benches/` | ngspice decks, one for each bench, and the shared bench rig |
 | `ilmint/` | measurement code behind the benches (numpy, scipy) |
 | `tests/` | pytest tests of the measurement code, with inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the channel, and the drawn core alone), the locked limits and the pending list |
 | `review/` | runs that the design review asked for, and the crossing runs, outside CI |
 | `doc/` | design review record, crossing runs and design notes |
