@@ -52,12 +52,11 @@ build/layout/ilmint_core.gds: layout/ilmint_core.tcl
 	  || { tail -n 20 build/layout/magic.log; exit 1; }
 	@grep -q '^ilmint_core: ' build/layout/magic.log || { tail -n 20 build/layout/magic.log; exit 1; }
 
-# LVS reference. The schematics still carry their wire loads and the MIM bottom-plate
-# estimates as ideal capacitors, which the layout now supplies by extraction and which
-# LVS would refuse as ideal elements, so every element whose name starts with C goes.
+# LVS reference, and the core's netlist in schematic runs. The core's children carry
+# no wire-load estimates, because extraction supplies them.
 build/layout/ilmint_core.spice: spice/ilmint_core.spice $(CORE_CHILDREN:%=build/xschem/%.spice)
 	@mkdir -p $(@D)
-	cat $^ | sed -e '/^[Cc]/d' > $@
+	cat $^ > $@
 
 layout-picture: doc/ilmint_core.png
 

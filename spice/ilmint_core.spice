@@ -5,11 +5,4 @@ Xamp VPLUS SUM INT IB_INT VDD VSS ilmint_integrator
 Xfb SUM INT VG VSS ilmint_feedback
 Xrep VG VCM VTAU IB_REP VDD VSS ilmint_replica
 Xclamp SUM VDD VSS ilmint_clamp
-
-* WIRE LOAD ESTIMATES
-* These go once the core is drawn, because extraction then supplies them.
-Cw_sum SUM VSS 30f
-Cw_int INT VSS 60f
-Cw_vg VG VSS 20f
-Cw_vplus VPLUS VSS 20f
 .ends ilmint_core

@@ -104,28 +104,3 @@ C {lab_pin.sym} 520 1430 0 0 {name=l60 lab=SUM}
 C {lab_pin.sym} 480 1400 0 0 {name=l61 lab=G}
 C {lab_pin.sym} 520 1400 0 0 {name=l62 lab=VSS}
 T {ten fingers of 10/0.15, 5.4 mA into SUM near 0 V} 530 1390 0 0 0.2 0.2 {}
-T {wire load estimate} 0 1600 0 0 0.3 0.3 {}
-C {capa.sym} 0 1800 0 0 {name=CwG value=5f}
-C {lab_pin.sym} 0 1770 0 0 {name=l63 lab=G}
-C {lab_pin.sym} 0 1830 0 0 {name=l64 lab=VSS}
-C {capa.sym} 250 1800 0 0 {name=CwD value=2f}
-C {lab_pin.sym} 250 1770 0 0 {name=l65 lab=D}
-C {lab_pin.sym} 250 1830 0 0 {name=l66 lab=VSS}
-C {capa.sym} 500 1800 0 0 {name=CwE value=3f}
-C {lab_pin.sym} 500 1770 0 0 {name=l67 lab=E}
-C {lab_pin.sym} 500 1830 0 0 {name=l68 lab=VSS}
-C {capa.sym} 750 1800 0 0 {name=CwTAIL value=3f}
-C {lab_pin.sym} 750 1770 0 0 {name=l69 lab=TAIL}
-C {lab_pin.sym} 750 1830 0 0 {name=l70 lab=VSS}
-C {capa.sym} 1000 1800 0 0 {name=CwNB value=3f}
-C {lab_pin.sym} 1000 1770 0 0 {name=l71 lab=NB}
-C {lab_pin.sym} 1000 1830 0 0 {name=l72 lab=VSS}
-C {capa.sym} 1250 1800 0 0 {name=CwPB value=3f}
-C {lab_pin.sym} 1250 1770 0 0 {name=l73 lab=PB}
-C {lab_pin.sym} 1250 1830 0 0 {name=l74 lab=VSS}
-C {capa.sym} 1500 1800 0 0 {name=CwSUM value=10f}
-C {lab_pin.sym} 1500 1770 0 0 {name=l75 lab=SUM}
-C {lab_pin.sym} 1500 1830 0 0 {name=l76 lab=VSS}
-C {capa.sym} 1750 1800 0 0 {name=CwVL value=3f}
-C {lab_pin.sym} 1750 1770 0 0 {name=l77 lab=VL}
-C {lab_pin.sym} 1750 1830 0 0 {name=l78 lab=VSS}

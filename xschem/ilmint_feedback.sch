@@ -13,10 +13,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cf W=30 L=30 MF=10 model=cap_m
 C {lab_pin.sym} 0 170 0 0 {name=l1 lab=SUM}
 C {lab_pin.sym} 0 230 0 0 {name=l2 lab=INT}
 T {Cf 18 pF, ten 30x30 units} 30 190 0 0 0.2 0.2 {}
-C {capa.sym} 250 200 0 0 {name=CpF value=270f}
-C {lab_pin.sym} 250 170 0 0 {name=l3 lab=INT}
-C {lab_pin.sym} 250 230 0 0 {name=l4 lab=VSS}
-T {MIM bottom plate to substrate estimate} 280 190 0 0 0.2 0.2 {}
 T {LEAK, 11 SERIES UNITS} 0 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 600 0 0 {name=ML1 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l5 lab=SUM}
@@ -84,54 +80,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 250 1200 0 0 {name=Cboot W=30 L=30 MF=1 model=
 C {lab_pin.sym} 250 1170 0 0 {name=l56 lab=LG}
 C {lab_pin.sym} 250 1230 0 0 {name=l57 lab=INT}
 T {C_boot, one unit, couples INT onto LG} 280 1190 0 0 0.2 0.2 {}
-C {capa.sym} 500 1200 0 0 {name=CpB value=27f}
-C {lab_pin.sym} 500 1170 0 0 {name=l58 lab=INT}
-C {lab_pin.sym} 500 1230 0 0 {name=l59 lab=VSS}
-T {MIM bottom plate to substrate estimate} 530 1190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 1200 0 0 {name=Clg W=30 L=27 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 750 1170 0 0 {name=l60 lab=LG}
 C {lab_pin.sym} 750 1230 0 0 {name=l61 lab=VSS}
 T {0.9 of C_boot, drive ratio k near 0.48, the least that holds the full-scale decay at ss_cold} 780 1190 0 0 0.2 0.2 {}
-T {wire load estimate} 0 1400 0 0 0.3 0.3 {}
-C {capa.sym} 0 1600 0 0 {name=CwSUM value=20f}
-C {lab_pin.sym} 0 1570 0 0 {name=l62 lab=SUM}
-C {lab_pin.sym} 0 1630 0 0 {name=l63 lab=VSS}
-C {capa.sym} 250 1600 0 0 {name=CwINT value=20f}
-C {lab_pin.sym} 250 1570 0 0 {name=l64 lab=INT}
-C {lab_pin.sym} 250 1630 0 0 {name=l65 lab=VSS}
-C {capa.sym} 500 1600 0 0 {name=CwVG value=20f}
-C {lab_pin.sym} 500 1570 0 0 {name=l66 lab=VG}
-C {lab_pin.sym} 500 1630 0 0 {name=l67 lab=VSS}
-C {capa.sym} 750 1600 0 0 {name=CwLG value=5f}
-C {lab_pin.sym} 750 1570 0 0 {name=l68 lab=LG}
-C {lab_pin.sym} 750 1630 0 0 {name=l69 lab=VSS}
-C {capa.sym} 1000 1600 0 0 {name=CwLK1 value=2f}
-C {lab_pin.sym} 1000 1570 0 0 {name=l70 lab=LK1}
-C {lab_pin.sym} 1000 1630 0 0 {name=l71 lab=VSS}
-C {capa.sym} 1250 1600 0 0 {name=CwLK2 value=2f}
-C {lab_pin.sym} 1250 1570 0 0 {name=l72 lab=LK2}
-C {lab_pin.sym} 1250 1630 0 0 {name=l73 lab=VSS}
-C {capa.sym} 1500 1600 0 0 {name=CwLK3 value=2f}
-C {lab_pin.sym} 1500 1570 0 0 {name=l74 lab=LK3}
-C {lab_pin.sym} 1500 1630 0 0 {name=l75 lab=VSS}
-C {capa.sym} 1750 1600 0 0 {name=CwLK4 value=2f}
-C {lab_pin.sym} 1750 1570 0 0 {name=l76 lab=LK4}
-C {lab_pin.sym} 1750 1630 0 0 {name=l77 lab=VSS}
-C {capa.sym} 0 1800 0 0 {name=CwLK5 value=2f}
-C {lab_pin.sym} 0 1770 0 0 {name=l78 lab=LK5}
-C {lab_pin.sym} 0 1830 0 0 {name=l79 lab=VSS}
-C {capa.sym} 250 1800 0 0 {name=CwLK6 value=2f}
-C {lab_pin.sym} 250 1770 0 0 {name=l80 lab=LK6}
-C {lab_pin.sym} 250 1830 0 0 {name=l81 lab=VSS}
-C {capa.sym} 500 1800 0 0 {name=CwLK7 value=2f}
-C {lab_pin.sym} 500 1770 0 0 {name=l82 lab=LK7}
-C {lab_pin.sym} 500 1830 0 0 {name=l83 lab=VSS}
-C {capa.sym} 750 1800 0 0 {name=CwLK8 value=2f}
-C {lab_pin.sym} 750 1770 0 0 {name=l84 lab=LK8}
-C {lab_pin.sym} 750 1830 0 0 {name=l85 lab=VSS}
-C {capa.sym} 1000 1800 0 0 {name=CwLK9 value=2f}
-C {lab_pin.sym} 1000 1770 0 0 {name=l86 lab=LK9}
-C {lab_pin.sym} 1000 1830 0 0 {name=l87 lab=VSS}
-C {capa.sym} 1250 1800 0 0 {name=CwLK10 value=2f}
-C {lab_pin.sym} 1250 1770 0 0 {name=l88 lab=LK10}
-C {lab_pin.sym} 1250 1830 0 0 {name=l89 lab=VSS}

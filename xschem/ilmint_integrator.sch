@@ -231,99 +231,3 @@ C {lab_pin.sym} 300 1470 0 0 {name=l143 lab=CM}
 C {lab_pin.sym} 300 1530 0 0 {name=l144 lab=VSS}
 C {lab_pin.sym} 280 1500 0 0 {name=l145 lab=VSS}
 T {sets the T-network zero} 340 1430 0 0 0.18 0.18 {}
-C {capa.sym} 600 1500 0 0 {name=Cp1 value=378f}
-C {lab_pin.sym} 600 1470 0 0 {name=l146 lab=CM}
-C {lab_pin.sym} 600 1530 0 0 {name=l147 lab=VSS}
-T {MIM bottom plate to substrate estimate} 640 1430 0 0 0.18 0.18 {}
-C {capa.sym} 900 1500 0 0 {name=Cw1 value=10f}
-C {lab_pin.sym} 900 1470 0 0 {name=l148 lab=TAIL}
-C {lab_pin.sym} 900 1530 0 0 {name=l149 lab=VSS}
-T {wire load estimate} 940 1430 0 0 0.18 0.18 {}
-C {capa.sym} 1200 1500 0 0 {name=Cw2 value=5f}
-C {lab_pin.sym} 1200 1470 0 0 {name=l150 lab=F1}
-C {lab_pin.sym} 1200 1530 0 0 {name=l151 lab=VSS}
-T {wire load estimate} 1240 1430 0 0 0.18 0.18 {}
-C {capa.sym} 1500 1500 0 0 {name=Cw3 value=5f}
-C {lab_pin.sym} 1500 1470 0 0 {name=l152 lab=F2}
-C {lab_pin.sym} 1500 1530 0 0 {name=l153 lab=VSS}
-T {wire load estimate} 1540 1430 0 0 0.18 0.18 {}
-C {capa.sym} 0 1750 0 0 {name=Cw4 value=5f}
-C {lab_pin.sym} 0 1720 0 0 {name=l154 lab=D1}
-C {lab_pin.sym} 0 1780 0 0 {name=l155 lab=VSS}
-T {wire load estimate} 40 1680 0 0 0.18 0.18 {}
-C {capa.sym} 300 1750 0 0 {name=Cw5 value=5f}
-C {lab_pin.sym} 300 1720 0 0 {name=l156 lab=E1}
-C {lab_pin.sym} 300 1780 0 0 {name=l157 lab=VSS}
-T {wire load estimate} 340 1680 0 0 0.18 0.18 {}
-C {capa.sym} 600 1750 0 0 {name=Cw6 value=5f}
-C {lab_pin.sym} 600 1720 0 0 {name=l158 lab=E2}
-C {lab_pin.sym} 600 1780 0 0 {name=l159 lab=VSS}
-T {wire load estimate} 640 1680 0 0 0.18 0.18 {}
-C {capa.sym} 900 1750 0 0 {name=Cw7 value=10f}
-C {lab_pin.sym} 900 1720 0 0 {name=l160 lab=GP}
-C {lab_pin.sym} 900 1780 0 0 {name=l161 lab=VSS}
-T {wire load estimate} 940 1680 0 0 0.18 0.18 {}
-C {capa.sym} 1200 1750 0 0 {name=Cw8 value=10f}
-C {lab_pin.sym} 1200 1720 0 0 {name=l162 lab=GN}
-C {lab_pin.sym} 1200 1780 0 0 {name=l163 lab=VSS}
-T {wire load estimate} 1240 1680 0 0 0.18 0.18 {}
-C {capa.sym} 1500 1750 0 0 {name=Cw9 value=20f}
-C {lab_pin.sym} 1500 1720 0 0 {name=l164 lab=OUT}
-C {lab_pin.sym} 1500 1780 0 0 {name=l165 lab=VSS}
-T {wire load estimate} 1540 1680 0 0 0.18 0.18 {}
-C {capa.sym} 0 2000 0 0 {name=Cw10 value=20f}
-C {lab_pin.sym} 0 1970 0 0 {name=l166 lab=INP}
-C {lab_pin.sym} 0 2030 0 0 {name=l167 lab=VSS}
-T {wire load estimate} 40 1930 0 0 0.18 0.18 {}
-C {capa.sym} 300 2000 0 0 {name=Cw11 value=20f}
-C {lab_pin.sym} 300 1970 0 0 {name=l168 lab=INN}
-C {lab_pin.sym} 300 2030 0 0 {name=l169 lab=VSS}
-T {wire load estimate} 340 1930 0 0 0.18 0.18 {}
-C {capa.sym} 600 2000 0 0 {name=Cw12 value=20f}
-C {lab_pin.sym} 600 1970 0 0 {name=l170 lab=IBIAS}
-C {lab_pin.sym} 600 2030 0 0 {name=l171 lab=VSS}
-T {wire load estimate} 640 1930 0 0 0.18 0.18 {}
-C {capa.sym} 900 2000 0 0 {name=Cw13 value=10f}
-C {lab_pin.sym} 900 1970 0 0 {name=l172 lab=PB}
-C {lab_pin.sym} 900 2030 0 0 {name=l173 lab=VSS}
-T {wire load estimate} 940 1930 0 0 0.18 0.18 {}
-C {capa.sym} 1200 2000 0 0 {name=Cw14 value=10f}
-C {lab_pin.sym} 1200 1970 0 0 {name=l174 lab=NBC}
-C {lab_pin.sym} 1200 2030 0 0 {name=l175 lab=VSS}
-T {wire load estimate} 1240 1930 0 0 0.18 0.18 {}
-C {capa.sym} 1500 2000 0 0 {name=Cw15 value=10f}
-C {lab_pin.sym} 1500 1970 0 0 {name=l176 lab=PBC}
-C {lab_pin.sym} 1500 2030 0 0 {name=l177 lab=VSS}
-T {wire load estimate} 1540 1930 0 0 0.18 0.18 {}
-C {capa.sym} 0 2250 0 0 {name=Cw16 value=5f}
-C {lab_pin.sym} 0 2220 0 0 {name=l178 lab=VBN2}
-C {lab_pin.sym} 0 2280 0 0 {name=l179 lab=VSS}
-T {wire load estimate} 40 2180 0 0 0.18 0.18 {}
-C {capa.sym} 300 2250 0 0 {name=Cw17 value=5f}
-C {lab_pin.sym} 300 2220 0 0 {name=l180 lab=VBP2}
-C {lab_pin.sym} 300 2280 0 0 {name=l181 lab=VSS}
-T {wire load estimate} 340 2180 0 0 0.18 0.18 {}
-C {capa.sym} 600 2250 0 0 {name=Cw18 value=5f}
-C {lab_pin.sym} 600 2220 0 0 {name=l182 lab=RN}
-C {lab_pin.sym} 600 2280 0 0 {name=l183 lab=VSS}
-T {wire load estimate} 640 2180 0 0 0.18 0.18 {}
-C {capa.sym} 900 2250 0 0 {name=Cw19 value=5f}
-C {lab_pin.sym} 900 2220 0 0 {name=l184 lab=RP}
-C {lab_pin.sym} 900 2280 0 0 {name=l185 lab=VSS}
-T {wire load estimate} 940 2180 0 0 0.18 0.18 {}
-C {capa.sym} 1200 2250 0 0 {name=Cw20 value=10f}
-C {lab_pin.sym} 1200 2220 0 0 {name=l186 lab=CM}
-C {lab_pin.sym} 1200 2280 0 0 {name=l187 lab=VSS}
-T {wire load estimate} 1240 2180 0 0 0.18 0.18 {}
-C {capa.sym} 1500 2250 0 0 {name=Cw21 value=5f}
-C {lab_pin.sym} 1500 2220 0 0 {name=l188 lab=EF}
-C {lab_pin.sym} 1500 2280 0 0 {name=l189 lab=VSS}
-T {wire load estimate} 1540 2180 0 0 0.18 0.18 {}
-C {capa.sym} 0 2500 0 0 {name=Cw22 value=5f}
-C {lab_pin.sym} 0 2470 0 0 {name=l190 lab=PBF}
-C {lab_pin.sym} 0 2530 0 0 {name=l191 lab=VSS}
-T {wire load estimate} 40 2430 0 0 0.18 0.18 {}
-C {capa.sym} 300 2500 0 0 {name=Cw23 value=10f}
-C {lab_pin.sym} 300 2470 0 0 {name=l192 lab=PBL}
-C {lab_pin.sym} 300 2530 0 0 {name=l193 lab=VSS}
-T {wire load estimate} 340 2430 0 0 0.18 0.18 {}

@@ -206,68 +206,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 1600 0 0 {name=Cc W=30 L=30 MF=1 model=ca
 C {lab_pin.sym} 1250 1570 0 0 {name=l141 lab=X}
 C {lab_pin.sym} 1250 1630 0 0 {name=l142 lab=VG}
 T {Miller, sets 100 kHz loop crossover} 1280 1590 0 0 0.2 0.2 {}
-C {capa.sym} 1500 1600 0 0 {name=CpCc value=27f}
-C {lab_pin.sym} 1500 1570 0 0 {name=l143 lab=VG}
-C {lab_pin.sym} 1500 1630 0 0 {name=l144 lab=VSS}
-T {MIM bottom plate to substrate estimate} 1530 1590 0 0 0.2 0.2 {}
-T {wire load estimate} 0 1800 0 0 0.3 0.3 {}
-C {capa.sym} 0 2000 0 0 {name=CwVG value=20f}
-C {lab_pin.sym} 0 1970 0 0 {name=l145 lab=VG}
-C {lab_pin.sym} 0 2030 0 0 {name=l146 lab=VSS}
-C {capa.sym} 250 2000 0 0 {name=CwDREP value=5f}
-C {lab_pin.sym} 250 1970 0 0 {name=l147 lab=DREP}
-C {lab_pin.sym} 250 2030 0 0 {name=l148 lab=VSS}
-C {capa.sym} 500 2000 0 0 {name=CwX value=5f}
-C {lab_pin.sym} 500 1970 0 0 {name=l149 lab=X}
-C {lab_pin.sym} 500 2030 0 0 {name=l150 lab=VSS}
-C {capa.sym} 750 2000 0 0 {name=CwY value=5f}
-C {lab_pin.sym} 750 1970 0 0 {name=l151 lab=Y}
-C {lab_pin.sym} 750 2030 0 0 {name=l152 lab=VSS}
-C {capa.sym} 1000 2000 0 0 {name=CwTAIL value=5f}
-C {lab_pin.sym} 1000 1970 0 0 {name=l153 lab=TAIL}
-C {lab_pin.sym} 1000 2030 0 0 {name=l154 lab=VSS}
-C {capa.sym} 1250 2000 0 0 {name=CwPTAU value=5f}
-C {lab_pin.sym} 1250 1970 0 0 {name=l155 lab=PTAU}
-C {lab_pin.sym} 1250 2030 0 0 {name=l156 lab=VSS}
-C {capa.sym} 1500 2000 0 0 {name=CwPB value=5f}
-C {lab_pin.sym} 1500 1970 0 0 {name=l157 lab=PB}
-C {lab_pin.sym} 1500 2030 0 0 {name=l158 lab=VSS}
-C {capa.sym} 1750 2000 0 0 {name=CwIBIAS value=20f}
-C {lab_pin.sym} 1750 1970 0 0 {name=l159 lab=IBIAS}
-C {lab_pin.sym} 1750 2030 0 0 {name=l160 lab=VSS}
-C {capa.sym} 0 2200 0 0 {name=CwVCM value=20f}
-C {lab_pin.sym} 0 2170 0 0 {name=l161 lab=VCM}
-C {lab_pin.sym} 0 2230 0 0 {name=l162 lab=VSS}
-C {capa.sym} 250 2200 0 0 {name=CwVTAU value=20f}
-C {lab_pin.sym} 250 2170 0 0 {name=l163 lab=VTAU}
-C {lab_pin.sym} 250 2230 0 0 {name=l164 lab=VSS}
-C {capa.sym} 500 2200 0 0 {name=CwRP1 value=2f}
-C {lab_pin.sym} 500 2170 0 0 {name=l165 lab=RP1}
-C {lab_pin.sym} 500 2230 0 0 {name=l166 lab=VSS}
-C {capa.sym} 750 2200 0 0 {name=CwRP2 value=2f}
-C {lab_pin.sym} 750 2170 0 0 {name=l167 lab=RP2}
-C {lab_pin.sym} 750 2230 0 0 {name=l168 lab=VSS}
-C {capa.sym} 1000 2200 0 0 {name=CwRP3 value=2f}
-C {lab_pin.sym} 1000 2170 0 0 {name=l169 lab=RP3}
-C {lab_pin.sym} 1000 2230 0 0 {name=l170 lab=VSS}
-C {capa.sym} 1250 2200 0 0 {name=CwRP4 value=2f}
-C {lab_pin.sym} 1250 2170 0 0 {name=l171 lab=RP4}
-C {lab_pin.sym} 1250 2230 0 0 {name=l172 lab=VSS}
-C {capa.sym} 1500 2200 0 0 {name=CwRP5 value=2f}
-C {lab_pin.sym} 1500 2170 0 0 {name=l173 lab=RP5}
-C {lab_pin.sym} 1500 2230 0 0 {name=l174 lab=VSS}
-C {capa.sym} 1750 2200 0 0 {name=CwRP6 value=2f}
-C {lab_pin.sym} 1750 2170 0 0 {name=l175 lab=RP6}
-C {lab_pin.sym} 1750 2230 0 0 {name=l176 lab=VSS}
-C {capa.sym} 0 2400 0 0 {name=CwRP7 value=2f}
-C {lab_pin.sym} 0 2370 0 0 {name=l177 lab=RP7}
-C {lab_pin.sym} 0 2430 0 0 {name=l178 lab=VSS}
-C {capa.sym} 250 2400 0 0 {name=CwRP8 value=2f}
-C {lab_pin.sym} 250 2370 0 0 {name=l179 lab=RP8}
-C {lab_pin.sym} 250 2430 0 0 {name=l180 lab=VSS}
-C {capa.sym} 500 2400 0 0 {name=CwRP9 value=2f}
-C {lab_pin.sym} 500 2370 0 0 {name=l181 lab=RP9}
-C {lab_pin.sym} 500 2430 0 0 {name=l182 lab=VSS}
-C {capa.sym} 750 2400 0 0 {name=CwRP10 value=2f}
-C {lab_pin.sym} 750 2370 0 0 {name=l183 lab=RP10}
-C {lab_pin.sym} 750 2430 0 0 {name=l184 lab=VSS}
