@@ -368,7 +368,7 @@ proc mim_row_nets {row which} {
 proc mim_block {top_y rows} {
     global mim_side mim_coverage mim_strap mim_plate_top mim_pitch_x \
         mim_line_first mim_line_pitch mim_lines
-    set geometry [device_cell sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side ccov $mim_coverage]
+    set full [device_cell sky130_fd_pr__cap_mim_m3_1 w $mim_side l $mim_side ccov $mim_coverage]
     lassign $mim_strap left right
 
     # Row pitch from the busiest gap
@@ -390,19 +390,26 @@ proc mim_block {top_y rows} {
         foreach unit $row {
             set x [expr {$mim_pitch_x / 2.0 + $column * $mim_pitch_x}]
             set strap [expr {$x + ($left + $right) / 2.0}]
-            place $geometry $x $y
+            # A shorter unit keeps the width and the centre, so its edges move in by half the difference.
+            set length [expr {[llength $unit] > 2 ? [lindex $unit 2] : $mim_side}]
+            set inset [expr {($mim_side - $length) / 2.0}]
+            if {$length == $mim_side} {
+                place $full $x $y
+            } else {
+                place [device_cell sky130_fd_pr__cap_mim_m3_1 w $mim_side l $length ccov $mim_coverage] $x $y
+            }
             if {$unit eq "D"} {
                 set top VSS
                 rect m4 $strap [expr {$y - 1.0}] [expr {$x + 15.5}] [expr {$y + 1.0}]
             } else {
                 lassign $unit top bottom
                 set line [expr {$y - $mim_line_first - [lsearch $bottoms $bottom] * $mim_line_pitch}]
-                rect m4 [expr {$x + 15.43}] [expr {$line - 0.8}] [expr {$x + 17.43}] [expr {$y + 15.14}]
+                rect m4 [expr {$x + 15.43}] [expr {$line - 0.8}] [expr {$x + 17.43}] [expr {$y + 15.14 - $inset}]
                 via4 [expr {$x + 16.43}] $line
                 dict set reach $bottom [expr {$x + 16.43}]
             }
             set line [expr {$y + $mim_line_first + [lsearch $tops $top] * $mim_line_pitch}]
-            rect m4 [expr {$x + $left}] [expr {$y + $mim_plate_top}] [expr {$x + $right}] [expr {$line + 0.8}]
+            rect m4 [expr {$x + $left}] [expr {$y + $mim_plate_top - $inset}] [expr {$x + $right}] [expr {$line + 0.8}]
             via4 $strap $line
             dict set reach $top $strap
             incr column
@@ -535,33 +542,35 @@ proc sized {model size drain gate source} {
 }
 
 # FEEDBACK ELEMENT
-set leak_units 12
+set leak_units 11
 set leak_size {2.5 2 1}
 set rbig_w 0.35
-set rbig_l 6000
+set rbig_l 6300
 set rbig_segments 48
 set rbig_pitch 1.6
 set cf_units 10
-set cboot_units 2
+set cboot_units 1
 set clg_units 1
+set clg_length 27
 
 # REPLICA BIAS
 set replica_units 11                    ;# same size as the leak units
 set mirror_units 11
+# M3, M4 (56/14) and M5 (40/5) are drawn as four fingers each to keep the row height.
 set replica {
     MN0  {4 16 1}
     MN1  {4 16 1}
     MN2  {4 16 2}
     MP1  {12 12 1}
-    MP2  {12 12 1}
+    MP2  {11.7 12 1}
     MP3  {4 1 2}
     MP4  {4 1 1}
     MP5  {4 1 1}
     M1   {10 12 4}
     M2   {10 12 4}
-    M3   {14 14 1}
-    M4   {14 14 1}
-    M5   {10 5 1}
+    M3   {14 14 4}
+    M4   {14 14 4}
+    M5   {10 5 4}
 }
 set replica_cc_units 1
 
@@ -618,20 +627,20 @@ proc chain_node {prefix index count first last} {
 }
 
 proc row_leak {} {
-    global nfet leak_units replica_units leak_size
+    global nfet_lvt leak_units replica_units leak_size
     group_begin
-    sized $nfet $leak_size VSS VSS VSS
+    sized $nfet_lvt $leak_size VSS VSS VSS
     for {set index 1} {$index <= max($leak_units, $replica_units)} {incr index} {
         if {$index <= $leak_units} {
-            sized $nfet $leak_size [chain_node LK [expr {$index - 1}] $leak_units SUM INT] \
+            sized $nfet_lvt $leak_size [chain_node LK [expr {$index - 1}] $leak_units SUM INT] \
                 LG [chain_node LK $index $leak_units SUM INT]
         }
         if {$index <= $replica_units} {
-            sized $nfet $leak_size [chain_node r_RP [expr {$index - 1}] $replica_units r_DREP VCM] \
+            sized $nfet_lvt $leak_size [chain_node r_RP [expr {$index - 1}] $replica_units r_DREP VCM] \
                 VG [chain_node r_RP $index $replica_units r_DREP VCM]
         }
     }
-    sized $nfet $leak_size VSS VSS VSS
+    sized $nfet_lvt $leak_size VSS VSS VSS
     group_end n VSS
 }
 
@@ -775,7 +784,7 @@ proc row_integrator_n {} {
 # MIM UNIT ARRAYS
 # Feedback array: C_boot and C_lg take the places nearest the centre and Cf the
 # rest, a spare place holds a dummy, and a ring of dummies surrounds it all.
-proc feedback_array {cf cboot clg columns} {
+proc feedback_array {cf cboot clg clg_length columns} {
     set count [expr {$cf + $cboot + $clg}]
     set rows [expr {($count + $columns - 1) / $columns}]
     set places {}
@@ -785,7 +794,7 @@ proc feedback_array {cf cboot clg columns} {
             lappend places [list $distance $row $column]
         }
     }
-    set units [concat [lrepeat $cboot {LG INT}] [lrepeat $clg {LG VSS}] [lrepeat $cf {SUM INT}]]
+    set units [concat [lrepeat $cboot {LG INT}] [lrepeat $clg [list LG VSS $clg_length]] [lrepeat $cf {SUM INT}]]
     set grid [lrepeat $rows [lrepeat $columns D]]
     foreach place [lsort -integer -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $places]]] \
             unit [concat $units [lrepeat [expr {$rows * $columns - $count}] D]] {
@@ -812,7 +821,7 @@ proc compensation_block {cc1 cc2 cc} {
     return $rows
 }
 
-set feedback_array [feedback_array $cf_units $cboot_units $clg_units 7]
+set feedback_array [feedback_array $cf_units $cboot_units $clg_units $clg_length 7]
 set compensation_block [compensation_block $cc1_units $cc2_units $replica_cc_units]
 
 # ASSEMBLY
