@@ -11,6 +11,7 @@ load ilmint_core -force
 # Every shape goes through rect, so a row can first be built dry to learn its size
 # and pins, and then drawn at its place.
 set drawing 0
+set xoffset 0.0
 set yoffset 0.0
 set extent {}
 set pins {}
@@ -37,12 +38,13 @@ proc grow_extent {x1 y1 x2 y2} {
 }
 
 proc rect {layer x1 y1 x2 y2} {
-    global drawing yoffset
+    global drawing xoffset yoffset
     if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
     if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
     grow_extent $x1 $y1 $x2 $y2
     if {$drawing} {
-        box values [um $x1] [um [expr {$y1 + $yoffset}]] [um $x2] [um [expr {$y2 + $yoffset}]]
+        box values [um [expr {$x1 + $xoffset}]] [um [expr {$y1 + $yoffset}]] \
+            [um [expr {$x2 + $xoffset}]] [um [expr {$y2 + $yoffset}]]
         paint $layer
     }
 }
@@ -102,6 +104,15 @@ proc device_cell {generator args} {
     set top {}
     set bottom {}
     set bounds {}
+    # Strips are told by the gate's span, because a narrow device is not centred on y = 0.
+    set channel {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![string match *mos* $layer]} continue
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            set channel [list [expr {$b * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>} $line -> layer]} continue
         if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} continue
@@ -118,7 +129,13 @@ proc device_cell {generator args} {
                             [expr {max($r, $c)}] [expr {max($s, $d)}]]
         }
         if {$layer ne "viali"} continue
-        if {$b < 0 && $d > 0} {
+        if {$channel ne {}} {
+            set middle [expr {($b + $d) / 2.0}]
+            set inside [expr {$middle > [lindex $channel 0] && $middle < [lindex $channel 1]}]
+        } else {
+            set inside [expr {$b < 0 && $d > 0}]
+        }
+        if {$inside} {
             lappend strips [list [expr {($a + $c) / 2.0}] $b $d]
         } elseif {$b >= 0} {
             lappend top [list $a $b $c $d]
@@ -133,12 +150,12 @@ proc device_cell {generator args} {
 }
 
 proc place {geometry x y} {
-    global drawing yoffset
+    global drawing xoffset yoffset
     lassign [dict get $geometry bounds] a b c d
     grow_extent [expr {$x + $a}] [expr {$y + $b}] [expr {$x + $c}] [expr {$y + $d}]
     set name [dict get $geometry name]
     if {$drawing} {
-        getcell $name child 0 0 parent [um $x] [um [expr {$y + $yoffset}]]
+        getcell $name child 0 0 parent [um [expr {$x + $xoffset}]] [um [expr {$y + $yoffset}]]
     }
 }
 
@@ -149,9 +166,9 @@ proc place {geometry x y} {
 set pin_reach 0.9
 set device_gap 1.2
 
-proc fet {model w l nf drain gate source args} {
+proc fet {model w l nf drain gate source {wide 0}} {
     global cursor pin_reach device_gap
-    set geometry [device_cell $model w $w l $l nf $nf guard 0 topc 1 botc 0 {*}$args]
+    set geometry [device_cell $model w $w l $l nf $nf guard 0 topc 1 botc 0]
     set strips [dict get $geometry strips]
     set first [lindex $strips 0 0]
     set last [lindex $strips end 0]
@@ -161,7 +178,8 @@ proc fet {model w l nf drain gate source args} {
     set origin [expr {$cursor + $left_reach - $first}]
     place $geometry $origin 0
 
-    if {$nf == 1} {
+    # A single short gate leaves its two strips too close for level via pads.
+    if {$nf == 1 && $last - $first > 1.0} {
         set source_y $center
         set drain_y $center
     } else {
@@ -172,26 +190,30 @@ proc fet {model w l nf drain gate source args} {
     set drain_pin [expr {$origin + $last + $pin_reach}]
 
     # Source and drain
-    set source_strips {}
-    set drain_strips {}
-    set index 0
-    foreach strip $strips {
-        set x [expr {$origin + [lindex $strip 0]}]
-        if {$index % 2 == 0} {
-            via1 $x $source_y
-            lappend source_strips $x
-        } else {
-            via1 $x $drain_y
-            lappend drain_strips $x
+    if {$wide} {
+        wide_contacts $origin $strips $center $drain $source
+    } else {
+        set source_strips {}
+        set drain_strips {}
+        set index 0
+        foreach strip $strips {
+            set x [expr {$origin + [lindex $strip 0]}]
+            if {$index % 2 == 0} {
+                via1 $x $source_y
+                lappend source_strips $x
+            } else {
+                via1 $x $drain_y
+                lappend drain_strips $x
+            }
+            incr index
         }
-        incr index
+        rect m2 $source_pin [expr {$source_y - 0.2}] [lindex $source_strips end] [expr {$source_y + 0.2}]
+        rect m2 [lindex $drain_strips 0] [expr {$drain_y - 0.2}] $drain_pin [expr {$drain_y + 0.2}]
+        via2 $source_pin $source_y
+        via2 $drain_pin $drain_y
+        add_pin $source $source_pin $source_y
+        add_pin $drain $drain_pin $drain_y
     }
-    rect m2 $source_pin [expr {$source_y - 0.2}] [lindex $source_strips end] [expr {$source_y + 0.2}]
-    rect m2 [lindex $drain_strips 0] [expr {$drain_y - 0.2}] $drain_pin [expr {$drain_y + 0.2}]
-    via2 $source_pin $source_y
-    via2 $drain_pin $drain_y
-    add_pin $source $source_pin $source_y
-    add_pin $drain $drain_pin $drain_y
 
     # Gate
     set top_pads [lsort -real -index 0 [dict get $geometry top]]
@@ -211,8 +233,13 @@ proc fet {model w l nf drain gate source args} {
         rect m1 [expr {$joint - 0.3}] $bottom_low $bottom_right $bottom_high
         set bar_left [expr {$joint - 0.3}]
     }
-    rect m1 $bar_left $top_low $bar_right $top_high
     set middle [grid [expr {$origin + ($first + $last) / 2.0}]]
+    if {$wide} {
+        # The plates cover the device, so the gate leaves at the left.
+        set middle [grid [expr {$origin + $first - 1.0}]]
+        set bar_left [expr {$middle - 0.18}]
+    }
+    rect m1 $bar_left $top_low $bar_right $top_high
     set via_y [expr {$top_low + 0.18}]
     via1 $middle $via_y
     rect m2 [expr {$middle - 0.2}] $via_y [expr {$middle + 0.2}] [expr {$via_y + 0.5}]
@@ -221,6 +248,42 @@ proc fet {model w l nf drain gate source args} {
 
     set cursor [expr {$drain_pin + 0.2 + $device_gap}]
     grow_extent $cursor 0 $cursor 0
+}
+
+# High-current device: every strip gets a via column over its own half of the
+# width, and the halves are stacked m2, m3 and m4 plates (source above, drain
+# below) that the caller joins with wide m4. It has no pins, so no narrow track
+# carries its current.
+set wide_plates [dict create]
+
+proc wide_contacts {origin strips center drain source} {
+    global wide_plates xoffset yoffset
+    set low [lindex $strips 0 1]
+    set high [lindex $strips 0 2]
+    set left [expr {$origin + [lindex $strips 0 0] - 0.2}]
+    set right [expr {$origin + [lindex $strips end 0] + 0.2}]
+    set index 0
+    foreach strip $strips {
+        set x [expr {$origin + [lindex $strip 0]}]
+        if {$index % 2 == 0} {
+            set y1 [expr {$center + 0.3}]
+            set y2 [expr {$high - 0.1}]
+        } else {
+            set y1 [expr {$low + 0.1}]
+            set y2 [expr {$center - 0.3}]
+        }
+        rect m1 [expr {$x - 0.13}] [expr {$y1 - 0.06}] [expr {$x + 0.13}] [expr {$y2 + 0.06}]
+        rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+        incr index
+    }
+    foreach net [list $source $drain] y1 [list [expr {$center + 0.2}] $low] \
+            y2 [list $high [expr {$center - 0.2}]] {
+        foreach layer {m2 m3 m4} {rect $layer $left $y1 $right $y2}
+        rect via2 [expr {$left + 0.1}] [expr {$y1 + 0.1}] [expr {$right - 0.1}] [expr {$y2 - 0.1}]
+        rect via3 [expr {$left + 0.1}] [expr {$y1 + 0.1}] [expr {$right - 0.1}] [expr {$y2 - 0.1}]
+        dict set wide_plates $net [list [expr {$left + $xoffset}] [expr {$y1 + $yoffset}] \
+                                       [expr {$right + $xoffset}] [expr {$y2 + $yoffset}]]
+    }
 }
 
 # GUARD RINGS
@@ -327,6 +390,7 @@ proc resistor_chain {w l segments pitch end_a end_b} {
     }
     grow_extent $first [expr {[lindex $bottom 1] - 0.2}] $last [expr {$top_y + 0.8}]
     set cursor [expr {$last + $half + 1.5}]
+    grow_extent $cursor 0 $cursor 0
 }
 
 # MIM ARRAYS
@@ -781,6 +845,57 @@ proc row_integrator_n {} {
     group_end n VSS
 }
 
+# OVERLOAD CATCHER
+# MA and MB share one finger size, so their ratio is set by the finger count.
+set clamp {
+    MNB  {2 2 1}
+    MNP  {2 2 1}
+    MGS  {0.42 4 1}
+    MPB  {2 1 1}
+    MPT  {2 1 2}
+    MPY  {2 1 5}
+    MA   {4 0.5 1}
+    MB   {4 0.5 2}
+    MD   {2 0.25 1}
+    MN   {2 0.25 5}
+    MPE  {2 0.15 1}
+    MPG  {2 0.15 4}
+    MGD  {3 0.15 1}
+    MC   {10 0.15 10}
+}
+set clamp_rb_segments 10                ;# RB 0.35/120 as ten 12 um segments
+set clamp_rb_l 120
+set clamp_rs_l 4
+
+# MC sits first, next to the input pair, and takes wide plates instead of pins.
+proc row_clamp {} {
+    global nfet pfet clamp clamp_rb_segments clamp_rb_l clamp_rs_l
+    group_begin
+    fet $nfet {*}[dict get $clamp MC] VDD c_G SUM 1
+    sized $nfet [dict get $clamp MGD] c_G c_G VSS
+    sized $nfet [dict get $clamp MD] c_D c_D VSS
+    sized $nfet [dict get $clamp MN] c_E c_D VSS
+    sized $nfet [dict get $clamp MNB] c_NB c_NB c_VL
+    sized $nfet [dict get $clamp MNP] c_PB c_NB c_VL
+    sized $nfet [dict get $clamp MGS] c_G c_NB c_VL
+    resistor_chain 0.35 $clamp_rs_l 1 1.6 c_VL VSS
+    resistor_chain 0.35 [expr {$clamp_rb_l / double($clamp_rb_segments)}] $clamp_rb_segments 1.6 c_NB VDD
+    group_end n VSS
+    group_begin
+    sized $pfet [dict get $clamp MPB] c_PB c_PB VDD
+    sized $pfet [dict get $clamp MPT] c_TAIL c_PB VDD
+    sized $pfet [dict get $clamp MPY] c_E c_PB VDD
+    sized $pfet [dict get $clamp MPE] c_E c_E VDD
+    sized $pfet [dict get $clamp MPG] c_G c_E VDD
+    group_end p VDD
+    # Pair in its own well on TAIL, MA between the two halves of MB
+    group_begin
+    sized $pfet [dict get $clamp MB] c_D SUM c_TAIL
+    sized $pfet [dict get $clamp MA] VSS VSS c_TAIL
+    sized $pfet [dict get $clamp MB] c_D SUM c_TAIL
+    group_end p c_TAIL
+}
+
 # MIM UNIT ARRAYS
 # Feedback array: C_boot and C_lg take the places nearest the centre and Cf the
 # rest, a spare place holds a dummy, and a ring of dummies surrounds it all.
@@ -899,32 +1014,117 @@ foreach row $rows {
     lappend row_bands [list $row $x2 $top $row_top]
 }
 set yoffset 0.0
+
+# OVERLOAD CATCHER BLOCK
+# The catcher is one row right of the input pair, top-aligned with it, with its
+# own channel and short m3 trunks at its left edge for SUM, VDD and VSS. MC's
+# plates run to the core's left edge on m4 bars wide enough for 10 mA, which
+# pass over the rows (no m4 there) and drop onto the SUM and VDD trunks. The
+# SUM and VDD ports are the bars' left ends.
+set clamp_clearance 4.0
+set clamp_trunks {SUM VDD VSS}
+set bar_widths {SUM 2.4 VDD 3.0 VSS 0.8}
+
+set drawing 0
+set pins {}
+set extent {}
+set cursor 0.0
+row_clamp
+lassign $extent cx1 cy1 cx2 cy2
+set drawing 1
+
+lassign [lsearch -inline -index 0 $row_bands row_input_pair] - pair_right - pair_top
+set xoffset [expr {$pair_right + $clamp_clearance + [llength $clamp_trunks] * $trunk_pitch + 1.0}]
+set yoffset [expr {$pair_top - $cy2}]
+set cursor 0.0
+set pins {}
+set wide_plates [dict create]
+row_clamp
+set clamp_placed {}
+foreach pin $pins {
+    lassign $pin net x y
+    lappend clamp_placed [list $net $x [expr {$y + $yoffset}]]
+}
+set clamp_row_bottom [expr {$cy1 + $yoffset}]
+set yoffset 0.0
+
+# Local trunks for the channel, kept apart from the core's
+set core_trunk_x $trunk_x
+set core_trunk_taps $trunk_taps
+set trunk_x [dict create]
+set trunk_taps [dict create]
+set index 0
+foreach net $clamp_trunks {
+    dict set trunk_x $net [expr {-1.0 - $index * $trunk_pitch}]
+    incr index
+}
+set clamp_bottom [channel $clamp_placed $clamp_row_bottom]
+set clamp_x $xoffset
+set xoffset 0.0
+set clamp_trunk_x $trunk_x
+set clamp_trunk_taps $trunk_taps
+set trunk_x $core_trunk_x
+set trunk_taps $core_trunk_taps
+
+# Bars: SUM and VDD along MC's plates, VSS just under the row
+set core_left [expr {[tcl::mathfunc::min {*}[dict values $trunk_x]] - 1.5}]
+set bar_y [dict create]
+foreach net {SUM VDD} {
+    lassign [dict get $wide_plates $net] px1 py1 px2 py2
+    dict set bar_y $net [expr {($py1 + $py2) / 2.0}]
+}
+dict set bar_y VSS [expr {$clamp_row_bottom + 0.6}]
+set bar_left [dict create]
+foreach net {SUM VDD VSS} {
+    set y [dict get $bar_y $net]
+    set half [expr {[dict get $bar_widths $net] / 2.0}]
+    if {$net eq "VSS"} {
+        set left [expr {[dict get $trunk_x VSS] - 0.21}]
+        set right [expr {[dict get $clamp_trunk_x VSS] + $clamp_x + 0.21}]
+    } else {
+        set left $core_left
+        set right [lindex [dict get $wide_plates $net] 2]
+    }
+    dict set bar_left $net $left
+    rect m4 $left [expr {$y - $half}] $right [expr {$y + $half}]
+
+    # Drops onto the core trunk and the catcher's own, each a via3 column across the bar
+    foreach x [list [dict get $trunk_x $net] [expr {[dict get $clamp_trunk_x $net] + $clamp_x}]] {
+        set reach [expr {max($half - 0.25, 0.2)}]
+        rect m3 [expr {$x - 0.21}] [expr {$y - $reach - 0.05}] [expr {$x + 0.21}] [expr {$y + $reach + 0.05}]
+        rect via3 [expr {$x - 0.16}] [expr {$y - $reach}] [expr {$x + 0.16}] [expr {$y + $reach}]
+    }
+    tap_trunk $net $y
+    set taps [concat [dict get $clamp_trunk_taps $net] $y]
+    set x [expr {[dict get $clamp_trunk_x $net] + $clamp_x}]
+    rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$taps] - 0.2}] \
+        [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$taps] + 0.2}]
+}
 trunks
 
-# CLAMP SITE
-# Room for the overload clamp (SUM, VDD, VSS) is kept empty just right of the
-# input pair, below the compensation block, so the pair row's SUM and VDD tracks
-# can be carried over to it. No row or channel may reach into it.
-set clamp_size {60.0 40.0}
-set clamp_clearance 4.0
-lassign $clamp_size clamp_width clamp_height
-lassign [lsearch -inline -index 0 $row_bands row_input_pair] - pair_right - pair_top
-set clamp_left [expr {$pair_right + $clamp_clearance}]
-set clamp_site [list $clamp_left [expr {$pair_top - $clamp_height}] \
-                    [expr {$clamp_left + $clamp_width}] $pair_top]
+# Nothing else may reach into the catcher's block.
+set clamp_site [list [expr {$clamp_x - [llength $clamp_trunks] * $trunk_pitch - 1.0}] $clamp_bottom \
+                    [expr {$clamp_x + $cx2}] $pair_top]
 if {[lindex $clamp_site 2] > $array_right} {
-    error "the clamp site $clamp_site runs past the MIM arrays"
+    error "the catcher $clamp_site runs past the MIM arrays"
 }
 foreach band [lrange $row_bands 1 end] {
     lassign $band row right low high
     if {$low < [lindex $clamp_site 3] && $high > [lindex $clamp_site 1]
         && $right + $clamp_clearance > [lindex $clamp_site 0]} {
-        error "$row reaches into the clamp site $clamp_site"
+        error "$row reaches into the catcher $clamp_site"
     }
 }
 
 # PORTS
 foreach net $ports {
+    if {$net in {SUM VDD}} {
+        set y [dict get $bar_y $net]
+        set x [expr {[dict get $bar_left $net] + 0.5}]
+        box values [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
+        label $net c metal4
+        continue
+    }
     set x [dict get $trunk_x $net]
     set y [lindex [lsort -real [dict get $trunk_taps $net]] end]
     box values [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
@@ -936,5 +1136,5 @@ select top cell
 port makeall
 writeall force ilmint_core
 gds write [file join $out ilmint_core.gds]
-puts "ilmint_core: [llength $rows] rows, [dict size $trunk_x] trunks, clamp site [format {%.1f %.1f %.1f %.1f} {*}$clamp_site]"
+puts "ilmint_core: [llength $rows] rows and the catcher, [dict size $trunk_x] trunks, catcher at [format {%.1f %.1f %.1f %.1f} {*}$clamp_site]"
 quit -noprompt
