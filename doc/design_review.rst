@@ -5,7 +5,8 @@ The channel's plan was reviewed before design work, with only the requirements
 and the plan as input. Concrete cases were worked through it by hand calculation,
 and only faults that a case could show were kept. The plan was fixed, and each
 finding below has a test or a run in the project. A second set of cases, found
-later by reading the plan and the specification, is at the end.
+later by reading the plan and the specification, follows, then a third found in
+runs of the first cut, and the review of the overload change.
 
 Results name the run that made them. A ``make review-...`` run is a bench of
 ``review/review.toml``, run outside CI on the circuits of commit c52663a, and a
@@ -153,3 +154,120 @@ Second set of cases
        corner
      - unit tests with an output stuck 60 mV low (no recovery) and with a 3%
        gain error (slow recovery)
+
+Third set of cases
+------------------
+
+These cases came from runs of the first cut (commit b12ade7) beyond what its
+benches measured. Results come from the sign-off run of commit ddc713d (``make signoff``, the core drawn and extracted) unless a
+run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - T1
+     - The integrator's input pair steers 46 to 60% of its tail at full scale, so
+       the share is partly handed back after the pulse by the compensation's low
+       frequency integrator. At ss, 1.62 V, -40 C with low passives the fold
+       cascode MC2 cuts off during the recovery, the channel gathers 101.6% of
+       the share and the x1 INL is 0.636 %FS
+     - serious
+     - Tail from 0.55 to 0.87 mA on a 240/1 pair (gm held), fold sources and
+       mirror widened so that MC2 rests at 143 uA
+     - project row pair_steering (at most 50%) at every corner: 30.7 to 39.6% (ff_hot);
+       ``make crossings`` at commit 9287811: steering at most 39.9%, INL at that
+       crossing 0.124 %FS
+   * - T2
+     - C_boot lifts the leak gate by 0.62 of the INT swing and nothing bounds it:
+       2.12 V at 1.5 times full scale at ff_hot, 2.27 V at five times full scale
+       at ff_cold, and SUM falls to -0.65 V
+     - serious
+     - The overload change below: a catcher on SUM and a low-threshold leak with
+       a drive ratio near 0.48
+     - overload bench at every corner, project rows overload_oxide and
+       overload_second_pulse: oxide 1.748 to 1.978 V (ff_cold, the input pair's gate against VDD), second pulse 0.33 to 0.54 %FS
+   * - T3
+     - x8_recovery_ns started its timer when the prediction re-entered at 0.15 V,
+       but x8 bottoms out near 0.01 V, so any recovery shorter than the
+       prediction's climb (140 to 280 ns) read 0
+     - moderate
+     - The timer starts when the prediction crosses the run's own lowest x8 level
+       plus 11 mV
+     - unit test with a clip at 10 mV and a 60 ns lag; x8_recovery row:
+       138 to 207 ns (ss_hot)
+   * - T4
+     - The startup bench passed with INT up to 25 mV from VCM at the pulse, where
+       the plan asks for 1 mV
+     - moderate
+     - INT must lie within 1 mV of VCM when the pulse comes, and the x1 baseline
+       error after start-up is printed
+     - startup row at every corner; unit tests with INT 2 mV off in both
+       directions: INT 0.001 to 0.151 mV from VCM at the pulse, tau 1.54 to 2.16 us
+
+Overload change
+---------------
+
+The overload clamp changed the architecture, so the change was reviewed by a
+reviewer who had only the specification and the changed plan. The plan then put
+a feedback clamp from INT to SUM with a replica-biased threshold, and a drive
+ratio near 0.40. The reviewer worked the cases with single-device ngspice runs
+of the kit and a behavioural model of the network and the op-amp.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - O1
+     - An INT-level clamp must pass at most 50 nA at INT = 1.40 V at 85 C and
+       about 4.5 mA before 1.55 V, about 30 mV a decade, while a kit PMOS gives
+       70 to 180 mV a decade. Sized for 5 mA it leaks 0.14 to 0.77 mA at full
+       scale
+     - serious
+     - No INT clamp. A catcher whose sharp turn-on comes from gain: a pfet_01v8
+       pair (1:4) compares SUM with VSS, and past its trip a current drives a
+       100/0.15 NMOS follower from VDD onto SUM
+     - charge_share and inl rows at every corner: charge 97.76 to 99.42%
+       (ff_hot), INL 0.042 to 0.144 %FS (ff_cold)
+   * - O2
+     - At five times full scale the op-amp slews on the rising edge, so SUM
+       crosses 0 V while INT is still 0.67 to 0.92 V, below any usable clamp
+       level. The pair's gate then sees 2.25 to 2.36 V
+     - serious
+     - The catcher holds SUM itself, tripping at 0.08 to 0.16 V over the corners
+     - overload bench: SUM's lowest level -0.060 V (ss_hot) to +0.001 V
+       (ff_cold), so its junctions stay short of conduction
+   * - O3
+     - Whatever holds SUM at five times full scale must supply 3.5 to 5.4 mA,
+       more than the op-amp's output stage was sized for
+     - moderate
+     - The catcher takes that current from VDD, not from the op-amp. It supplies
+       2.2 mA at SUM = 0 V at ss_cold and 10.4 mA at ff_cold (scratch run on the
+       schematic, design notes)
+     - overload bench, as above
+   * - O4
+     - With INT at 1.98 V at ff_cold the leak gate is 1.245 + 1.68 k V, so the
+       drive ratio k must stay below about 0.43. At k = 0.40 to 0.43 on
+       nfet_01v8 the full-scale decay constant reached 2.62 to 2.71 us at
+       ss_cold
+     - minor
+     - Leak and replica in nfet_01v8_lvt, which lowers VG by 0.13 to 0.15 V, with
+       k near 0.48 (C_boot one unit, C_lg 30 x 27 um) and 11 leak units
+     - overload bench, leak gate peak: 1.748 to 1.868 V; decay row: 1.54 to
+       2.46 us
+   * - O5
+     - INT cannot return within 8 mV of rest 10 us after five times full scale
+     - minor
+     - The return times are printed as information, and the second pulse is
+       judged against the level just before it
+     - overload bench, int_return_us: 10.6 to 13.8 us

@@ -30,45 +30,51 @@ scale.
 
 ## Results
 
-Figures from `signoff run signoff/ilmint.toml` on the schematics of commit c52663a
-(2026-12-20), repeated with the same figures at commit 83d591e, at the five corners
-tt, ss_cold, ss_hot, ff_cold and ff_hot. Every figure comes from the
-transistor-level schematic with estimated wire loads. None comes from an extracted
-layout or from the model yet. The verdict of that run was SIGNOFF OPEN: every
-binding row is met except the model row, which waits for the Verilog-A model. The
-worst value over the corners (and over the mismatch samples, where the row has
-them) is given.
+Figures from `make signoff` at commit ddc713d (2026-12-20), at the five corners
+tt, ss_cold, ss_hot, ff_cold and ff_hot. The core (integrator, feedback element,
+replica and overload catcher) is simulated from its drawn layout, extracted with
+capacitance only. The network, servo, x1, x8 and bias are transistor-level
+schematics with estimated wire loads. No figure comes from the model yet. The
+channel's verdict was SIGNOFF OPEN: every row is met except the model row, which
+waits for the Verilog-A model. The core's own configuration passed (SIGNOFF PASS:
+DRC, LVS, extraction, its step row and its layout fault). The worst value over the
+corners, and over the mismatch samples where the row has them, is given.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | x1 swing, full scale, tt | 0.72 to 0.88 V | 0.789 V | tt |
-| x1 swing, full scale, every corner | 0.55 to 1.25 V | 0.615 to 1.046 V | ss_hot, ff_cold |
-| x8 recovery after clipping | at most 500 ns | 0 ns | every corner |
-| x1 peak INL, 0.1 to 10 mA | at most 0.5 %FS (stretch 0.2) | 0.238 %FS | ff_hot |
-| charge into SUM within 1 us | at least 97% | 98.04% | ff_hot |
-| INT rise, 10 to 90% | at most 30 ns (stretch 20) | 19.5 ns | ss_hot |
-| x8/x1 ratio at 1/10 full scale | 7.84 to 8.16 | 7.990 | tt |
-| x8/x1 ratio, 40 mismatch runs at tt | 7.84 to 8.16 | 7.948 | tt |
+| x1 swing, full scale, every corner | 0.55 to 1.25 V | 0.614 to 1.036 V | ss_hot, ff_cold |
+| x8 recovery after clipping | at most 500 ns | 207 ns | ss_hot |
+| x1 peak INL, 0.1 to 10 mA | at most 0.5 %FS (stretch 0.2) | 0.144 %FS | ff_cold |
+| charge into SUM within 1 us | at least 97% | 97.76% | ff_hot |
+| INT rise, 10 to 90% | at most 30 ns (stretch 20) | 18.9 ns | ss_hot |
+| x8/x1 ratio at 1/10 full scale | 7.84 to 8.16 | 7.988 | tt |
+| x8/x1 ratio, 40 mismatch runs at tt | 7.84 to 8.16 | 7.932 to 8.067 | tt |
 | x1 baseline | within 25 mV | -0.73 mV | ss_hot |
-| x1 baseline, 40 mismatch runs at every corner | within 25 mV | 7.64 mV | ff_cold |
+| x1 baseline, 40 mismatch runs at every corner | within 25 mV | -6.71 mV | ss_hot |
 | x1 baseline, termination reference 5 mV off VCM | within 25 mV | -0.74 mV | ss_hot |
-| x1 output noise, 10 kHz to 100 MHz | at most 1.5 mV | 1.09 mV | ff_hot |
-| supply power, idle | at most 5 mW | 3.58 mW | tt |
-| phase margin: integrator, x1, x8, servo, replica | at least 45 deg | 57.6, 71.0, 77.5, 78.9, 64.2 deg | ff_cold, ff_cold, ff_hot, ff_hot, ff_cold |
-| decay constant | 1.5 to 2.5 us | 1.61 to 2.31 us | ff_cold, ss_hot |
-| decay constant after start-up from zero | 1.5 to 2.5 us | 1.61 to 2.28 us | ff_cold, ss_hot |
+| x1 output noise, 10 kHz to 100 MHz | at most 1.5 mV | 1.20 mV | ff_hot |
+| supply power, idle | at most 5 mW | 4.41 mW | tt |
+| phase margin: integrator, x1, x8, servo, replica | at least 45 deg | 56.1, 71.0, 77.5, 79.7, 49.4 deg | ss_cold, ff_cold, ff_hot, ff_hot, ff_cold |
+| decay constant | 1.5 to 2.5 us | 1.54 to 2.46 us | ff_cold, ss_cold |
+| decay constant after start-up from zero | 1.5 to 2.5 us | 1.54 to 2.16 us | ff_cold |
+| decay constant, 40 mismatch runs at tt | 1.5 to 2.5 us | 1.76 to 2.28 us | tt |
+| input pair steering at full scale | at most 50% | 39.6% | ff_hot |
+| gate oxide, five times full scale | at most 1.98 V | 1.978 V | ff_cold |
+| second pulse 10 us after five times full scale | within 1 %FS | 0.54 %FS | ff_cold |
 | model against transistors | at most 1 %FS | not measured | the model is not built yet |
 
-x8 recovery reads 0 ns because x8 stays linear down to about 0.05 V, so it is
-already within 11 mV of its prediction when the prediction comes back into the
-0.15 to 1.30 V range. The stretch INL row (0.2 %FS) is missed at ff_hot and is
-printed by the run without gating it.
+The rows on the termination reference, the decay's mismatch runs, the pair's
+steering, the gate oxide and the second pulse are the project's own. The worst gate
+oxide is the input pair's gate against its body at ff_cold, where SUM falls to
+0.6 mV before the catcher holds it. The decay constant spans most of its window
+(2.46 us at ss_cold, 1.54 us at ff_cold), because the leak's smaller drive lets
+the full-scale decay run slower than the 1 mA one when cold.
 
-The crossings of the corners' ranges are run outside CI (`doc/crossings.md`).
-There the x1 peak INL reaches 0.636 %FS with slow transistors, low passives and
--40 C, over its row. That case, and what is not built yet, stands in
-`signoff/pending`: the Verilog-A model and its row, the drawn and extracted core,
-the planted faults that wait for the model and the layout, and the datasheet.
+The crossings of the corners' ranges are run outside CI (`doc/crossings.md`, on the
+schematics of commit 9287811), and every row holds there. What is not built yet stands in `signoff/pending`: the
+Verilog-A model and its row, the circuit fault that waits for the model, and the
+datasheet.
 
 ## Running it
 

@@ -178,7 +178,22 @@ in more than one place run on metal 3 trunks at the left.
 - LVS failed on MT, M1, M2, MN1, MN2 and MP1 after the integrator's third pass
   resized them. The script's size tables and the pair's unit count (12 units a
   side in ABBA order) follow the schematic again.
-
+- The script stopped at MGS (0.42/4) when the catcher was added. The kit's
+  generator does not centre so narrow a device on its origin, so its drain and
+  source contacts were read as gate contacts. Contacts are now told apart by the
+  gate's vertical span.
+- INT, IB_REP and VSS shorted in LVS. The catcher's horizontal offset was still
+  applied after its row, and the core's trunks were drawn over the rows. The
+  offset is cleared after the catcher's channel.
+- VDD shorted to VSS. A group that ends in a resistor chain was sized to the
+  centre of its last segment, so the guard ring cut through RB's VDD end. The
+  chain now adds its full width to the group's size.
+- The catcher's follower MC carries peaks above 10 mA from VDD into SUM, so its
+  halves are stacked metal 2 to metal 4 plates joined to metal 4 bars (2.4 um for
+  SUM, 3.0 um for VDD) with about 70 via1 cuts each. SUM and VDD are labelled on
+  those bars. The bars over the input pair raise SUM's wiring capacitance from
+  327 to 421 fF. The integrator's margin on the drawn core is 56.1 degrees at
+  ss_cold (sign-off run of commit ddc713d).
 
 ## Overload catcher and leak drive
 
@@ -272,5 +287,8 @@ is the pair's slope in moderate inversion. Near 0.185 V at 85 C a few millivolts
 of offset move the catcher's current by a decade. Lowering the trip at 85 C alone would
 need a trip that does not follow temperature. A gate on VL for MA, a cascode on
 MN and a 1:1 or 1:2 pair were tried, and each left 70 to 90 mV between the cold
-and hot trips. The integrator's steering fix raises SUM's full-scale minimum,
-which relaxes this check.
+and hot trips. The integrator's steering fix did not raise SUM's full-scale
+minimum at ff_hot (the fullscale bench's sum_excursion_mv is still about 113 mV
+there), so the case stays open. A catcher leaking 0.5 uA for the 30 ns that SUM
+spends near its minimum takes about 15 fC, 0.1% of the full-scale share, at the
+top of the range only.
