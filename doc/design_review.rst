@@ -159,8 +159,8 @@ Third set of cases
 ------------------
 
 These cases came from runs of the first cut (commit b12ade7) beyond what its
-benches measured. Results come from the sign-off run of commit ddc713d (``make signoff``, the core drawn and extracted) unless a
-run is named.
+benches measured. Results come from the sign-off run of commit ddc713d
+(``make signoff``, the core drawn and extracted) unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,8 @@ run is named.
      - The overload change below: a catcher on SUM and a low-threshold leak with
        a drive ratio near 0.48
      - overload bench at every corner, project rows overload_oxide and
-       overload_second_pulse: oxide 1.748 to 1.978 V (ff_cold, the input pair's gate against VDD), second pulse 0.33 to 0.54 %FS
+       overload_second_pulse: oxide 1.748 to 1.978 V (ff_cold, the input
+       pair's gate against VDD), second pulse 0.33 to 0.54 %FS
    * - T3
      - x8_recovery_ns started its timer when the prediction re-entered at 0.15 V,
        but x8 bottoms out near 0.01 V, so any recovery shorter than the
