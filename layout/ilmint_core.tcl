@@ -868,25 +868,28 @@ set clamp_rb_l 120
 set clamp_rs_l 4
 
 # MC sits first, next to the input pair, and takes wide plates instead of pins.
+# MN ends the NMOS group and the PMOS group starts with E's devices, so the E
+# track stays short. Along D's track it is driven the other way through MN's gain,
+# and 6.5 fF between the two tracks cost about 30 mV of SUM's overload minimum.
 proc row_clamp {} {
     global nfet pfet clamp clamp_rb_segments clamp_rb_l clamp_rs_l
     group_begin
     fet $nfet {*}[dict get $clamp MC] VDD c_G SUM 1
     sized $nfet [dict get $clamp MGD] c_G c_G VSS
-    sized $nfet [dict get $clamp MD] c_D c_D VSS
-    sized $nfet [dict get $clamp MN] c_E c_D VSS
+    sized $nfet [dict get $clamp MGS] c_G c_NB c_VL
     sized $nfet [dict get $clamp MNB] c_NB c_NB c_VL
     sized $nfet [dict get $clamp MNP] c_PB c_NB c_VL
-    sized $nfet [dict get $clamp MGS] c_G c_NB c_VL
     resistor_chain 0.35 $clamp_rs_l 1 1.6 c_VL VSS
     resistor_chain 0.35 [expr {$clamp_rb_l / double($clamp_rb_segments)}] $clamp_rb_segments 1.6 c_NB VDD
+    sized $nfet [dict get $clamp MD] c_D c_D VSS
+    sized $nfet [dict get $clamp MN] c_E c_D VSS
     group_end n VSS
     group_begin
+    sized $pfet [dict get $clamp MPG] c_G c_E VDD
+    sized $pfet [dict get $clamp MPE] c_E c_E VDD
+    sized $pfet [dict get $clamp MPY] c_E c_PB VDD
     sized $pfet [dict get $clamp MPB] c_PB c_PB VDD
     sized $pfet [dict get $clamp MPT] c_TAIL c_PB VDD
-    sized $pfet [dict get $clamp MPY] c_E c_PB VDD
-    sized $pfet [dict get $clamp MPE] c_E c_E VDD
-    sized $pfet [dict get $clamp MPG] c_G c_E VDD
     group_end p VDD
     # Pair in its own well on TAIL, MA between the two halves of MB
     group_begin
