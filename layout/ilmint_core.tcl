@@ -853,14 +853,14 @@ set clamp {
     MGS  {0.42 4 1}
     MPB  {2 1 1}
     MPT  {2 1 2}
-    MPY  {2 1 5}
+    MPY  {2 1 10}
     MA   {4 0.5 1}
     MB   {4 0.5 2}
     MD   {2 0.25 1}
-    MN   {2 0.25 5}
+    MN   {2 0.25 10}
     MPE  {2 0.15 1}
-    MPG  {2 0.15 4}
-    MGD  {3 0.15 1}
+    MPG  {2 0.15 8}
+    MGD  {3 0.15 2}
     MC   {10 0.15 10}
 }
 set clamp_rb_segments 10                ;# RB 0.35/120 as ten 12 um segments
@@ -868,9 +868,10 @@ set clamp_rb_l 120
 set clamp_rs_l 4
 
 # MC sits first, next to the input pair, and takes wide plates instead of pins.
-# MN ends the NMOS group and the PMOS group starts with E's devices, so the E
-# track stays short. Along D's track it is driven the other way through MN's gain,
-# and 6.5 fF between the two tracks cost about 30 mV of SUM's overload minimum.
+# MN and MD have their own ring between the PMOS group and the pair, with MN's
+# source and drain swapped, so the E track ends where the D track begins. The two
+# nets move in opposite directions through MN's gain, and 6.5 fF between their
+# tracks in the first layout cost about 30 mV of SUM's overload minimum.
 proc row_clamp {} {
     global nfet pfet clamp clamp_rb_segments clamp_rb_l clamp_rs_l
     group_begin
@@ -881,8 +882,6 @@ proc row_clamp {} {
     sized $nfet [dict get $clamp MNP] c_PB c_NB c_VL
     resistor_chain 0.35 $clamp_rs_l 1 1.6 c_VL VSS
     resistor_chain 0.35 [expr {$clamp_rb_l / double($clamp_rb_segments)}] $clamp_rb_segments 1.6 c_NB VDD
-    sized $nfet [dict get $clamp MD] c_D c_D VSS
-    sized $nfet [dict get $clamp MN] c_E c_D VSS
     group_end n VSS
     group_begin
     sized $pfet [dict get $clamp MPG] c_G c_E VDD
@@ -891,6 +890,10 @@ proc row_clamp {} {
     sized $pfet [dict get $clamp MPB] c_PB c_PB VDD
     sized $pfet [dict get $clamp MPT] c_TAIL c_PB VDD
     group_end p VDD
+    group_begin
+    sized $nfet [dict get $clamp MN] VSS c_D c_E
+    sized $nfet [dict get $clamp MD] c_D c_D VSS
+    group_end n VSS
     # Pair in its own well on TAIL, MA between the two halves of MB
     group_begin
     sized $pfet [dict get $clamp MB] c_D SUM c_TAIL

@@ -48,12 +48,12 @@ C {lab_pin.sym} 520 430 0 0 {name=l24 lab=TAIL}
 C {lab_pin.sym} 480 400 0 0 {name=l25 lab=PB}
 C {lab_pin.sym} 520 400 0 0 {name=l26 lab=VDD}
 T {two units, tail of twice the reference} 530 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPY L=1 W=10 nf=5 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPY L=1 W=20 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 1020 430 0 0 {name=l28 lab=E}
 C {lab_pin.sym} 980 400 0 0 {name=l29 lab=PB}
 C {lab_pin.sym} 1020 400 0 0 {name=l30 lab=VDD}
-T {five units, cancels MN until MB carries half the tail} 1030 390 0 0 0.2 0.2 {}
+T {ten units, cancels MN until MB carries half the tail} 1030 390 0 0 0.2 0.2 {}
 T {DETECTOR} 0 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MA L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 0 {name=l31 lab=TAIL}
@@ -73,31 +73,31 @@ C {lab_pin.sym} 1020 830 0 0 {name=l40 lab=VSS}
 C {lab_pin.sym} 980 800 0 0 {name=l41 lab=D}
 C {lab_pin.sym} 1020 800 0 0 {name=l42 lab=VSS}
 T {short and small, keeps D fast} 1030 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MN L=0.25 W=10 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MN L=0.25 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 770 0 0 {name=l43 lab=E}
 C {lab_pin.sym} 1520 830 0 0 {name=l44 lab=VSS}
 C {lab_pin.sym} 1480 800 0 0 {name=l45 lab=D}
 C {lab_pin.sym} 1520 800 0 0 {name=l46 lab=VSS}
-T {five units of MD, current gain into E} 1530 790 0 0 0.2 0.2 {}
+T {ten units of MD, so E falls twice as fast past the trip and the trip stays where MPY sets it} 1530 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPE L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l47 lab=VDD}
 C {lab_pin.sym} 20 1030 0 0 {name=l48 lab=E}
 C {lab_pin.sym} -20 1000 0 0 {name=l49 lab=E}
 C {lab_pin.sym} 20 1000 0 0 {name=l50 lab=VDD}
 T {minimum length for speed} 30 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=MPG L=0.15 W=8 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=MPG L=0.15 W=16 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 970 0 0 {name=l51 lab=VDD}
 C {lab_pin.sym} 520 1030 0 0 {name=l52 lab=G}
 C {lab_pin.sym} 480 1000 0 0 {name=l53 lab=E}
 C {lab_pin.sym} 520 1000 0 0 {name=l54 lab=VDD}
-T {four units of MPE, drives the catcher gate} 530 990 0 0 0.2 0.2 {}
+T {eight units of MPE, about 320 uA into G past the trip for a faster catch} 530 990 0 0 0.2 0.2 {}
 T {CATCHER} 0 1200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MGD L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MGD L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l55 lab=G}
 C {lab_pin.sym} 20 1430 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} -20 1400 0 0 {name=l57 lab=G}
 C {lab_pin.sym} 20 1400 0 0 {name=l58 lab=VSS}
-T {sets G, a 33rd of MC, low enough in loop gain for 50 degrees of margin while MC conducts} 30 1390 0 0 0.2 0.2 {}
+T {sets G, a 17th of MC, grown with MPG so the loop gain and margin stay as before} 30 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=MC L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 520 1430 0 0 {name=l60 lab=SUM}
