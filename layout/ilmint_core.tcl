@@ -850,7 +850,7 @@ proc row_integrator_n {} {
 set clamp {
     MNB  {2 2 1}
     MNP  {2 2 1}
-    MGS  {0.42 4 1}
+    MGS  {0.84 4 1}
     MPB  {2 1 1}
     MPT  {2 1 2}
     MPY  {2 1 10}

@@ -30,12 +30,12 @@ C {lab_pin.sym} 1020 230 0 0 {name=l12 lab=VL}
 C {lab_pin.sym} 980 200 0 0 {name=l13 lab=NB}
 C {lab_pin.sym} 1020 200 0 0 {name=l14 lab=VSS}
 T {matched to MNB, feeds the PMOS diode} 1030 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MGS L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MGS L=4 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 0 {name=l15 lab=G}
 C {lab_pin.sym} 1520 230 0 0 {name=l16 lab=VL}
 C {lab_pin.sym} 1480 200 0 0 {name=l17 lab=NB}
 C {lab_pin.sym} 1520 200 0 0 {name=l18 lab=VSS}
-T {about 0.5 uA, holds G at VL at rest} 1530 190 0 0 0.2 0.2 {}
+T {about 1 uA, holds G at VL at rest against the leakage of the doubled MPG at 85 C} 1530 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPB L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 20 430 0 0 {name=l20 lab=PB}
