@@ -97,10 +97,10 @@ C {lab_pin.sym} 20 1370 0 0 {name=l55 lab=G}
 C {lab_pin.sym} 20 1430 0 0 {name=l56 lab=VSS}
 C {lab_pin.sym} -20 1400 0 0 {name=l57 lab=G}
 C {lab_pin.sym} 20 1400 0 0 {name=l58 lab=VSS}
-T {sets G, a 17th of MC, grown with MPG so the loop gain and margin stay as before} 30 1390 0 0 0.2 0.2 {}
+T {sets G, a 17th of MC, grown with MPG so G for a given E stays as before} 30 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=MC L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 1370 0 0 {name=l59 lab=VDD}
 C {lab_pin.sym} 520 1430 0 0 {name=l60 lab=SUM}
 C {lab_pin.sym} 480 1400 0 0 {name=l61 lab=G}
 C {lab_pin.sym} 520 1400 0 0 {name=l62 lab=VSS}
-T {ten fingers of 10/0.15, 5.4 mA into SUM near 0 V} 530 1390 0 0 0.2 0.2 {}
+T {ten fingers of 10/0.15, about 7 mA into SUM held at 0 V at tt} 530 1390 0 0 0.2 0.2 {}
