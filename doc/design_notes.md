@@ -214,10 +214,11 @@ current from SUM above its trip point.
   ff_cold, 0.130 V at tt, 0.152 V at ff_hot and 0.163 V at ss_hot.
 - MB's current is mirrored five times into E, where MPY cancels it up to half the
   tail. E therefore stays at VDD until the trip, and nothing after it conducts.
-- Past the trip, MPE and MPG drive up to about 160 uA into MGD, which sets the
-  gate of MC (100/0.15, 33 times MGD). MC is a follower from VDD onto SUM.
-- Bias comes from RB (res_high_po) into MNB, about 8 uA at tt. The cell draws 32 uA
-  at tt and 39 uA at ff_cold when SUM rests at 0.3 V.
+- Past the trip, MPE and MPG drive into MGD (6/0.15), which sets the gate of MC
+  (100/0.15). MC is a follower from VDD onto SUM. MN and MPY are 20 um wide, so
+  E falls twice as fast past the trip as in the first cut, at the same ratio.
+- Bias comes from RB (res_high_po) into MNB, about 8 uA at tt. The cell draws 40 uA
+  at tt and 47 uA at ff_cold when SUM rests at 0.3 V.
 - RS lifts the sources of the NMOS mirrors to VL, about 80 mV, and MGS holds G
   there at rest. G then stays above VSS when SUM's fall pulls it down through
   MC's gate capacitance, and MC never sees more than VDD from gate to drain.
@@ -257,6 +258,17 @@ by MP2 (11.7/12) to centre the decay constant.
   The low-threshold leak removes the conflict.
 - A 12-unit replica to re-centre the decay put VG at 1.422 V at ss_hot, over
   VDD - 0.2 V. The leak went to 11 units instead, which leaves VG alone.
+- SUM fell to +0.6 mV at ff_cold on the drawn core (overload oxide 1.978 V, the
+  pair's gate against VDD), against +18 to +38 mV on the schematic. D and E ran
+  on neighbouring metal 2 tracks for about 72 um with 6.5 fF between them, and
+  the two nets move in opposite directions through MN's gain. MD and MN now sit
+  in their own ring with MN's source and drain swapped, so E's track ends where
+  D's begins (1.3 fF). Extraction also gave G 33 fF, E 27 fF and D 18 fF against
+  estimates of 5, 3 and 2 fF. With MN and MPY doubled, and MPG with MGD, SUM's
+  lowest level at ff_cold is +28.8 mV and the oxide 1.950 V.
+- The wider MPG's leakage overcame MGS at 85 C, and the current into SUM held at
+  0.185 V at ff_hot rose from 0.22 to 17 nA. MGS is 0.84/4, and the current is
+  0.28 nA again.
 - The smaller C_boot and C_lg shortened the LG time constant to about 19 us at
   ff. R_big is 6300 um long now.
 - With the lvt chain, the replica's loop read as positive feedback at 10 Hz at
