@@ -68,7 +68,7 @@ doc/ilmint_core.png: build/layout/ilmint_core.gds layout/picture.py
 signoff: netlists layout venv
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-sim: netlists venv
+sim: netlists layout venv
 	signoff sim $(CONFIG) fullscale --corner tt
 	$(PYTHON) -m ilmint.plot build/signoff/ilmint.sim.fullscale/spec/fullscale/tt build/fullscale_tt.png
 
@@ -81,29 +81,29 @@ clean:
 # benches match no row, so a sim there fails only when the run itself fails.
 REVIEW := signoff sim review/review.toml
 
-review-s1: netlists venv
+review-s1: netlists layout venv
 	$(REVIEW) slow_loops --corner ss_hot
 	$(REVIEW) slow_loops --corner ff_hot
 
-review-s2: netlists venv
+review-s2: netlists layout venv
 	$(REVIEW) openloop --corner ff_hot
 
-review-s3: netlists venv
+review-s3: netlists layout venv
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(REVIEW) slow_loops --corner $$corner || exit 1; done
 	$(REVIEW) cross_fullscale --corner ff_hot
 
-review-s4: netlists venv
+review-s4: netlists layout venv
 	$(REVIEW) headroom --corner ss_cold
 
 # The forced fallback must print no figure: Newton gets one iteration and no stepping.
 # The run must also show the refusal, so a run that never started cannot pass.
-review-s5: netlists venv build/review/noise_forced_fallback.sp
+review-s5: netlists layout venv build/review/noise_forced_fallback.sp
 	signoff sim $(CONFIG) startup --corner tt
 	$(REVIEW) noise_forced_fallback --corner tt > build/review/noise_forced_fallback.log 2>&1 || true
 	grep -q 'fell back to a transient operating point' build/review/noise_forced_fallback.log
 	! grep -q 'x1_rms_mv=' build/review/noise_forced_fallback.log
 
-review-m3: netlists venv build/review/fullscale_loose.sp
+review-m3: netlists layout venv build/review/fullscale_loose.sp
 	signoff sim $(CONFIG) fullscale --corner tt
 	$(REVIEW) fullscale_loose --corner tt
 
@@ -127,7 +127,7 @@ CROSSING_BENCHES := fullscale linearity baseline stability noise decay ratio pow
 # A bench that gives no figure at a crossing is a finding, so the target goes on
 # to the end and then fails on it. Corners run side by side, each in its own run
 # folder, one ngspice thread each.
-crossings: netlists venv
+crossings: netlists layout venv
 	rm -rf build/crossings
 	@mkdir -p build/crossings
 	$(MAKE) -j $(words $(CROSSING_CORNERS)) $(CROSSING_CORNERS:%=build/crossings/%.log)
