@@ -1,5 +1,10 @@
 * ilmint integrator open loop with its channel load, at three INT levels
 .include $ROOT/benches/rig.spice
+
+* The drawn core cannot be opened, so its children come from their schematics.
+.include $ROOT/build/xschem/ilmint_integrator.spice
+.include $ROOT/build/xschem/ilmint_feedback.spice
+.include $ROOT/build/xschem/ilmint_replica.spice
 .param start=1 ramp=10u vterm=0.3 ipk=0 tpk=50n sig=5.93n level=0.3
 
 * OPEN LOOP
