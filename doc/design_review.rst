@@ -181,8 +181,8 @@ benches measured. Results come from the sign-off run of commit ddc713d
      - Tail from 0.55 to 0.87 mA on a 240/1 pair (gm held), fold sources and
        mirror widened so that MC2 rests at 143 uA
      - project row pair_steering (at most 50%) at every corner: 30.7 to 39.6% (ff_hot);
-       ``make crossings`` at commit 9287811: steering at most 39.9%, INL at that
-       crossing 0.124 %FS
+       ``make crossings`` at commit 1b5bcb5: steering at most 41.1%, INL at that
+       crossing 0.136 %FS
    * - T2
      - C_boot lifts the leak gate by 0.62 of the INT swing and nothing bounds it:
        2.12 V at 1.5 times full scale at ff_hot, 2.27 V at five times full scale

@@ -71,8 +71,8 @@ oxide is the input pair's gate against its body at ff_cold, where SUM falls to
 (2.46 us at ss_cold, 1.54 us at ff_cold), because the leak's smaller drive lets
 the full-scale decay run slower than the 1 mA one when cold.
 
-The crossings of the corners' ranges are run outside CI (`doc/crossings.md`, on the
-schematics of commit 9287811), and every row holds there. What is not built yet stands in `signoff/pending`: the
+The crossings of the corners' ranges are run outside CI (`doc/crossings.md`, with
+the drawn core at commit 1b5bcb5), and every row holds there. What is not built yet stands in `signoff/pending`: the
 Verilog-A model and its row, the circuit fault that waits for the model, and the
 datasheet.
 
