@@ -159,8 +159,8 @@ Third set of cases
 ------------------
 
 These cases came from runs of the first cut (commit b12ade7) beyond what its
-benches measured. Results come from the sign-off run of commit ddc713d
-(``make signoff``, the core drawn and extracted) unless a run is named.
+benches measured. Results come from ``.ci/run`` on a clean clone of commit
+1b5bcb5 (``make signoff``, the core drawn and extracted) unless a run is named.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +191,7 @@ benches measured. Results come from the sign-off run of commit ddc713d
      - The overload change below: a catcher on SUM and a low-threshold leak with
        a drive ratio near 0.48
      - overload bench at every corner, project rows overload_oxide and
-       overload_second_pulse: oxide 1.748 to 1.978 V (ff_cold, the input
+       overload_second_pulse: oxide 1.748 to 1.950 V (ff_cold, the input
        pair's gate against VDD), second pulse 0.33 to 0.54 %FS
    * - T3
      - x8_recovery_ns started its timer when the prediction re-entered at 0.15 V,
@@ -246,7 +246,7 @@ of the kit and a behavioural model of the network and the op-amp.
        level. The pair's gate then sees 2.25 to 2.36 V
      - serious
      - The catcher holds SUM itself, tripping at 0.08 to 0.16 V over the corners
-     - overload bench: SUM's lowest level -0.060 V (ss_hot) to +0.001 V
+     - overload bench: SUM's lowest level -0.030 V (ss_hot) to +0.029 V
        (ff_cold), so its junctions stay short of conduction
    * - O3
      - Whatever holds SUM at five times full scale must supply 3.5 to 5.4 mA,

@@ -30,7 +30,8 @@ scale.
 
 ## Results
 
-Figures from `make signoff` at commit ddc713d (2026-12-20), at the five corners
+Figures from `.ci/run` (`make signoff`) on a clean clone of commit 1b5bcb5
+(2026-12-21), at the five corners
 tt, ss_cold, ss_hot, ff_cold and ff_hot. The core (integrator, feedback element,
 replica and overload catcher) is simulated from its drawn layout, extracted with
 capacitance only. The network, servo, x1, x8 and bias are transistor-level
@@ -49,25 +50,26 @@ corners, and over the mismatch samples where the row has them, is given.
 | charge into SUM within 1 us | at least 97% | 97.76% | ff_hot |
 | INT rise, 10 to 90% | at most 30 ns (stretch 20) | 18.9 ns | ss_hot |
 | x8/x1 ratio at 1/10 full scale | 7.84 to 8.16 | 7.988 | tt |
-| x8/x1 ratio, 40 mismatch runs at tt | 7.84 to 8.16 | 7.932 to 8.067 | tt |
+| x8/x1 ratio, 40 mismatch runs at tt | 7.84 to 8.16 | 7.947 to 8.027 | tt |
 | x1 baseline | within 25 mV | -0.73 mV | ss_hot |
-| x1 baseline, 40 mismatch runs at every corner | within 25 mV | -6.71 mV | ss_hot |
+| x1 baseline, 40 mismatch runs at every corner | within 25 mV | 5.99 mV | ff_cold |
 | x1 baseline, termination reference 5 mV off VCM | within 25 mV | -0.74 mV | ss_hot |
 | x1 output noise, 10 kHz to 100 MHz | at most 1.5 mV | 1.20 mV | ff_hot |
 | supply power, idle | at most 5 mW | 4.41 mW | tt |
 | phase margin: integrator, x1, x8, servo, replica | at least 45 deg | 56.1, 71.0, 77.5, 79.7, 49.4 deg | ss_cold, ff_cold, ff_hot, ff_hot, ff_cold |
 | decay constant | 1.5 to 2.5 us | 1.54 to 2.46 us | ff_cold, ss_cold |
 | decay constant after start-up from zero | 1.5 to 2.5 us | 1.54 to 2.16 us | ff_cold |
-| decay constant, 40 mismatch runs at tt | 1.5 to 2.5 us | 1.76 to 2.28 us | tt |
+| decay constant, 40 mismatch runs at tt | 1.5 to 2.5 us | 1.76 to 2.25 us | tt |
 | input pair steering at full scale | at most 50% | 39.6% | ff_hot |
-| gate oxide, five times full scale | at most 1.98 V | 1.978 V | ff_cold |
+| gate oxide, five times full scale | at most 1.98 V | 1.950 V | ff_cold |
 | second pulse 10 us after five times full scale | within 1 %FS | 0.54 %FS | ff_cold |
 | model against transistors | at most 1 %FS | not measured | the model is not built yet |
 
 The rows on the termination reference, the decay's mismatch runs, the pair's
 steering, the gate oxide and the second pulse are the project's own. The worst gate
 oxide is the input pair's gate against its body at ff_cold, where SUM falls to
-0.6 mV before the catcher holds it. The decay constant spans most of its window
+29 mV before the catcher holds it. At 1.62 V SUM reaches -0.03 V, short of
+conduction in its junctions. The decay constant spans most of its window
 (2.46 us at ss_cold, 1.54 us at ff_cold), because the leak's smaller drive lets
 the full-scale decay run slower than the 1 mA one when cold.
 

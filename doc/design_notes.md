@@ -193,7 +193,7 @@ in more than one place run on metal 3 trunks at the left.
   SUM, 3.0 um for VDD) with about 70 via1 cuts each. SUM and VDD are labelled on
   those bars. The bars over the input pair raise SUM's wiring capacitance from
   327 to 421 fF. The integrator's margin on the drawn core is 56.1 degrees at
-  ss_cold (sign-off run of commit ddc713d).
+  ss_cold (`.ci/run` on a clean clone of commit 1b5bcb5).
 
 ## Overload catcher and leak drive
 
