@@ -189,7 +189,7 @@ C {lab_pin.sym} 660 730 0 0 {name=l63 lab=VSS}
 T {CpC and CpF are the MIM bottom plates to substrate} -700 600 0 0 0.2 0.2 {}
 T {RI1, RI2: Rin, 2 x 10 k units} -640 -100 0 0 0.2 0.2 {}
 T {RF1, RF2: Rf, 2 x 10 k units} -130 -450 0 0 0.2 0.2 {}
-T {CF about 0.4 pF, lag matched to x8 for the ratio} 460 -600 0 0 0.2 0.2 {}
+T {CF about 0.4 pF, lag matched to x8 for the ratio} 520 -545 0 0 0.2 0.2 {}
 T {M1, M2: input pair, WL 80 um2 each} -330 50 0 0 0.2 0.2 {}
 T {for 1.2 mV Avt, weak inversion} -330 70 0 0 0.2 0.2 {}
 T {MT: tail 40 uA, Vds 0.22 V at ss_cold} 180 250 0 0 0.2 0.2 {}
