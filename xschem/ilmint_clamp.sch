@@ -4,103 +4,146 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=SUM}
-C {iopin.sym} -400 -370 0 0 {name=p2 lab=VDD}
-C {iopin.sym} -400 -340 0 0 {name=p3 lab=VSS}
-T {BIAS} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=RB W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 170 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 0 230 0 0 {name=l2 lab=NB}
-C {lab_pin.sym} -20 200 0 0 {name=l3 lab=VSS}
-T {about 8 uA into MNB at tt, no bias port needed} 30 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 200 0 0 {name=RS W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 170 0 0 {name=l4 lab=VL}
-C {lab_pin.sym} 2000 230 0 0 {name=l5 lab=VSS}
-C {lab_pin.sym} 1980 200 0 0 {name=l6 lab=VSS}
-T {lifts VL near 80 mV, so G rests above VSS and MC never sees more than VDD from gate to drain when SUM pulls G down} 2030 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MNB L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 170 0 0 {name=l7 lab=NB}
-C {lab_pin.sym} 520 230 0 0 {name=l8 lab=VL}
-C {lab_pin.sym} 480 200 0 0 {name=l9 lab=NB}
-C {lab_pin.sym} 520 200 0 0 {name=l10 lab=VSS}
-T {diode for RB, long for matching} 530 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MNP L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l11 lab=PB}
-C {lab_pin.sym} 1020 230 0 0 {name=l12 lab=VL}
-C {lab_pin.sym} 980 200 0 0 {name=l13 lab=NB}
-C {lab_pin.sym} 1020 200 0 0 {name=l14 lab=VSS}
-T {matched to MNB, feeds the PMOS diode} 1030 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MGS L=4 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 0 {name=l15 lab=G}
-C {lab_pin.sym} 1520 230 0 0 {name=l16 lab=VL}
-C {lab_pin.sym} 1480 200 0 0 {name=l17 lab=NB}
-C {lab_pin.sym} 1520 200 0 0 {name=l18 lab=VSS}
-T {about 1 uA, holds G at VL at rest against the leakage of the doubled MPG at 85 C} 1530 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MPB L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 20 430 0 0 {name=l20 lab=PB}
-C {lab_pin.sym} -20 400 0 0 {name=l21 lab=PB}
-C {lab_pin.sym} 20 400 0 0 {name=l22 lab=VDD}
-T {PMOS diode, one unit of 2/1} 30 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 400 0 0 {name=MPT L=1 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 370 0 0 {name=l23 lab=VDD}
-C {lab_pin.sym} 520 430 0 0 {name=l24 lab=TAIL}
-C {lab_pin.sym} 480 400 0 0 {name=l25 lab=PB}
-C {lab_pin.sym} 520 400 0 0 {name=l26 lab=VDD}
-T {two units, tail of twice the reference} 530 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MPY L=1 W=20 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 370 0 0 {name=l27 lab=VDD}
-C {lab_pin.sym} 1020 430 0 0 {name=l28 lab=E}
-C {lab_pin.sym} 980 400 0 0 {name=l29 lab=PB}
-C {lab_pin.sym} 1020 400 0 0 {name=l30 lab=VDD}
-T {ten units, cancels MN until MB carries half the tail} 1030 390 0 0 0.2 0.2 {}
-T {DETECTOR} 0 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MA L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 770 0 0 {name=l31 lab=TAIL}
-C {lab_pin.sym} 20 830 0 0 {name=l32 lab=VSS}
-C {lab_pin.sym} -20 800 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 20 800 0 0 {name=l34 lab=TAIL}
-T {one unit, gate at VSS, body on TAIL for headroom} 30 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 800 0 0 {name=MB L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 770 0 0 {name=l35 lab=TAIL}
-C {lab_pin.sym} 520 830 0 0 {name=l36 lab=D}
-C {lab_pin.sym} 480 800 0 0 {name=l37 lab=SUM}
-C {lab_pin.sym} 520 800 0 0 {name=l38 lab=TAIL}
-T {four units of MA, trip at SUM = 0.08 V (ss_cold) to 0.16 V (ss_hot)} 530 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=MD L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 770 0 0 {name=l39 lab=D}
-C {lab_pin.sym} 1020 830 0 0 {name=l40 lab=VSS}
-C {lab_pin.sym} 980 800 0 0 {name=l41 lab=D}
-C {lab_pin.sym} 1020 800 0 0 {name=l42 lab=VSS}
-T {short and small, keeps D fast} 1030 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=MN L=0.25 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 770 0 0 {name=l43 lab=E}
-C {lab_pin.sym} 1520 830 0 0 {name=l44 lab=VSS}
-C {lab_pin.sym} 1480 800 0 0 {name=l45 lab=D}
-C {lab_pin.sym} 1520 800 0 0 {name=l46 lab=VSS}
-T {ten units of MD, so E falls twice as fast past the trip and the trip stays where MPY sets it} 1530 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPE L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l47 lab=VDD}
-C {lab_pin.sym} 20 1030 0 0 {name=l48 lab=E}
-C {lab_pin.sym} -20 1000 0 0 {name=l49 lab=E}
-C {lab_pin.sym} 20 1000 0 0 {name=l50 lab=VDD}
-T {minimum length for speed} 30 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=MPG L=0.15 W=16 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 970 0 0 {name=l51 lab=VDD}
-C {lab_pin.sym} 520 1030 0 0 {name=l52 lab=G}
-C {lab_pin.sym} 480 1000 0 0 {name=l53 lab=E}
-C {lab_pin.sym} 520 1000 0 0 {name=l54 lab=VDD}
-T {eight units of MPE, about 320 uA into G past the trip for a faster catch} 530 990 0 0 0.2 0.2 {}
-T {CATCHER} 0 1200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MGD L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 0 {name=l55 lab=G}
-C {lab_pin.sym} 20 1430 0 0 {name=l56 lab=VSS}
-C {lab_pin.sym} -20 1400 0 0 {name=l57 lab=G}
-C {lab_pin.sym} 20 1400 0 0 {name=l58 lab=VSS}
-T {sets G, a 17th of MC, grown with MPG so G for a given E stays as before} 30 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1400 0 0 {name=MC L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 1370 0 0 {name=l59 lab=VDD}
-C {lab_pin.sym} 520 1430 0 0 {name=l60 lab=SUM}
-C {lab_pin.sym} 480 1400 0 0 {name=l61 lab=G}
-C {lab_pin.sym} 520 1400 0 0 {name=l62 lab=VSS}
-T {ten fingers of 10/0.15, about 7 mA into SUM held at 0 V at tt} 530 1390 0 0 0.2 0.2 {}
+T {BIAS} 0 -160 0 0 0.3 0.3 {}
+T {DETECTOR} 500 -160 0 0 0.3 0.3 {}
+T {CATCHER} 1400 160 0 0 0.3 0.3 {}
+T {MNB diode and MNP mirror, 2/2, long for matching
+RB about 8 uA into MNB at tt, no bias port needed
+MPB PMOS diode, one unit of 2/1
+RS lifts VL near 80 mV, so G rests above VSS and
+MC never sees more than VDD from gate to drain
+when SUM pulls G down} 0 520 0 0 0.2 0.2 {}
+T {MPT two units, tail of twice the reference
+MB four units of MA, trip at SUM = 0.08 V (ss_cold)
+to 0.16 V (ss_hot)
+MA one unit, gate at VSS, bodies on TAIL for headroom} 480 -120 0 0 0.2 0.2 {}
+T {MD short and small, keeps D fast
+MN ten units of MD, so E falls twice as fast past
+the trip and the trip stays where MPY sets it} 780 380 0 0 0.2 0.2 {}
+T {MPY ten units, cancels MN
+until MB carries half the tail} 920 -120 0 0 0.2 0.2 {}
+T {MPE minimum length for speed
+MPG eight units of MPE, about 320 uA
+into G past the trip for a faster catch} 1160 -120 0 0 0.2 0.2 {}
+T {MGD sets G, a 17th of MC, scaled with MPG so G for a given E holds
+MC ten fingers of 10/0.15, about 7 mA into SUM held at 0 V at tt
+MGS about 1 uA, holds G at VL at rest against the leakage
+of the doubled MPG at 85 C} 1160 600 0 0 0.2 0.2 {}
+N 100 150 100 230 {lab=}
+N 100 230 100 270 {lab=}
+N 140 300 140 230 {lab=}
+N 140 230 100 230 {lab=}
+N 140 300 220 300 {lab=}
+N 100 300 0 300 {lab=}
+N 100 330 100 360 {lab=}
+N 100 360 100 390 {lab=}
+N 100 360 260 360 {lab=}
+N 260 360 260 330 {lab=}
+N 260 300 360 300 {lab=}
+N 260 270 260 180 {lab=}
+N 260 180 260 130 {lab=}
+N 300 100 300 180 {lab=}
+N 300 180 260 180 {lab=}
+N 260 100 260 70 {lab=}
+N 260 70 260 50 {lab=}
+N 660 0 660 -30 {lab=}
+N 660 -30 660 -50 {lab=}
+N 660 30 660 80 {lab=}
+N 580 120 580 80 {lab=}
+N 580 80 660 80 {lab=}
+N 660 80 780 80 {lab=}
+N 780 80 780 120 {lab=}
+N 580 150 580 120 {lab=}
+N 780 150 780 120 {lab=}
+N 780 180 780 200 {lab=}
+N 580 180 580 240 {lab=}
+N 580 240 880 240 {lab=}
+N 880 240 880 270 {lab=}
+N 880 240 920 240 {lab=}
+N 920 240 920 300 {lab=}
+N 920 300 960 300 {lab=}
+N 880 300 880 330 {lab=}
+N 880 330 880 350 {lab=}
+N 1000 300 1000 330 {lab=}
+N 1000 330 1000 350 {lab=}
+N 1000 0 1000 -30 {lab=}
+N 1000 -30 1000 -50 {lab=}
+N 1000 30 1000 120 {lab=}
+N 1000 120 1000 270 {lab=}
+N 1000 120 1220 120 {lab=}
+N 1220 120 1220 60 {lab=}
+N 1220 60 1220 30 {lab=}
+N 1260 0 1260 60 {lab=}
+N 1260 60 1220 60 {lab=}
+N 1260 0 1300 0 {lab=}
+N 1220 0 1220 -30 {lab=}
+N 1220 -30 1220 -50 {lab=}
+N 1340 0 1340 -30 {lab=}
+N 1340 -30 1340 -50 {lab=}
+N 1340 30 1340 240 {lab=}
+N 1340 240 1340 270 {lab=}
+N 1380 300 1380 240 {lab=}
+N 1380 240 1340 240 {lab=}
+N 1380 300 1420 300 {lab=}
+N 1420 300 1460 300 {lab=}
+N 1420 420 1420 300 {lab=}
+N 1340 300 1340 330 {lab=}
+N 1340 330 1340 350 {lab=}
+N 1420 450 1320 450 {lab=}
+N 1420 480 1420 500 {lab=}
+N 1500 270 1500 250 {lab=}
+N 1500 300 1600 300 {lab=}
+N 1500 330 1500 560 {lab=}
+N 1500 560 480 560 {lab=}
+N 480 560 480 150 {lab=}
+N 480 150 540 150 {lab=}
+N 440 560 480 560 {lab=}
+C {iopin.sym} 440 560 0 1 {name=p1 lab=SUM}
+C {iopin.sym} 0 -260 0 0 {name=p2 lab=VDD}
+C {iopin.sym} 0 -230 0 0 {name=p3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 100 120 0 0 {name=RB W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 420 0 0 {name=RS W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 120 300 0 1 {name=MNB L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 300 0 0 {name=MNP L=2 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 450 0 1 {name=MGS L=4 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 280 100 0 1 {name=MPB L=1 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=MPT L=1 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 980 0 0 0 {name=MPY L=1 W=20 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 1 {name=MA L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 150 0 0 {name=MB L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 1 {name=MD L=0.25 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 300 0 0 {name=MN L=0.25 W=20 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 0 0 1 {name=MPE L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1320 0 0 0 {name=MPG L=0.15 W=16 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 300 0 1 {name=MGD L=0.15 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1480 300 0 0 {name=MC L=0.15 W=100 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 100 90 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 80 120 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 100 230 0 0 {name=l3 lab=NB}
+C {lab_pin.sym} 0 300 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 100 360 0 0 {name=l5 lab=VL}
+C {lab_pin.sym} 100 450 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 80 420 0 0 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 300 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 260 180 0 0 {name=l9 lab=PB}
+C {lab_pin.sym} 260 50 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 0 0 0 {name=l11 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 660 -50 0 1 {name=l12 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 660 80 0 0 {name=l13 lab=TAIL}
+C {lab_pin.sym} 820 150 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 200 0 0 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 880 240 0 0 {name=l16 lab=D}
+C {lab_pin.sym} 880 350 0 0 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1000 350 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 0 0 0 {name=l19 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1000 -50 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 1000 120 0 0 {name=l21 lab=E}
+C {lab_pin.sym} 1220 -50 0 0 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1340 -50 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 1340 240 0 0 {name=l24 lab=G}
+C {lab_pin.sym} 1340 350 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1460 450 0 1 {name=l26 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 1320 450 0 0 {name=l27 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 500 0 0 {name=l28 sig_type=std_logic lab=VL}
+C {lab_pin.sym} 1500 250 0 1 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1600 300 0 1 {name=l30 sig_type=std_logic lab=VSS}
