@@ -1,0 +1,27 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -60 100 -60 {}
+L 4 100 -60 100 60 {}
+L 4 100 60 -100 60 {}
+L 4 -100 60 -100 -60 {}
+L 7 -120 -20 -100 -20 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=SUM dir=inout}
+T {SUM} -95 -20 0 0 0.2 0.2 {vcenter=true}
+L 7 120 0 100 0 {}
+B 5 117.5 -2.5 122.5 2.5 {name=INT dir=inout}
+T {INT} 95 0 0 1 0.2 0.2 {vcenter=true}
+L 7 -120 20 -100 20 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=VG dir=inout}
+T {VG} -95 20 0 0 0.2 0.2 {vcenter=true}
+L 7 0 80 0 60 {}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {VSS} 0 40 0 0 0.2 0.2 {hcenter=true}
+T {@symname} 0 -90 0 0 0.3 0.3 {hcenter=true}
+T {@name} 105 65 0 0 0.2 0.2 {}
