@@ -4,230 +4,325 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -600 0 0 {name=p1 lab=INP}
-C {iopin.sym} -400 -560 0 0 {name=p2 lab=INN}
-C {iopin.sym} -400 -520 0 0 {name=p3 lab=OUT}
-C {iopin.sym} -400 -480 0 0 {name=p4 lab=IBIAS}
-C {iopin.sym} -400 -440 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 -400 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=IBIAS}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=IBIAS}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-T {10 uA bias diode} 40 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MB1 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=PB}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=IBIAS}
-C {lab_pin.sym} 320 30 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 320 0 0 0 {name=l8 lab=VSS}
-T {10 uA to the tail bias} 340 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MPB1 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=PB}
-C {lab_pin.sym} 620 30 0 0 {name=l11 lab=PB}
-C {lab_pin.sym} 620 0 0 0 {name=l12 lab=VDD}
-T {tail bias diode, MT is 90x} 640 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MT L=1 W=360 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=PB}
-C {lab_pin.sym} 920 30 0 0 {name=l15 lab=TAIL}
-C {lab_pin.sym} 920 0 0 0 {name=l16 lab=VDD}
-T {tail 0.87 mA, holds full-scale pair steering near 40%} 940 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=M1 L=1 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 0 {name=l17 lab=TAIL}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=INN}
-C {lab_pin.sym} 1220 30 0 0 {name=l19 lab=F1}
-C {lab_pin.sym} 1220 0 0 0 {name=l20 lab=VDD}
-T {input pair, gm/Id 8.5 so the larger tail keeps f_t, 0.70 mV sigma, body to VDD} 1240 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M2 L=1 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 0 {name=l21 lab=TAIL}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=INP}
-C {lab_pin.sym} 1520 30 0 0 {name=l23 lab=F2}
-C {lab_pin.sym} 1520 0 0 0 {name=l24 lab=VDD}
-T {input pair, gm/Id 8.5 so the larger tail keeps f_t, 0.70 mV sigma, body to VDD} 1540 -70 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MN1 L=4 W=165 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 220 0 0 {name=l25 lab=F1}
-C {lab_pin.sym} -20 250 0 0 {name=l26 lab=D1}
-C {lab_pin.sym} 20 280 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 20 250 0 0 {name=l28 lab=VSS}
-T {fold mirror 1:1 at 0.58 mA, L=4 for 1/f noise, W for F1 headroom} 40 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=MN2 L=4 W=165 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 220 0 0 {name=l29 lab=F2}
-C {lab_pin.sym} 280 250 0 0 {name=l30 lab=D1}
-C {lab_pin.sym} 320 280 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 320 250 0 0 {name=l32 lab=VSS}
-T {fold mirror 1:1 at 0.58 mA, L=4 for 1/f noise, W for F2 headroom} 340 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=MC1 L=0.35 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 220 0 0 {name=l33 lab=D1}
-C {lab_pin.sym} 580 250 0 0 {name=l34 lab=NBC}
-C {lab_pin.sym} 620 280 0 0 {name=l35 lab=F1}
-C {lab_pin.sym} 620 250 0 0 {name=l36 lab=VSS}
-T {NMOS cascode, short L keeps the fold pole high} 640 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 250 0 0 {name=MC2 L=0.35 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 220 0 0 {name=l37 lab=GN}
-C {lab_pin.sym} 880 250 0 0 {name=l38 lab=NBC}
-C {lab_pin.sym} 920 280 0 0 {name=l39 lab=F2}
-C {lab_pin.sym} 920 250 0 0 {name=l40 lab=VSS}
-T {NMOS cascode, short L keeps the fold pole high} 940 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 250 0 0 {name=MP1 L=2 W=532 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 1180 250 0 0 {name=l42 lab=PBL}
-C {lab_pin.sym} 1220 280 0 0 {name=l43 lab=E1}
-C {lab_pin.sym} 1220 250 0 0 {name=l44 lab=VDD}
-T {fold source, MP2 plus the class-AB branch so PBL noise cancels} 1240 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 250 0 0 {name=MP2 L=2 W=340 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 1480 250 0 0 {name=l46 lab=PBL}
-C {lab_pin.sym} 1520 280 0 0 {name=l47 lab=E2}
-C {lab_pin.sym} 1520 250 0 0 {name=l48 lab=VDD}
-T {fold source 93 uA keeps MC2 on while INT is stopped after full scale, L=2 for 1/f noise} 1540 180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 500 0 0 {name=MPC1 L=0.5 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 470 0 0 {name=l49 lab=E1}
-C {lab_pin.sym} -20 500 0 0 {name=l50 lab=PBC}
-C {lab_pin.sym} 20 530 0 0 {name=l51 lab=D1}
-C {lab_pin.sym} 20 500 0 0 {name=l52 lab=VDD}
-T {PMOS cascode, short L for the GN pole} 40 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 500 0 0 {name=MPC2 L=0.5 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 470 0 0 {name=l53 lab=E2}
-C {lab_pin.sym} 280 500 0 0 {name=l54 lab=PBC}
-C {lab_pin.sym} 320 530 0 0 {name=l55 lab=GN}
-C {lab_pin.sym} 320 500 0 0 {name=l56 lab=VDD}
-T {PMOS cascode, short L for the GN pole} 340 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MB5 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 470 0 0 {name=l57 lab=PBL}
-C {lab_pin.sym} 580 500 0 0 {name=l58 lab=IBIAS}
-C {lab_pin.sym} 620 530 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 620 500 0 0 {name=l60 lab=VSS}
-T {10 uA to the low-Vov PMOS bias} 640 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 500 0 0 {name=MPBL L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 470 0 0 {name=l61 lab=VDD}
-C {lab_pin.sym} 880 500 0 0 {name=l62 lab=PBL}
-C {lab_pin.sym} 920 530 0 0 {name=l63 lab=PBL}
-C {lab_pin.sym} 920 500 0 0 {name=l64 lab=VDD}
-T {low-Vov PMOS bias diode, 10 uA} 940 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MBC L=2 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 0 {name=l65 lab=NBC}
-C {lab_pin.sym} 1180 500 0 0 {name=l66 lab=NBC}
-C {lab_pin.sym} 1220 530 0 0 {name=l67 lab=VSS}
-C {lab_pin.sym} 1220 500 0 0 {name=l68 lab=VSS}
-T {NMOS cascode bias, fold nodes near 0.4 V} 1240 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 500 0 0 {name=MPB2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 470 0 0 {name=l69 lab=VDD}
-C {lab_pin.sym} 1480 500 0 0 {name=l70 lab=PB}
-C {lab_pin.sym} 1520 530 0 0 {name=l71 lab=NBC}
-C {lab_pin.sym} 1520 500 0 0 {name=l72 lab=VDD}
-T {10 uA into NMOS cascode bias} 1540 430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 750 0 0 {name=MPBC L=1 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 720 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} -20 750 0 0 {name=l74 lab=PBC}
-C {lab_pin.sym} 20 780 0 0 {name=l75 lab=PBC}
-C {lab_pin.sym} 20 750 0 0 {name=l76 lab=VDD}
-T {PMOS cascode bias} 40 680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 750 0 0 {name=MB2 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 720 0 0 {name=l77 lab=PBC}
-C {lab_pin.sym} 280 750 0 0 {name=l78 lab=IBIAS}
-C {lab_pin.sym} 320 780 0 0 {name=l79 lab=VSS}
-C {lab_pin.sym} 320 750 0 0 {name=l80 lab=VSS}
-T {10 uA from PMOS cascode bias} 340 680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 750 0 0 {name=MPF L=2 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 720 0 0 {name=l81 lab=VDD}
-C {lab_pin.sym} 580 750 0 0 {name=l82 lab=PBL}
-C {lab_pin.sym} 620 780 0 0 {name=l83 lab=EF}
-C {lab_pin.sym} 620 750 0 0 {name=l84 lab=VDD}
-T {class-AB branch 50 uA, long L for GN impedance} 640 680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 750 0 0 {name=MPFC L=1 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 720 0 0 {name=l85 lab=EF}
-C {lab_pin.sym} 880 750 0 0 {name=l86 lab=PBF}
-C {lab_pin.sym} 920 780 0 0 {name=l87 lab=GP}
-C {lab_pin.sym} 920 750 0 0 {name=l88 lab=VDD}
-T {cascode, keeps GN high impedance} 940 680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 750 0 0 {name=MPBF L=1 W=2.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 720 0 0 {name=l89 lab=VDD}
-C {lab_pin.sym} 1180 750 0 0 {name=l90 lab=PBF}
-C {lab_pin.sym} 1220 780 0 0 {name=l91 lab=PBF}
-C {lab_pin.sym} 1220 750 0 0 {name=l92 lab=VDD}
-T {class-AB cascode bias} 1240 680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 750 0 0 {name=MB4 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 720 0 0 {name=l93 lab=PBF}
-C {lab_pin.sym} 1480 750 0 0 {name=l94 lab=IBIAS}
-C {lab_pin.sym} 1520 780 0 0 {name=l95 lab=VSS}
-C {lab_pin.sym} 1520 750 0 0 {name=l96 lab=VSS}
-T {10 uA from class-AB cascode bias} 1540 680 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MPO L=1 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} -20 1000 0 0 {name=l98 lab=GP}
-C {lab_pin.sym} 20 1030 0 0 {name=l99 lab=OUT}
-C {lab_pin.sym} 20 1000 0 0 {name=l100 lab=VDD}
-T {output source, saturated at INT 1.40 V with VDD 1.62 V} 40 930 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 1000 0 0 {name=MNO L=1 W=160 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 970 0 0 {name=l101 lab=OUT}
-C {lab_pin.sym} 280 1000 0 0 {name=l102 lab=GN}
-C {lab_pin.sym} 320 1030 0 0 {name=l103 lab=VSS}
-C {lab_pin.sym} 320 1000 0 0 {name=l104 lab=VSS}
-T {output sink, L=1 for A0} 340 930 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 1000 0 0 {name=MFN L=0.25 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 970 0 0 {name=l105 lab=GP}
-C {lab_pin.sym} 580 1000 0 0 {name=l106 lab=VBN2}
-C {lab_pin.sym} 620 1030 0 0 {name=l107 lab=GN}
-C {lab_pin.sym} 620 1000 0 0 {name=l108 lab=VSS}
-T {class-AB control, near 30 uA} 640 930 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=MFP L=0.35 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 920 970 0 0 {name=l109 lab=GP}
-C {lab_pin.sym} 880 1000 0 0 {name=l110 lab=VBP2}
-C {lab_pin.sym} 920 1030 0 0 {name=l111 lab=GN}
-C {lab_pin.sym} 920 1000 0 0 {name=l112 lab=GP}
-T {class-AB control, body to source} 940 930 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1000 0 0 {name=MPB3 L=1 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 0 {name=l113 lab=VDD}
-C {lab_pin.sym} 1180 1000 0 0 {name=l114 lab=PBL}
-C {lab_pin.sym} 1220 1030 0 0 {name=l115 lab=VBN2}
-C {lab_pin.sym} 1220 1000 0 0 {name=l116 lab=VDD}
-T {20 uA into class-AB bias} 1240 930 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=MFNR L=0.25 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 0 {name=l117 lab=VBN2}
-C {lab_pin.sym} 1480 1000 0 0 {name=l118 lab=VBN2}
-C {lab_pin.sym} 1520 1030 0 0 {name=l119 lab=RN}
-C {lab_pin.sym} 1520 1000 0 0 {name=l120 lab=VSS}
-T {replica of MFN} 1540 930 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1250 0 0 {name=MNOR L=1 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1220 0 0 {name=l121 lab=RN}
-C {lab_pin.sym} -20 1250 0 0 {name=l122 lab=RN}
-C {lab_pin.sym} 20 1280 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 20 1250 0 0 {name=l124 lab=VSS}
-T {replica of MNO, 1/32} 40 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1250 0 0 {name=MPOR L=1 W=55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 1220 0 0 {name=l125 lab=VDD}
-C {lab_pin.sym} 280 1250 0 0 {name=l126 lab=RP}
-C {lab_pin.sym} 320 1280 0 0 {name=l127 lab=RP}
-C {lab_pin.sym} 320 1250 0 0 {name=l128 lab=VDD}
-T {replica of MPO, 1/14.5} 340 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1250 0 0 {name=MFPR L=0.35 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 620 1220 0 0 {name=l129 lab=RP}
-C {lab_pin.sym} 580 1250 0 0 {name=l130 lab=VBP2}
-C {lab_pin.sym} 620 1280 0 0 {name=l131 lab=VBP2}
-C {lab_pin.sym} 620 1250 0 0 {name=l132 lab=RP}
-T {replica of MFP, body to source for headroom} 640 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1250 0 0 {name=MB3 L=3 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1220 0 0 {name=l133 lab=VBP2}
-C {lab_pin.sym} 880 1250 0 0 {name=l134 lab=IBIAS}
-C {lab_pin.sym} 920 1280 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 920 1250 0 0 {name=l136 lab=VSS}
-T {20 uA from class-AB bias} 940 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1250 0 0 {name=CC1 W=30 L=30 MF=10 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1200 1220 0 0 {name=l137 lab=OUT}
-C {lab_pin.sym} 1200 1280 0 0 {name=l138 lab=CM}
-T {Miller T-network, MF=10 for phase margin at cold corners} 1240 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 1250 0 0 {name=CC2A W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1500 1220 0 0 {name=l139 lab=GP}
-C {lab_pin.sym} 1500 1280 0 0 {name=l140 lab=CM}
-T {Miller T-network to PMOS gate} 1540 1180 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=CC2B W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l141 lab=GN}
-C {lab_pin.sym} 0 1530 0 0 {name=l142 lab=CM}
-T {Miller T-network to NMOS gate} 40 1430 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1500 0 0 {name=RM W=2 L=5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 1470 0 0 {name=l143 lab=CM}
-C {lab_pin.sym} 300 1530 0 0 {name=l144 lab=VSS}
-C {lab_pin.sym} 280 1500 0 0 {name=l145 lab=VSS}
-T {sets the T-network zero} 340 1430 0 0 0.18 0.18 {}
+T {INPUT PAIR AND FOLDED CASCODE} 300 -360 0 0 0.3 0.3 {}
+T {M1, M2 input pair, gm/Id 8.5 so the larger tail
+keeps f_t, 0.70 mV sigma, body to VDD
+MT tail 0.87 mA, holds full-scale pair steering
+near 40%} 300 -280 0 0 0.2 0.2 {}
+T {MP1, MP2 fold sources. MP2 93 uA keeps MC2 on while
+INT is stopped after full scale, L=2 for 1/f noise.
+MP1 carries MP2 plus the class-AB branch, so PBL
+noise cancels
+MPC1, MPC2 PMOS cascodes, short L for the GN pole
+MC1, MC2 NMOS cascodes, short L keeps the fold pole high
+MN1, MN2 fold mirror 1:1 at 0.58 mA, L=4 for 1/f noise,
+W for F1 and F2 headroom} 880 -300 0 0 0.2 0.2 {}
+T {CLASS-AB OUTPUT} 1480 -360 0 0 0.3 0.3 {}
+T {MPF class-AB branch 50 uA, long L for GN impedance
+MPFC cascode, keeps GN high impedance
+MFN, MFP class-AB control near 30 uA,
+MFP body to source} 1480 -280 0 0 0.2 0.2 {}
+T {MPO output source, saturated at
+INT 1.40 V with VDD 1.62 V
+MNO output sink, L=1 for A0} 2280 -200 0 0 0.2 0.2 {}
+T {MILLER T-NETWORK} 1960 540 0 0 0.3 0.3 {}
+T {CC1 MF=10 for phase margin at cold corners
+CC2A to the PMOS gate, CC2B to the NMOS gate
+RM sets the T-network zero} 1960 590 0 0 0.2 0.2 {}
+T {BIAS} 0 600 0 0 0.3 0.3 {}
+T {MB0 10 uA bias diode, MB1 10 uA to the tail bias
+MPB1 tail bias diode, MT is 90x
+MPB2 10 uA into the NMOS cascode bias
+MBC NMOS cascode bias, fold nodes near 0.4 V} 60 1120 0 0 0.2 0.2 {}
+T {MB5 10 uA to the low-Vov PMOS bias
+MPBL low-Vov PMOS bias diode, 10 uA
+MPB3 20 uA into the class-AB bias
+MFNR replica of MFN
+MNOR replica of MNO, 1/32} 760 1120 0 0 0.2 0.2 {}
+T {MB2 10 uA from the PMOS cascode bias MPBC
+MB4 10 uA from the class-AB cascode bias MPBF
+MPOR replica of MPO, 1/14.5
+MFPR replica of MFP, body to source for headroom
+MB3 20 uA from the class-AB bias} 1240 1120 0 0 0.2 0.2 {}
+N 580 0 580 -30 {lab=}
+N 580 -30 580 -50 {lab=}
+N 580 30 580 100 {lab=}
+N 420 170 420 100 {lab=}
+N 420 100 580 100 {lab=}
+N 580 100 740 100 {lab=}
+N 740 100 740 170 {lab=}
+N 420 200 520 200 {lab=}
+N 740 200 640 200 {lab=}
+N 300 200 380 200 {lab=}
+N 300 -100 800 -100 {lab=}
+N 800 -100 800 200 {lab=}
+N 800 200 780 200 {lab=}
+N 980 30 980 60 {lab=}
+N 980 60 980 90 {lab=}
+N 980 150 980 180 {lab=}
+N 980 180 980 210 {lab=}
+N 980 270 980 300 {lab=}
+N 980 300 980 330 {lab=}
+N 1220 30 1220 60 {lab=}
+N 1220 60 1220 90 {lab=}
+N 1220 150 1220 180 {lab=}
+N 1220 180 1220 210 {lab=}
+N 1220 270 1220 300 {lab=}
+N 1220 300 1220 330 {lab=}
+N 980 0 980 -30 {lab=}
+N 1220 0 1220 -30 {lab=}
+N 980 360 980 390 {lab=}
+N 1220 360 1220 390 {lab=}
+N 980 -30 980 -50 {lab=}
+N 1220 -30 1220 -50 {lab=}
+N 980 390 980 410 {lab=}
+N 1220 390 1220 410 {lab=}
+N 980 120 880 120 {lab=}
+N 1220 120 1320 120 {lab=}
+N 980 240 880 240 {lab=}
+N 1220 240 1320 240 {lab=}
+N 1020 360 1100 360 {lab=}
+N 1100 360 1180 360 {lab=}
+N 980 180 1100 180 {lab=}
+N 1100 180 1100 360 {lab=}
+N 740 230 740 300 {lab=}
+N 740 300 980 300 {lab=}
+N 420 230 420 460 {lab=}
+N 420 460 1340 460 {lab=}
+N 1340 460 1340 300 {lab=}
+N 1340 300 1220 300 {lab=}
+N 1560 0 1560 -30 {lab=}
+N 1560 -30 1560 -50 {lab=}
+N 1560 30 1560 60 {lab=}
+N 1560 60 1560 90 {lab=}
+N 1560 120 1660 120 {lab=}
+N 1560 240 1560 210 {lab=}
+N 1760 240 1860 240 {lab=}
+N 1560 150 1560 180 {lab=}
+N 1560 180 1560 210 {lab=}
+N 1560 180 1760 180 {lab=}
+N 1760 180 1760 210 {lab=}
+N 1560 270 1560 300 {lab=}
+N 1560 300 1760 300 {lab=}
+N 1760 300 1760 270 {lab=}
+N 1220 180 1400 180 {lab=}
+N 1400 180 1400 300 {lab=}
+N 1400 300 1560 300 {lab=}
+N 2420 60 2420 30 {lab=}
+N 2420 30 2420 10 {lab=}
+N 2420 460 2420 490 {lab=}
+N 2420 490 2420 510 {lab=}
+N 1760 180 1840 180 {lab=}
+N 1840 180 1840 60 {lab=}
+N 1840 60 2150 60 {lab=}
+N 2150 60 2380 60 {lab=}
+N 2150 60 2150 170 {lab=}
+N 1760 300 1840 300 {lab=}
+N 1840 300 1840 460 {lab=}
+N 1840 460 2220 460 {lab=}
+N 2220 460 2380 460 {lab=}
+N 2220 460 2220 440 {lab=}
+N 2150 230 2150 360 {lab=}
+N 2050 360 2150 360 {lab=}
+N 2150 360 2220 360 {lab=}
+N 2220 360 2300 360 {lab=}
+N 2300 360 2300 330 {lab=}
+N 2220 360 2220 380 {lab=}
+N 2420 90 2420 240 {lab=}
+N 2420 240 2420 430 {lab=}
+N 2300 270 2300 240 {lab=}
+N 2300 240 2420 240 {lab=}
+N 2420 240 2560 240 {lab=}
+N 0 950 80 950 {lab=}
+N 80 1000 80 950 {lab=}
+N 80 950 120 950 {lab=}
+N 120 950 120 970 {lab=}
+N 120 1000 120 1030 {lab=}
+N 120 1030 120 1050 {lab=}
+N 360 1000 360 1030 {lab=}
+N 360 1030 360 1050 {lab=}
+N 600 1000 600 1030 {lab=}
+N 600 1030 600 1050 {lab=}
+N 840 1000 840 1030 {lab=}
+N 840 1030 840 1050 {lab=}
+N 1080 1000 1080 1030 {lab=}
+N 1080 1030 1080 1050 {lab=}
+N 1320 1000 1320 1030 {lab=}
+N 1320 1030 1320 1050 {lab=}
+N 1560 1000 1560 1030 {lab=}
+N 1560 1030 1560 1050 {lab=}
+N 1800 1000 1800 1030 {lab=}
+N 1800 1030 1800 1050 {lab=}
+N 360 700 360 670 {lab=}
+N 360 670 360 650 {lab=}
+N 600 700 600 670 {lab=}
+N 600 670 600 650 {lab=}
+N 840 700 840 670 {lab=}
+N 840 670 840 650 {lab=}
+N 1080 700 1080 670 {lab=}
+N 1080 670 1080 650 {lab=}
+N 1320 700 1320 670 {lab=}
+N 1320 670 1320 650 {lab=}
+N 1560 700 1560 670 {lab=}
+N 1560 670 1560 650 {lab=}
+N 1800 700 1800 670 {lab=}
+N 1800 670 1800 650 {lab=}
+N 1800 850 1800 820 {lab=}
+N 1080 850 1180 850 {lab=}
+N 400 700 400 750 {lab=}
+N 400 750 360 750 {lab=}
+N 360 730 360 750 {lab=}
+N 360 750 360 970 {lab=}
+N 400 700 560 700 {lab=}
+N 560 1000 560 950 {lab=}
+N 560 950 600 950 {lab=}
+N 600 730 600 950 {lab=}
+N 600 950 600 970 {lab=}
+N 880 700 880 750 {lab=}
+N 880 750 840 750 {lab=}
+N 840 730 840 750 {lab=}
+N 840 750 840 970 {lab=}
+N 880 700 1040 700 {lab=}
+N 1040 850 1040 800 {lab=}
+N 1040 800 1080 800 {lab=}
+N 1080 730 1080 800 {lab=}
+N 1080 800 1080 820 {lab=}
+N 1040 1000 1040 950 {lab=}
+N 1040 950 1080 950 {lab=}
+N 1080 880 1080 950 {lab=}
+N 1080 950 1080 970 {lab=}
+N 1280 700 1280 750 {lab=}
+N 1280 750 1320 750 {lab=}
+N 1320 730 1320 750 {lab=}
+N 1320 750 1320 970 {lab=}
+N 1520 700 1520 750 {lab=}
+N 1520 750 1560 750 {lab=}
+N 1560 730 1560 750 {lab=}
+N 1560 750 1560 970 {lab=}
+N 1760 700 1760 750 {lab=}
+N 1760 750 1800 750 {lab=}
+N 1800 730 1800 750 {lab=}
+N 1800 750 1800 820 {lab=}
+N 1760 850 1760 900 {lab=}
+N 1760 900 1800 900 {lab=}
+N 1800 880 1800 900 {lab=}
+N 1800 900 1800 970 {lab=}
+N 80 1000 80 1080 {lab=}
+N 320 1000 320 1080 {lab=}
+N 800 1000 800 1080 {lab=}
+N 1280 1000 1280 1080 {lab=}
+N 1520 1000 1520 1080 {lab=}
+N 1760 1000 1760 1080 {lab=}
+N 80 1080 320 1080 {lab=}
+N 320 1080 800 1080 {lab=}
+N 800 1080 1280 1080 {lab=}
+N 1280 1080 1520 1080 {lab=}
+N 1520 1080 1760 1080 {lab=}
+C {iopin.sym} 300 200 0 1 {name=p1 lab=INP}
+C {iopin.sym} 300 -100 0 1 {name=p2 lab=INN}
+C {iopin.sym} 2560 240 0 0 {name=p3 lab=OUT}
+C {iopin.sym} 0 950 0 1 {name=p4 lab=IBIAS}
+C {iopin.sym} 0 -240 0 0 {name=p5 lab=VDD}
+C {iopin.sym} 0 -210 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=MB0 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 1000 0 0 {name=MB1 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 700 0 1 {name=MPB1 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 0 0 0 {name=MT L=1 W=360 nf=36 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 200 0 1 {name=M1 L=1 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 200 0 0 {name=M2 L=1 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 360 0 1 {name=MN1 L=4 W=165 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 360 0 0 {name=MN2 L=4 W=165 nf=15 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 240 0 1 {name=MC1 L=0.35 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 240 0 0 {name=MC2 L=0.35 W=120 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 1 {name=MP1 L=2 W=532 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 0 0 0 {name=MP2 L=2 W=340 nf=20 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 120 0 1 {name=MPC1 L=0.5 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 120 0 0 {name=MPC2 L=0.5 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 1000 0 0 {name=MB5 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 700 0 1 {name=MPBL L=1 W=16 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 580 1000 0 0 {name=MBC L=2 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 700 0 0 {name=MPB2 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 700 0 0 {name=MPBC L=1 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1000 0 0 {name=MB2 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 0 0 0 {name=MPF L=2 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 120 0 0 {name=MPFC L=1 W=192 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1540 700 0 0 {name=MPBF L=1 W=2.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 1000 0 0 {name=MB4 L=3 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 60 0 0 {name=MPO L=1 W=800 nf=80 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 460 0 0 {name=MNO L=1 W=160 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 240 0 0 {name=MFN L=0.25 W=16 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1580 240 0 1 {name=MFP L=0.35 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1060 700 0 0 {name=MPB3 L=1 W=32 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 850 0 0 {name=MFNR L=0.25 W=10 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1060 1000 0 0 {name=MNOR L=1 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 700 0 0 {name=MPOR L=1 W=55 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1780 850 0 0 {name=MFPR L=0.35 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 1000 0 0 {name=MB3 L=3 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 300 0 0 {name=CC1 W=30 L=30 MF=10 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2150 200 0 0 {name=CC2A W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2220 410 2 0 {name=CC2B W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 2050 330 2 0 {name=RM W=2 L=5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 540 0 0 0 {name=l1 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 580 -50 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 580 100 0 0 {name=l3 lab=TAIL}
+C {lab_pin.sym} 520 200 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 640 200 0 0 {name=l5 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 980 60 0 0 {name=l6 lab=E1}
+C {lab_wire.sym} 980 180 0 0 {name=l7 lab=D1}
+C {lab_wire.sym} 980 300 0 0 {name=l8 lab=F1}
+C {lab_wire.sym} 1220 60 0 0 {name=l9 lab=E2}
+C {lab_wire.sym} 1220 180 0 0 {name=l10 lab=GN}
+C {lab_wire.sym} 1220 300 0 0 {name=l11 lab=F2}
+C {lab_pin.sym} 980 -50 0 0 {name=l12 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 -50 0 1 {name=l13 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 410 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1220 410 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 0 0 1 {name=l16 sig_type=std_logic lab=PBL}
+C {lab_pin.sym} 1180 0 0 0 {name=l17 sig_type=std_logic lab=PBL}
+C {lab_pin.sym} 1020 120 0 1 {name=l18 sig_type=std_logic lab=PBC}
+C {lab_pin.sym} 1180 120 0 0 {name=l19 sig_type=std_logic lab=PBC}
+C {lab_pin.sym} 1020 240 0 1 {name=l20 sig_type=std_logic lab=NBC}
+C {lab_pin.sym} 1180 240 0 0 {name=l21 sig_type=std_logic lab=NBC}
+C {lab_pin.sym} 880 120 0 0 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 120 0 1 {name=l23 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 240 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 240 0 1 {name=l25 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 -50 0 1 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 0 0 0 {name=l27 sig_type=std_logic lab=PBL}
+C {lab_wire.sym} 1560 60 0 0 {name=l28 lab=EF}
+C {lab_pin.sym} 1520 120 0 0 {name=l29 sig_type=std_logic lab=PBF}
+C {lab_pin.sym} 1660 120 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1600 240 0 1 {name=l31 sig_type=std_logic lab=VBP2}
+C {lab_pin.sym} 1720 240 0 0 {name=l32 sig_type=std_logic lab=VBN2}
+C {lab_pin.sym} 1860 240 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1560 180 0 0 {name=l34 lab=GP}
+C {lab_pin.sym} 2420 10 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2420 510 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2150 360 0 0 {name=l37 lab=CM}
+C {lab_pin.sym} 2050 300 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2070 330 0 1 {name=l39 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 1050 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 1050 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 600 1050 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 840 1050 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1080 1050 0 1 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 1050 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 1050 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 1050 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 650 0 0 {name=l48 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 600 650 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 650 0 0 {name=l50 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1080 650 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 650 0 1 {name=l52 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1560 650 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 650 0 1 {name=l54 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1180 850 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 360 750 0 1 {name=l56 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 600 950 0 1 {name=l57 sig_type=std_logic lab=NBC}
+C {lab_pin.sym} 840 750 0 1 {name=l58 sig_type=std_logic lab=PBL}
+C {lab_pin.sym} 1080 800 0 1 {name=l59 sig_type=std_logic lab=VBN2}
+C {lab_pin.sym} 1080 950 0 1 {name=l60 sig_type=std_logic lab=RN}
+C {lab_pin.sym} 1320 750 0 1 {name=l61 sig_type=std_logic lab=PBC}
+C {lab_pin.sym} 1560 750 0 1 {name=l62 sig_type=std_logic lab=PBF}
+C {lab_pin.sym} 1800 750 0 1 {name=l63 sig_type=std_logic lab=RP}
+C {lab_pin.sym} 1800 900 0 1 {name=l64 sig_type=std_logic lab=VBP2}
