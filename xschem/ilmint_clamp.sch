@@ -7,9 +7,10 @@ E {}
 T {BIAS} 0 -160 0 0 0.3 0.3 {}
 T {DETECTOR} 500 -160 0 0 0.3 0.3 {}
 T {CATCHER} 1400 160 0 0 0.3 0.3 {}
-T {MNB diode and MNP mirror, 2/2, long for matching
-RB about 8 uA into MNB at tt, no bias port needed
-MPB PMOS diode, one unit of 2/1
+T {RB about 8 uA into MNB at tt, no bias port needed
+MNB diode for RB and MNP matched to it, 2/2,
+long for matching. MNP feeds MPB, the PMOS
+diode of one 2/1 unit
 RS lifts VL near 80 mV, so G rests above VSS and
 MC never sees more than VDD from gate to drain
 when SUM pulls G down} 0 520 0 0 0.2 0.2 {}
@@ -29,75 +30,75 @@ T {MGD sets G, a 17th of MC, scaled with MPG so G for a given E holds
 MC ten fingers of 10/0.15, about 7 mA into SUM held at 0 V at tt
 MGS about 1 uA, holds G at VL at rest against the leakage
 of the doubled MPG at 85 C} 1160 600 0 0 0.2 0.2 {}
-N 100 150 100 230 {lab=}
-N 100 230 100 270 {lab=}
-N 140 300 140 230 {lab=}
-N 140 230 100 230 {lab=}
-N 140 300 220 300 {lab=}
-N 100 300 0 300 {lab=}
-N 100 330 100 360 {lab=}
-N 100 360 100 390 {lab=}
-N 100 360 260 360 {lab=}
-N 260 360 260 330 {lab=}
-N 260 300 360 300 {lab=}
-N 260 270 260 180 {lab=}
-N 260 180 260 130 {lab=}
-N 300 100 300 180 {lab=}
-N 300 180 260 180 {lab=}
-N 260 100 260 70 {lab=}
-N 260 70 260 50 {lab=}
-N 660 0 660 -30 {lab=}
-N 660 -30 660 -50 {lab=}
-N 660 30 660 80 {lab=}
-N 580 120 580 80 {lab=}
-N 580 80 660 80 {lab=}
-N 660 80 780 80 {lab=}
-N 780 80 780 120 {lab=}
-N 580 150 580 120 {lab=}
-N 780 150 780 120 {lab=}
-N 780 180 780 200 {lab=}
-N 580 180 580 240 {lab=}
-N 580 240 880 240 {lab=}
-N 880 240 880 270 {lab=}
-N 880 240 920 240 {lab=}
-N 920 240 920 300 {lab=}
-N 920 300 960 300 {lab=}
-N 880 300 880 330 {lab=}
-N 880 330 880 350 {lab=}
-N 1000 300 1000 330 {lab=}
-N 1000 330 1000 350 {lab=}
-N 1000 0 1000 -30 {lab=}
-N 1000 -30 1000 -50 {lab=}
-N 1000 30 1000 120 {lab=}
-N 1000 120 1000 270 {lab=}
-N 1000 120 1220 120 {lab=}
-N 1220 120 1220 60 {lab=}
-N 1220 60 1220 30 {lab=}
-N 1260 0 1260 60 {lab=}
-N 1260 60 1220 60 {lab=}
-N 1260 0 1300 0 {lab=}
-N 1220 0 1220 -30 {lab=}
-N 1220 -30 1220 -50 {lab=}
-N 1340 0 1340 -30 {lab=}
-N 1340 -30 1340 -50 {lab=}
-N 1340 30 1340 240 {lab=}
-N 1340 240 1340 270 {lab=}
-N 1380 300 1380 240 {lab=}
-N 1380 240 1340 240 {lab=}
-N 1380 300 1420 300 {lab=}
-N 1420 300 1460 300 {lab=}
-N 1420 420 1420 300 {lab=}
-N 1340 300 1340 330 {lab=}
-N 1340 330 1340 350 {lab=}
-N 1420 450 1320 450 {lab=}
-N 1420 480 1420 500 {lab=}
-N 1500 270 1500 250 {lab=}
-N 1500 300 1600 300 {lab=}
-N 1500 330 1500 560 {lab=}
-N 1500 560 480 560 {lab=}
-N 480 560 480 150 {lab=}
-N 480 150 540 150 {lab=}
-N 440 560 480 560 {lab=}
+N 100 150 100 230 {lab=NB}
+N 100 230 100 270 {lab=NB}
+N 140 230 140 300 {lab=NB}
+N 100 230 140 230 {lab=NB}
+N 140 300 220 300 {lab=NB}
+N 0 300 100 300 {lab=VSS}
+N 100 330 100 360 {lab=VL}
+N 100 360 100 390 {lab=VL}
+N 100 360 260 360 {lab=VL}
+N 260 330 260 360 {lab=VL}
+N 260 300 360 300 {lab=VSS}
+N 260 180 260 270 {lab=PB}
+N 260 130 260 180 {lab=PB}
+N 300 100 300 180 {lab=PB}
+N 260 180 300 180 {lab=PB}
+N 260 70 260 100 {lab=VDD}
+N 260 50 260 70 {lab=VDD}
+N 660 -30 660 0 {lab=VDD}
+N 660 -50 660 -30 {lab=VDD}
+N 660 30 660 80 {lab=TAIL}
+N 580 80 580 120 {lab=TAIL}
+N 580 80 660 80 {lab=TAIL}
+N 660 80 780 80 {lab=TAIL}
+N 780 80 780 120 {lab=TAIL}
+N 580 120 580 150 {lab=TAIL}
+N 780 120 780 150 {lab=TAIL}
+N 780 180 780 200 {lab=VSS}
+N 580 180 580 240 {lab=D}
+N 580 240 880 240 {lab=D}
+N 880 240 880 270 {lab=D}
+N 880 240 920 240 {lab=D}
+N 920 240 920 300 {lab=D}
+N 920 300 960 300 {lab=D}
+N 880 300 880 330 {lab=VSS}
+N 880 330 880 350 {lab=VSS}
+N 1000 300 1000 330 {lab=VSS}
+N 1000 330 1000 350 {lab=VSS}
+N 1000 -30 1000 0 {lab=VDD}
+N 1000 -50 1000 -30 {lab=VDD}
+N 1000 30 1000 120 {lab=E}
+N 1000 120 1000 270 {lab=E}
+N 1000 120 1220 120 {lab=E}
+N 1220 60 1220 120 {lab=E}
+N 1220 30 1220 60 {lab=E}
+N 1260 0 1260 60 {lab=E}
+N 1220 60 1260 60 {lab=E}
+N 1260 0 1300 0 {lab=E}
+N 1220 -30 1220 0 {lab=VDD}
+N 1220 -50 1220 -30 {lab=VDD}
+N 1340 -30 1340 0 {lab=VDD}
+N 1340 -50 1340 -30 {lab=VDD}
+N 1340 30 1340 240 {lab=G}
+N 1340 240 1340 270 {lab=G}
+N 1380 240 1380 300 {lab=G}
+N 1340 240 1380 240 {lab=G}
+N 1380 300 1420 300 {lab=G}
+N 1420 300 1460 300 {lab=G}
+N 1420 300 1420 420 {lab=G}
+N 1340 300 1340 330 {lab=VSS}
+N 1340 330 1340 350 {lab=VSS}
+N 1320 450 1420 450 {lab=VSS}
+N 1420 480 1420 500 {lab=VL}
+N 1500 250 1500 270 {lab=VDD}
+N 1500 300 1600 300 {lab=VSS}
+N 1500 330 1500 560 {lab=SUM}
+N 480 560 1500 560 {lab=SUM}
+N 480 150 480 560 {lab=SUM}
+N 480 150 540 150 {lab=SUM}
+N 440 560 480 560 {lab=SUM}
 C {iopin.sym} 440 560 0 1 {name=p1 lab=SUM}
 C {iopin.sym} 0 -260 0 0 {name=p2 lab=VDD}
 C {iopin.sym} 0 -230 0 0 {name=p3 lab=VSS}

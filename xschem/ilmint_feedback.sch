@@ -19,88 +19,88 @@ at ff with the smaller C_boot and C_lg
 C_boot one unit, couples INT onto LG
 C_lg 0.9 of C_boot, drive ratio k near 0.48,
 the least that holds the full-scale decay at ss_cold} 780 1060 0 0 0.2 0.2 {}
-N 40 0 340 0 {lab=}
-N 340 0 540 0 {lab=}
-N 340 0 340 90 {lab=}
-N 340 150 340 160 {lab=}
-N 340 160 340 170 {lab=}
-N 340 230 340 240 {lab=}
-N 340 240 340 250 {lab=}
-N 340 310 340 320 {lab=}
-N 340 320 340 330 {lab=}
-N 340 390 340 400 {lab=}
-N 340 400 340 410 {lab=}
-N 340 470 340 480 {lab=}
-N 340 480 340 490 {lab=}
-N 340 550 340 560 {lab=}
-N 340 560 340 570 {lab=}
-N 340 630 340 640 {lab=}
-N 340 640 340 650 {lab=}
-N 340 710 340 720 {lab=}
-N 340 720 340 730 {lab=}
-N 340 790 340 800 {lab=}
-N 340 800 340 810 {lab=}
-N 340 870 340 880 {lab=}
-N 340 880 340 890 {lab=}
-N 600 0 700 0 {lab=}
-N 700 0 760 0 {lab=}
-N 700 0 700 990 {lab=}
-N 700 990 340 990 {lab=}
-N 340 990 340 950 {lab=}
-N 340 120 460 120 {lab=}
-N 340 200 460 200 {lab=}
-N 340 280 460 280 {lab=}
-N 340 360 460 360 {lab=}
-N 340 440 460 440 {lab=}
-N 340 520 460 520 {lab=}
-N 340 600 460 600 {lab=}
-N 340 680 460 680 {lab=}
-N 340 760 460 760 {lab=}
-N 340 840 460 840 {lab=}
-N 340 920 460 920 {lab=}
-N 460 120 460 200 {lab=}
-N 460 200 460 280 {lab=}
-N 460 280 460 360 {lab=}
-N 460 360 460 440 {lab=}
-N 460 440 460 520 {lab=}
-N 460 520 460 600 {lab=}
-N 460 600 460 680 {lab=}
-N 460 680 460 760 {lab=}
-N 460 760 460 840 {lab=}
-N 460 840 460 920 {lab=}
-N 460 920 460 960 {lab=}
-N 300 120 260 120 {lab=}
-N 300 200 260 200 {lab=}
-N 300 280 260 280 {lab=}
-N 300 360 260 360 {lab=}
-N 300 440 260 440 {lab=}
-N 300 520 260 520 {lab=}
-N 300 600 260 600 {lab=}
-N 300 680 260 680 {lab=}
-N 300 760 260 760 {lab=}
-N 300 840 260 840 {lab=}
-N 300 920 260 920 {lab=}
-N 260 120 260 200 {lab=}
-N 260 200 260 280 {lab=}
-N 260 280 260 360 {lab=}
-N 260 360 260 440 {lab=}
-N 260 440 260 520 {lab=}
-N 260 520 260 600 {lab=}
-N 260 600 260 680 {lab=}
-N 260 680 260 760 {lab=}
-N 260 760 260 840 {lab=}
-N 260 840 260 920 {lab=}
-N 260 920 260 1060 {lab=}
-N 140 1090 140 1060 {lab=}
-N 140 1060 260 1060 {lab=}
-N 260 1060 380 1060 {lab=}
-N 380 1060 520 1060 {lab=}
-N 380 1090 380 1060 {lab=}
-N 520 1090 520 1060 {lab=}
-N 140 1150 140 1220 {lab=}
-N 520 1150 520 1180 {lab=}
-N 520 1180 700 1180 {lab=}
-N 700 1180 700 990 {lab=}
+N 40 0 340 0 {lab=SUM}
+N 340 0 540 0 {lab=SUM}
+N 340 0 340 90 {lab=SUM}
+N 340 150 340 160 {lab=LK1}
+N 340 160 340 170 {lab=LK1}
+N 340 230 340 240 {lab=LK2}
+N 340 240 340 250 {lab=LK2}
+N 340 310 340 320 {lab=LK3}
+N 340 320 340 330 {lab=LK3}
+N 340 390 340 400 {lab=LK4}
+N 340 400 340 410 {lab=LK4}
+N 340 470 340 480 {lab=LK5}
+N 340 480 340 490 {lab=LK5}
+N 340 550 340 560 {lab=LK6}
+N 340 560 340 570 {lab=LK6}
+N 340 630 340 640 {lab=LK7}
+N 340 640 340 650 {lab=LK7}
+N 340 710 340 720 {lab=LK8}
+N 340 720 340 730 {lab=LK8}
+N 340 790 340 800 {lab=LK9}
+N 340 800 340 810 {lab=LK9}
+N 340 870 340 880 {lab=LK10}
+N 340 880 340 890 {lab=LK10}
+N 600 0 700 0 {lab=INT}
+N 700 0 760 0 {lab=INT}
+N 700 0 700 990 {lab=INT}
+N 340 990 700 990 {lab=INT}
+N 340 950 340 990 {lab=INT}
+N 340 120 460 120 {lab=VSS}
+N 340 200 460 200 {lab=VSS}
+N 340 280 460 280 {lab=VSS}
+N 340 360 460 360 {lab=VSS}
+N 340 440 460 440 {lab=VSS}
+N 340 520 460 520 {lab=VSS}
+N 340 600 460 600 {lab=VSS}
+N 340 680 460 680 {lab=VSS}
+N 340 760 460 760 {lab=VSS}
+N 340 840 460 840 {lab=VSS}
+N 340 920 460 920 {lab=VSS}
+N 460 120 460 200 {lab=VSS}
+N 460 200 460 280 {lab=VSS}
+N 460 280 460 360 {lab=VSS}
+N 460 360 460 440 {lab=VSS}
+N 460 440 460 520 {lab=VSS}
+N 460 520 460 600 {lab=VSS}
+N 460 600 460 680 {lab=VSS}
+N 460 680 460 760 {lab=VSS}
+N 460 760 460 840 {lab=VSS}
+N 460 840 460 920 {lab=VSS}
+N 460 920 460 960 {lab=VSS}
+N 260 120 300 120 {lab=LG}
+N 260 200 300 200 {lab=LG}
+N 260 280 300 280 {lab=LG}
+N 260 360 300 360 {lab=LG}
+N 260 440 300 440 {lab=LG}
+N 260 520 300 520 {lab=LG}
+N 260 600 300 600 {lab=LG}
+N 260 680 300 680 {lab=LG}
+N 260 760 300 760 {lab=LG}
+N 260 840 300 840 {lab=LG}
+N 260 920 300 920 {lab=LG}
+N 260 120 260 200 {lab=LG}
+N 260 200 260 280 {lab=LG}
+N 260 280 260 360 {lab=LG}
+N 260 360 260 440 {lab=LG}
+N 260 440 260 520 {lab=LG}
+N 260 520 260 600 {lab=LG}
+N 260 600 260 680 {lab=LG}
+N 260 680 260 760 {lab=LG}
+N 260 760 260 840 {lab=LG}
+N 260 840 260 920 {lab=LG}
+N 260 920 260 1060 {lab=LG}
+N 140 1060 140 1090 {lab=LG}
+N 140 1060 260 1060 {lab=LG}
+N 260 1060 380 1060 {lab=LG}
+N 380 1060 520 1060 {lab=LG}
+N 380 1060 380 1090 {lab=LG}
+N 520 1060 520 1090 {lab=LG}
+N 140 1150 140 1220 {lab=VG}
+N 520 1150 520 1180 {lab=INT}
+N 520 1180 700 1180 {lab=INT}
+N 700 990 700 1180 {lab=INT}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=SUM}
 C {iopin.sym} 760 0 0 0 {name=p2 lab=INT}
 C {iopin.sym} 140 1220 0 1 {name=p3 lab=VG}

@@ -44,180 +44,180 @@ MB4 10 uA from the class-AB cascode bias MPBF
 MPOR replica of MPO, 1/14.5
 MFPR replica of MFP, body to source for headroom
 MB3 20 uA from the class-AB bias} 1240 1120 0 0 0.2 0.2 {}
-N 580 0 580 -30 {lab=}
-N 580 -30 580 -50 {lab=}
-N 580 30 580 100 {lab=}
-N 420 170 420 100 {lab=}
-N 420 100 580 100 {lab=}
-N 580 100 740 100 {lab=}
-N 740 100 740 170 {lab=}
-N 420 200 520 200 {lab=}
-N 740 200 640 200 {lab=}
-N 300 200 380 200 {lab=}
-N 300 -100 800 -100 {lab=}
-N 800 -100 800 200 {lab=}
-N 800 200 780 200 {lab=}
-N 980 30 980 60 {lab=}
-N 980 60 980 90 {lab=}
-N 980 150 980 180 {lab=}
-N 980 180 980 210 {lab=}
-N 980 270 980 300 {lab=}
-N 980 300 980 330 {lab=}
-N 1220 30 1220 60 {lab=}
-N 1220 60 1220 90 {lab=}
-N 1220 150 1220 180 {lab=}
-N 1220 180 1220 210 {lab=}
-N 1220 270 1220 300 {lab=}
-N 1220 300 1220 330 {lab=}
-N 980 0 980 -30 {lab=}
-N 1220 0 1220 -30 {lab=}
-N 980 360 980 390 {lab=}
-N 1220 360 1220 390 {lab=}
-N 980 -30 980 -50 {lab=}
-N 1220 -30 1220 -50 {lab=}
-N 980 390 980 410 {lab=}
-N 1220 390 1220 410 {lab=}
-N 980 120 880 120 {lab=}
-N 1220 120 1320 120 {lab=}
-N 980 240 880 240 {lab=}
-N 1220 240 1320 240 {lab=}
-N 1020 360 1100 360 {lab=}
-N 1100 360 1180 360 {lab=}
-N 980 180 1100 180 {lab=}
-N 1100 180 1100 360 {lab=}
-N 740 230 740 300 {lab=}
-N 740 300 980 300 {lab=}
-N 420 230 420 460 {lab=}
-N 420 460 1340 460 {lab=}
-N 1340 460 1340 300 {lab=}
-N 1340 300 1220 300 {lab=}
-N 1560 0 1560 -30 {lab=}
-N 1560 -30 1560 -50 {lab=}
-N 1560 30 1560 60 {lab=}
-N 1560 60 1560 90 {lab=}
-N 1560 120 1660 120 {lab=}
-N 1560 240 1560 210 {lab=}
-N 1760 240 1860 240 {lab=}
-N 1560 150 1560 180 {lab=}
-N 1560 180 1560 210 {lab=}
-N 1560 180 1760 180 {lab=}
-N 1760 180 1760 210 {lab=}
-N 1560 270 1560 300 {lab=}
-N 1560 300 1760 300 {lab=}
-N 1760 300 1760 270 {lab=}
-N 1220 180 1400 180 {lab=}
-N 1400 180 1400 300 {lab=}
-N 1400 300 1560 300 {lab=}
-N 2420 60 2420 30 {lab=}
-N 2420 30 2420 10 {lab=}
-N 2420 460 2420 490 {lab=}
-N 2420 490 2420 510 {lab=}
-N 1760 180 1840 180 {lab=}
-N 1840 180 1840 60 {lab=}
-N 1840 60 2150 60 {lab=}
-N 2150 60 2380 60 {lab=}
-N 2150 60 2150 170 {lab=}
-N 1760 300 1840 300 {lab=}
-N 1840 300 1840 460 {lab=}
-N 1840 460 2220 460 {lab=}
-N 2220 460 2380 460 {lab=}
-N 2220 460 2220 440 {lab=}
-N 2150 230 2150 360 {lab=}
-N 2050 360 2150 360 {lab=}
-N 2150 360 2220 360 {lab=}
-N 2220 360 2300 360 {lab=}
-N 2300 360 2300 330 {lab=}
-N 2220 360 2220 380 {lab=}
-N 2420 90 2420 240 {lab=}
-N 2420 240 2420 430 {lab=}
-N 2300 270 2300 240 {lab=}
-N 2300 240 2420 240 {lab=}
-N 2420 240 2560 240 {lab=}
-N 0 950 80 950 {lab=}
-N 80 1000 80 950 {lab=}
-N 80 950 120 950 {lab=}
-N 120 950 120 970 {lab=}
-N 120 1000 120 1030 {lab=}
-N 120 1030 120 1050 {lab=}
-N 360 1000 360 1030 {lab=}
-N 360 1030 360 1050 {lab=}
-N 600 1000 600 1030 {lab=}
-N 600 1030 600 1050 {lab=}
-N 840 1000 840 1030 {lab=}
-N 840 1030 840 1050 {lab=}
-N 1080 1000 1080 1030 {lab=}
-N 1080 1030 1080 1050 {lab=}
-N 1320 1000 1320 1030 {lab=}
-N 1320 1030 1320 1050 {lab=}
-N 1560 1000 1560 1030 {lab=}
-N 1560 1030 1560 1050 {lab=}
-N 1800 1000 1800 1030 {lab=}
-N 1800 1030 1800 1050 {lab=}
-N 360 700 360 670 {lab=}
-N 360 670 360 650 {lab=}
-N 600 700 600 670 {lab=}
-N 600 670 600 650 {lab=}
-N 840 700 840 670 {lab=}
-N 840 670 840 650 {lab=}
-N 1080 700 1080 670 {lab=}
-N 1080 670 1080 650 {lab=}
-N 1320 700 1320 670 {lab=}
-N 1320 670 1320 650 {lab=}
-N 1560 700 1560 670 {lab=}
-N 1560 670 1560 650 {lab=}
-N 1800 700 1800 670 {lab=}
-N 1800 670 1800 650 {lab=}
-N 1800 850 1800 820 {lab=}
-N 1080 850 1180 850 {lab=}
-N 400 700 400 750 {lab=}
-N 400 750 360 750 {lab=}
-N 360 730 360 750 {lab=}
-N 360 750 360 970 {lab=}
-N 400 700 560 700 {lab=}
-N 560 1000 560 950 {lab=}
-N 560 950 600 950 {lab=}
-N 600 730 600 950 {lab=}
-N 600 950 600 970 {lab=}
-N 880 700 880 750 {lab=}
-N 880 750 840 750 {lab=}
-N 840 730 840 750 {lab=}
-N 840 750 840 970 {lab=}
-N 880 700 1040 700 {lab=}
-N 1040 850 1040 800 {lab=}
-N 1040 800 1080 800 {lab=}
-N 1080 730 1080 800 {lab=}
-N 1080 800 1080 820 {lab=}
-N 1040 1000 1040 950 {lab=}
-N 1040 950 1080 950 {lab=}
-N 1080 880 1080 950 {lab=}
-N 1080 950 1080 970 {lab=}
-N 1280 700 1280 750 {lab=}
-N 1280 750 1320 750 {lab=}
-N 1320 730 1320 750 {lab=}
-N 1320 750 1320 970 {lab=}
-N 1520 700 1520 750 {lab=}
-N 1520 750 1560 750 {lab=}
-N 1560 730 1560 750 {lab=}
-N 1560 750 1560 970 {lab=}
-N 1760 700 1760 750 {lab=}
-N 1760 750 1800 750 {lab=}
-N 1800 730 1800 750 {lab=}
-N 1800 750 1800 820 {lab=}
-N 1760 850 1760 900 {lab=}
-N 1760 900 1800 900 {lab=}
-N 1800 880 1800 900 {lab=}
-N 1800 900 1800 970 {lab=}
-N 80 1000 80 1080 {lab=}
-N 320 1000 320 1080 {lab=}
-N 800 1000 800 1080 {lab=}
-N 1280 1000 1280 1080 {lab=}
-N 1520 1000 1520 1080 {lab=}
-N 1760 1000 1760 1080 {lab=}
-N 80 1080 320 1080 {lab=}
-N 320 1080 800 1080 {lab=}
-N 800 1080 1280 1080 {lab=}
-N 1280 1080 1520 1080 {lab=}
-N 1520 1080 1760 1080 {lab=}
+N 580 -30 580 0 {lab=VDD}
+N 580 -50 580 -30 {lab=VDD}
+N 580 30 580 100 {lab=TAIL}
+N 420 100 420 170 {lab=TAIL}
+N 420 100 580 100 {lab=TAIL}
+N 580 100 740 100 {lab=TAIL}
+N 740 100 740 170 {lab=TAIL}
+N 420 200 520 200 {lab=VDD}
+N 640 200 740 200 {lab=VDD}
+N 300 200 380 200 {lab=INP}
+N 300 -100 800 -100 {lab=INN}
+N 800 -100 800 200 {lab=INN}
+N 780 200 800 200 {lab=INN}
+N 980 30 980 60 {lab=E1}
+N 980 60 980 90 {lab=E1}
+N 980 150 980 180 {lab=D1}
+N 980 180 980 210 {lab=D1}
+N 980 270 980 300 {lab=F1}
+N 980 300 980 330 {lab=F1}
+N 1220 30 1220 60 {lab=E2}
+N 1220 60 1220 90 {lab=E2}
+N 1220 150 1220 180 {lab=GN}
+N 1220 180 1220 210 {lab=GN}
+N 1220 270 1220 300 {lab=F2}
+N 1220 300 1220 330 {lab=F2}
+N 980 -30 980 0 {lab=VDD}
+N 1220 -30 1220 0 {lab=VDD}
+N 980 360 980 390 {lab=VSS}
+N 1220 360 1220 390 {lab=VSS}
+N 980 -50 980 -30 {lab=VDD}
+N 1220 -50 1220 -30 {lab=VDD}
+N 980 390 980 410 {lab=VSS}
+N 1220 390 1220 410 {lab=VSS}
+N 880 120 980 120 {lab=VDD}
+N 1220 120 1320 120 {lab=VDD}
+N 880 240 980 240 {lab=VSS}
+N 1220 240 1320 240 {lab=VSS}
+N 1020 360 1100 360 {lab=D1}
+N 1100 360 1180 360 {lab=D1}
+N 980 180 1100 180 {lab=D1}
+N 1100 180 1100 360 {lab=D1}
+N 740 230 740 300 {lab=F1}
+N 740 300 980 300 {lab=F1}
+N 420 230 420 460 {lab=F2}
+N 420 460 1340 460 {lab=F2}
+N 1340 300 1340 460 {lab=F2}
+N 1220 300 1340 300 {lab=F2}
+N 1560 -30 1560 0 {lab=VDD}
+N 1560 -50 1560 -30 {lab=VDD}
+N 1560 30 1560 60 {lab=EF}
+N 1560 60 1560 90 {lab=EF}
+N 1560 120 1660 120 {lab=VDD}
+N 1560 210 1560 240 {lab=GP}
+N 1760 240 1860 240 {lab=VSS}
+N 1560 150 1560 180 {lab=GP}
+N 1560 180 1560 210 {lab=GP}
+N 1560 180 1760 180 {lab=GP}
+N 1760 180 1760 210 {lab=GP}
+N 1560 270 1560 300 {lab=GN}
+N 1560 300 1760 300 {lab=GN}
+N 1760 270 1760 300 {lab=GN}
+N 1220 180 1400 180 {lab=GN}
+N 1400 180 1400 300 {lab=GN}
+N 1400 300 1560 300 {lab=GN}
+N 2420 30 2420 60 {lab=VDD}
+N 2420 10 2420 30 {lab=VDD}
+N 2420 460 2420 490 {lab=VSS}
+N 2420 490 2420 510 {lab=VSS}
+N 1760 180 1840 180 {lab=GP}
+N 1840 60 1840 180 {lab=GP}
+N 1840 60 2150 60 {lab=GP}
+N 2150 60 2380 60 {lab=GP}
+N 2150 60 2150 170 {lab=GP}
+N 1760 300 1840 300 {lab=GN}
+N 1840 300 1840 460 {lab=GN}
+N 1840 460 2220 460 {lab=GN}
+N 2220 460 2380 460 {lab=GN}
+N 2220 440 2220 460 {lab=GN}
+N 2150 230 2150 360 {lab=CM}
+N 2050 360 2150 360 {lab=CM}
+N 2150 360 2220 360 {lab=CM}
+N 2220 360 2300 360 {lab=CM}
+N 2300 330 2300 360 {lab=CM}
+N 2220 360 2220 380 {lab=CM}
+N 2420 90 2420 240 {lab=OUT}
+N 2420 240 2420 430 {lab=OUT}
+N 2300 240 2300 270 {lab=OUT}
+N 2300 240 2420 240 {lab=OUT}
+N 2420 240 2560 240 {lab=OUT}
+N 0 950 80 950 {lab=IBIAS}
+N 80 950 80 1000 {lab=IBIAS}
+N 80 950 120 950 {lab=IBIAS}
+N 120 950 120 970 {lab=IBIAS}
+N 120 1000 120 1030 {lab=VSS}
+N 120 1030 120 1050 {lab=VSS}
+N 360 1000 360 1030 {lab=VSS}
+N 360 1030 360 1050 {lab=VSS}
+N 600 1000 600 1030 {lab=VSS}
+N 600 1030 600 1050 {lab=VSS}
+N 840 1000 840 1030 {lab=VSS}
+N 840 1030 840 1050 {lab=VSS}
+N 1080 1000 1080 1030 {lab=VSS}
+N 1080 1030 1080 1050 {lab=VSS}
+N 1320 1000 1320 1030 {lab=VSS}
+N 1320 1030 1320 1050 {lab=VSS}
+N 1560 1000 1560 1030 {lab=VSS}
+N 1560 1030 1560 1050 {lab=VSS}
+N 1800 1000 1800 1030 {lab=VSS}
+N 1800 1030 1800 1050 {lab=VSS}
+N 360 670 360 700 {lab=VDD}
+N 360 650 360 670 {lab=VDD}
+N 600 670 600 700 {lab=VDD}
+N 600 650 600 670 {lab=VDD}
+N 840 670 840 700 {lab=VDD}
+N 840 650 840 670 {lab=VDD}
+N 1080 670 1080 700 {lab=VDD}
+N 1080 650 1080 670 {lab=VDD}
+N 1320 670 1320 700 {lab=VDD}
+N 1320 650 1320 670 {lab=VDD}
+N 1560 670 1560 700 {lab=VDD}
+N 1560 650 1560 670 {lab=VDD}
+N 1800 670 1800 700 {lab=VDD}
+N 1800 650 1800 670 {lab=VDD}
+N 1800 820 1800 850 {lab=RP}
+N 1080 850 1180 850 {lab=VSS}
+N 400 700 400 750 {lab=PB}
+N 360 750 400 750 {lab=PB}
+N 360 730 360 750 {lab=PB}
+N 360 750 360 970 {lab=PB}
+N 400 700 560 700 {lab=PB}
+N 560 950 560 1000 {lab=NBC}
+N 560 950 600 950 {lab=NBC}
+N 600 730 600 950 {lab=NBC}
+N 600 950 600 970 {lab=NBC}
+N 880 700 880 750 {lab=PBL}
+N 840 750 880 750 {lab=PBL}
+N 840 730 840 750 {lab=PBL}
+N 840 750 840 970 {lab=PBL}
+N 880 700 1040 700 {lab=PBL}
+N 1040 800 1040 850 {lab=VBN2}
+N 1040 800 1080 800 {lab=VBN2}
+N 1080 730 1080 800 {lab=VBN2}
+N 1080 800 1080 820 {lab=VBN2}
+N 1040 950 1040 1000 {lab=RN}
+N 1040 950 1080 950 {lab=RN}
+N 1080 880 1080 950 {lab=RN}
+N 1080 950 1080 970 {lab=RN}
+N 1280 700 1280 750 {lab=PBC}
+N 1280 750 1320 750 {lab=PBC}
+N 1320 730 1320 750 {lab=PBC}
+N 1320 750 1320 970 {lab=PBC}
+N 1520 700 1520 750 {lab=PBF}
+N 1520 750 1560 750 {lab=PBF}
+N 1560 730 1560 750 {lab=PBF}
+N 1560 750 1560 970 {lab=PBF}
+N 1760 700 1760 750 {lab=RP}
+N 1760 750 1800 750 {lab=RP}
+N 1800 730 1800 750 {lab=RP}
+N 1800 750 1800 820 {lab=RP}
+N 1760 850 1760 900 {lab=VBP2}
+N 1760 900 1800 900 {lab=VBP2}
+N 1800 880 1800 900 {lab=VBP2}
+N 1800 900 1800 970 {lab=VBP2}
+N 80 1000 80 1080 {lab=IBIAS}
+N 320 1000 320 1080 {lab=IBIAS}
+N 800 1000 800 1080 {lab=IBIAS}
+N 1280 1000 1280 1080 {lab=IBIAS}
+N 1520 1000 1520 1080 {lab=IBIAS}
+N 1760 1000 1760 1080 {lab=IBIAS}
+N 80 1080 320 1080 {lab=IBIAS}
+N 320 1080 800 1080 {lab=IBIAS}
+N 800 1080 1280 1080 {lab=IBIAS}
+N 1280 1080 1520 1080 {lab=IBIAS}
+N 1520 1080 1760 1080 {lab=IBIAS}
 C {iopin.sym} 300 200 0 1 {name=p1 lab=INP}
 C {iopin.sym} 300 -100 0 1 {name=p2 lab=INN}
 C {iopin.sym} 2560 240 0 0 {name=p3 lab=OUT}

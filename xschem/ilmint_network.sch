@@ -11,11 +11,11 @@ T {C_tap 33 pF, tau_s 4.1 ns at tt
 bottom plate on VSS} 260 160 0 0 0.2 0.2 {}
 T {WIRE LOAD ESTIMATES} 80 230 0 0 0.3 0.3 {}
 T {Cw1 includes the pad to R1} 80 265 0 0 0.2 0.2 {}
-N 80 0 170 0 {lab=}
-N 230 0 320 0 {lab=}
-N 320 0 410 0 {lab=}
-N 320 0 320 50 {lab=}
-N 470 0 580 0 {lab=}
+N 80 0 170 0 {lab=IN}
+N 230 0 320 0 {lab=TAP}
+N 320 0 410 0 {lab=TAP}
+N 320 0 320 50 {lab=TAP}
+N 470 0 580 0 {lab=SUM}
 C {iopin.sym} 80 0 0 1 {name=p1 lab=IN}
 C {iopin.sym} 580 0 0 0 {name=p2 lab=SUM}
 C {iopin.sym} -120 -140 0 0 {name=p3 lab=VSS}
