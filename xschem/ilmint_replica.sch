@@ -4,205 +4,322 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -400 0 0 {name=p1 lab=VG}
-C {iopin.sym} -400 -370 0 0 {name=p2 lab=VCM}
-C {iopin.sym} -400 -340 0 0 {name=p3 lab=VTAU}
-C {iopin.sym} -400 -310 0 0 {name=p4 lab=IBIAS}
-C {iopin.sym} -400 -280 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 -250 0 0 {name=p6 lab=VSS}
-T {BIAS AND I_TAU = IBIAS/22} 0 0 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN0a L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l1 lab=IBIAS}
-C {lab_pin.sym} -20 200 0 0 {name=l2 lab=IBIAS}
-C {lab_pin.sym} 20 230 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 200 0 0 {name=l4 lab=VSS}
-T {diode, 11 units of 4/16 share 10 uA} 30 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 250 200 0 0 {name=MN0b L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 270 170 0 0 {name=l5 lab=IBIAS}
-C {lab_pin.sym} 230 200 0 0 {name=l6 lab=IBIAS}
-C {lab_pin.sym} 270 230 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 270 200 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MN0c L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 170 0 0 {name=l9 lab=IBIAS}
-C {lab_pin.sym} 480 200 0 0 {name=l10 lab=IBIAS}
-C {lab_pin.sym} 520 230 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 520 200 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 750 200 0 0 {name=MN0d L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 170 0 0 {name=l13 lab=IBIAS}
-C {lab_pin.sym} 730 200 0 0 {name=l14 lab=IBIAS}
-C {lab_pin.sym} 770 230 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 770 200 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=MN0e L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 170 0 0 {name=l17 lab=IBIAS}
-C {lab_pin.sym} 980 200 0 0 {name=l18 lab=IBIAS}
-C {lab_pin.sym} 1020 230 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 1020 200 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 200 0 0 {name=MN0f L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1270 170 0 0 {name=l21 lab=IBIAS}
-C {lab_pin.sym} 1230 200 0 0 {name=l22 lab=IBIAS}
-C {lab_pin.sym} 1270 230 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 1270 200 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 200 0 0 {name=MN0g L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 170 0 0 {name=l25 lab=IBIAS}
-C {lab_pin.sym} 1480 200 0 0 {name=l26 lab=IBIAS}
-C {lab_pin.sym} 1520 230 0 0 {name=l27 lab=VSS}
-C {lab_pin.sym} 1520 200 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1750 200 0 0 {name=MN0h L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1770 170 0 0 {name=l29 lab=IBIAS}
-C {lab_pin.sym} 1730 200 0 0 {name=l30 lab=IBIAS}
-C {lab_pin.sym} 1770 230 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 1770 200 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN0i L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 370 0 0 {name=l33 lab=IBIAS}
-C {lab_pin.sym} -20 400 0 0 {name=l34 lab=IBIAS}
-C {lab_pin.sym} 20 430 0 0 {name=l35 lab=VSS}
-C {lab_pin.sym} 20 400 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 250 400 0 0 {name=MN0j L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 270 370 0 0 {name=l37 lab=IBIAS}
-C {lab_pin.sym} 230 400 0 0 {name=l38 lab=IBIAS}
-C {lab_pin.sym} 270 430 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 270 400 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 400 0 0 {name=MN0k L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 370 0 0 {name=l41 lab=IBIAS}
-C {lab_pin.sym} 480 400 0 0 {name=l42 lab=IBIAS}
-C {lab_pin.sym} 520 430 0 0 {name=l43 lab=VSS}
-C {lab_pin.sym} 520 400 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 750 400 0 0 {name=MN1 L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 370 0 0 {name=l45 lab=PTAU}
-C {lab_pin.sym} 730 400 0 0 {name=l46 lab=IBIAS}
-C {lab_pin.sym} 770 430 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 770 400 0 0 {name=l48 lab=VSS}
-T {one unit, IBIAS/11, long for 1% matching} 780 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 400 0 0 {name=MP1a L=12 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 370 0 0 {name=l49 lab=VDD}
-C {lab_pin.sym} 980 400 0 0 {name=l50 lab=PTAU}
-C {lab_pin.sym} 1020 430 0 0 {name=l51 lab=PTAU}
-C {lab_pin.sym} 1020 400 0 0 {name=l52 lab=VDD}
-T {diode, 2 units of 12/12} 1030 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1250 400 0 0 {name=MP1b L=12 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1270 370 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 1230 400 0 0 {name=l54 lab=PTAU}
-C {lab_pin.sym} 1270 430 0 0 {name=l55 lab=PTAU}
-C {lab_pin.sym} 1270 400 0 0 {name=l56 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 400 0 0 {name=MP2 L=12 W=11.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 370 0 0 {name=l57 lab=VDD}
-C {lab_pin.sym} 1480 400 0 0 {name=l58 lab=PTAU}
-C {lab_pin.sym} 1520 430 0 0 {name=l59 lab=DREP}
-C {lab_pin.sym} 1520 400 0 0 {name=l60 lab=VDD}
-T {one unit narrowed to 11.7, I_TAU = IBIAS/22.56, centres the decay constant between ff_cold at 1 mA and ss_cold at full scale} 1530 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN2 L=16 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 570 0 0 {name=l61 lab=PB}
-C {lab_pin.sym} -20 600 0 0 {name=l62 lab=IBIAS}
-C {lab_pin.sym} 20 630 0 0 {name=l63 lab=VSS}
-C {lab_pin.sym} 20 600 0 0 {name=l64 lab=VSS}
-T {two units, 1.8 uA} 30 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 250 600 0 0 {name=MP3 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 270 570 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 230 600 0 0 {name=l66 lab=PB}
-C {lab_pin.sym} 270 630 0 0 {name=l67 lab=PB}
-C {lab_pin.sym} 270 600 0 0 {name=l68 lab=VDD}
-T {2 units of 4/1} 280 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MP4 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 570 0 0 {name=l69 lab=VDD}
-C {lab_pin.sym} 480 600 0 0 {name=l70 lab=PB}
-C {lab_pin.sym} 520 630 0 0 {name=l71 lab=TAIL}
-C {lab_pin.sym} 520 600 0 0 {name=l72 lab=VDD}
-T {tail 0.9 uA} 530 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 750 600 0 0 {name=MP5 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 570 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 730 600 0 0 {name=l74 lab=PB}
-C {lab_pin.sym} 770 630 0 0 {name=l75 lab=VG}
-C {lab_pin.sym} 770 600 0 0 {name=l76 lab=VDD}
-T {0.9 uA, W/L 4 for 0.2 V headroom at ss_hot} 780 590 0 0 0.2 0.2 {}
-T {REPLICA, 11 SERIES UNITS (LEAK HAS 11)} 0 800 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=MR1 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 970 0 0 {name=l77 lab=DREP}
-C {lab_pin.sym} -20 1000 0 0 {name=l78 lab=VG}
-C {lab_pin.sym} 20 1030 0 0 {name=l79 lab=RP1}
-C {lab_pin.sym} 20 1000 0 0 {name=l80 lab=VSS}
-T {11 leak units of 2.5/2 lvt, matched one to one with the leak} 30 990 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 1000 0 0 {name=MR2 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 270 970 0 0 {name=l81 lab=RP1}
-C {lab_pin.sym} 230 1000 0 0 {name=l82 lab=VG}
-C {lab_pin.sym} 270 1030 0 0 {name=l83 lab=RP2}
-C {lab_pin.sym} 270 1000 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1000 0 0 {name=MR3 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 970 0 0 {name=l85 lab=RP2}
-C {lab_pin.sym} 480 1000 0 0 {name=l86 lab=VG}
-C {lab_pin.sym} 520 1030 0 0 {name=l87 lab=RP3}
-C {lab_pin.sym} 520 1000 0 0 {name=l88 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 1000 0 0 {name=MR4 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 770 970 0 0 {name=l89 lab=RP3}
-C {lab_pin.sym} 730 1000 0 0 {name=l90 lab=VG}
-C {lab_pin.sym} 770 1030 0 0 {name=l91 lab=RP4}
-C {lab_pin.sym} 770 1000 0 0 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1000 0 0 {name=MR5 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 0 {name=l93 lab=RP4}
-C {lab_pin.sym} 980 1000 0 0 {name=l94 lab=VG}
-C {lab_pin.sym} 1020 1030 0 0 {name=l95 lab=RP5}
-C {lab_pin.sym} 1020 1000 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1250 1000 0 0 {name=MR6 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1270 970 0 0 {name=l97 lab=RP5}
-C {lab_pin.sym} 1230 1000 0 0 {name=l98 lab=VG}
-C {lab_pin.sym} 1270 1030 0 0 {name=l99 lab=RP6}
-C {lab_pin.sym} 1270 1000 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 1000 0 0 {name=MR7 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1520 970 0 0 {name=l101 lab=RP6}
-C {lab_pin.sym} 1480 1000 0 0 {name=l102 lab=VG}
-C {lab_pin.sym} 1520 1030 0 0 {name=l103 lab=RP7}
-C {lab_pin.sym} 1520 1000 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1750 1000 0 0 {name=MR8 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1770 970 0 0 {name=l105 lab=RP7}
-C {lab_pin.sym} 1730 1000 0 0 {name=l106 lab=VG}
-C {lab_pin.sym} 1770 1030 0 0 {name=l107 lab=RP8}
-C {lab_pin.sym} 1770 1000 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1200 0 0 {name=MR9 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 0 {name=l109 lab=RP8}
-C {lab_pin.sym} -20 1200 0 0 {name=l110 lab=VG}
-C {lab_pin.sym} 20 1230 0 0 {name=l111 lab=RP9}
-C {lab_pin.sym} 20 1200 0 0 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 1200 0 0 {name=MR10 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 270 1170 0 0 {name=l113 lab=RP9}
-C {lab_pin.sym} 230 1200 0 0 {name=l114 lab=VG}
-C {lab_pin.sym} 270 1230 0 0 {name=l115 lab=RP10}
-C {lab_pin.sym} 270 1200 0 0 {name=l116 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 1200 0 0 {name=MR11 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 520 1170 0 0 {name=l117 lab=RP10}
-C {lab_pin.sym} 480 1200 0 0 {name=l118 lab=VG}
-C {lab_pin.sym} 520 1230 0 0 {name=l119 lab=VCM}
-C {lab_pin.sym} 520 1200 0 0 {name=l120 lab=VSS}
-T {LOOP AMPLIFIER} 0 1400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=M1 L=12 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 0 {name=l121 lab=TAIL}
-C {lab_pin.sym} -20 1600 0 0 {name=l122 lab=DREP}
-C {lab_pin.sym} 20 1630 0 0 {name=l123 lab=X}
-C {lab_pin.sym} 20 1600 0 0 {name=l124 lab=TAIL}
-T {WL 480 um2, 0.5 mV Avt} 30 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 1600 0 0 {name=M2 L=12 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 270 1570 0 0 {name=l125 lab=TAIL}
-C {lab_pin.sym} 230 1600 0 0 {name=l126 lab=VTAU}
-C {lab_pin.sym} 270 1630 0 0 {name=l127 lab=Y}
-C {lab_pin.sym} 270 1600 0 0 {name=l128 lab=TAIL}
-T {matched to M1} 280 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1600 0 0 {name=M3 L=14 W=56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 1570 0 0 {name=l129 lab=Y}
-C {lab_pin.sym} 480 1600 0 0 {name=l130 lab=Y}
-C {lab_pin.sym} 520 1630 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 520 1600 0 0 {name=l132 lab=VSS}
-T {deep in weak inversion, X and Y sit low enough to keep the lvt-chain pair saturated at ff_hot, WL 784 um2} 530 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 1600 0 0 {name=M4 L=14 W=56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 770 1570 0 0 {name=l133 lab=X}
-C {lab_pin.sym} 730 1600 0 0 {name=l134 lab=Y}
-C {lab_pin.sym} 770 1630 0 0 {name=l135 lab=VSS}
-C {lab_pin.sym} 770 1600 0 0 {name=l136 lab=VSS}
-T {matched to M3} 780 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=M5 L=5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 1570 0 0 {name=l137 lab=VG}
-C {lab_pin.sym} 980 1600 0 0 {name=l138 lab=X}
-C {lab_pin.sym} 1020 1630 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 1020 1600 0 0 {name=l140 lab=VSS}
-T {twice M3 density, 0.9 uA} 1030 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 1600 0 0 {name=Cc W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 1250 1570 0 0 {name=l141 lab=X}
-C {lab_pin.sym} 1250 1630 0 0 {name=l142 lab=VG}
-T {Miller, sets 100 kHz loop crossover} 1280 1590 0 0 0.2 0.2 {}
+T {BIAS AND I_TAU = IBIAS/22} 0 160 0 0 0.3 0.3 {}
+T {MN0a to MN0k, diode of 11 units of 4/16 sharing 10 uA} 60 580 0 0 0.2 0.2 {}
+T {MN2 two units, 1.8 uA
+MN1 one unit, IBIAS/11, long for 1% matching} 1560 580 0 0 0.2 0.2 {}
+T {MP3 diode, 2 units of 4/1
+MP1a, MP1b diode, 2 units of 12/12
+MP2 one unit narrowed to 11.7, I_TAU = IBIAS/22.56,
+centres the decay constant between ff_cold at 1 mA
+and ss_cold at full scale} 1560 -180 0 0 0.2 0.2 {}
+T {REPLICA, 11 SERIES UNITS (LEAK HAS 11)} 2100 1220 0 0 0.3 0.3 {}
+T {11 leak units of 2.5/2 lvt, matched one to one with the leak} 2100 1270 0 0 0.2 0.2 {}
+T {LOOP AMPLIFIER} 2500 -220 0 0 0.3 0.3 {}
+T {M1, M2 matched, WL 480 um2, 0.5 mV Avt
+MP4 tail 0.9 uA
+M3, M4 matched, deep in weak inversion, X and Y sit
+low enough to keep the lvt-chain pair saturated at
+ff_hot, WL 784 um2
+M5 twice M3 density, 0.9 uA
+MP5 0.9 uA, W/L 4 for 0.2 V headroom at ss_hot
+Cc Miller, sets 100 kHz loop crossover} 2780 600 0 0 0.2 0.2 {}
+N 80 340 80 400 {lab=IBIAS}
+N 80 340 120 340 {lab=IBIAS}
+N 120 340 120 370 {lab=IBIAS}
+N 220 340 220 400 {lab=IBIAS}
+N 220 340 260 340 {lab=IBIAS}
+N 260 340 260 370 {lab=IBIAS}
+N 360 340 360 400 {lab=IBIAS}
+N 360 340 400 340 {lab=IBIAS}
+N 400 340 400 370 {lab=IBIAS}
+N 500 340 500 400 {lab=IBIAS}
+N 500 340 540 340 {lab=IBIAS}
+N 540 340 540 370 {lab=IBIAS}
+N 640 340 640 400 {lab=IBIAS}
+N 640 340 680 340 {lab=IBIAS}
+N 680 340 680 370 {lab=IBIAS}
+N 780 340 780 400 {lab=IBIAS}
+N 780 340 820 340 {lab=IBIAS}
+N 820 340 820 370 {lab=IBIAS}
+N 920 340 920 400 {lab=IBIAS}
+N 920 340 960 340 {lab=IBIAS}
+N 960 340 960 370 {lab=IBIAS}
+N 1060 340 1060 400 {lab=IBIAS}
+N 1060 340 1100 340 {lab=IBIAS}
+N 1100 340 1100 370 {lab=IBIAS}
+N 1200 340 1200 400 {lab=IBIAS}
+N 1200 340 1240 340 {lab=IBIAS}
+N 1240 340 1240 370 {lab=IBIAS}
+N 1340 340 1340 400 {lab=IBIAS}
+N 1340 340 1380 340 {lab=IBIAS}
+N 1380 340 1380 370 {lab=IBIAS}
+N 1480 340 1480 400 {lab=IBIAS}
+N 1480 340 1520 340 {lab=IBIAS}
+N 1520 340 1520 370 {lab=IBIAS}
+N 120 400 120 430 {lab=VSS}
+N 120 430 120 450 {lab=VSS}
+N 80 400 80 520 {lab=IBIAS}
+N 260 400 260 430 {lab=VSS}
+N 260 430 260 450 {lab=VSS}
+N 220 400 220 520 {lab=IBIAS}
+N 400 400 400 430 {lab=VSS}
+N 400 430 400 450 {lab=VSS}
+N 360 400 360 520 {lab=IBIAS}
+N 540 400 540 430 {lab=VSS}
+N 540 430 540 450 {lab=VSS}
+N 500 400 500 520 {lab=IBIAS}
+N 680 400 680 430 {lab=VSS}
+N 680 430 680 450 {lab=VSS}
+N 640 400 640 520 {lab=IBIAS}
+N 820 400 820 430 {lab=VSS}
+N 820 430 820 450 {lab=VSS}
+N 780 400 780 520 {lab=IBIAS}
+N 960 400 960 430 {lab=VSS}
+N 960 430 960 450 {lab=VSS}
+N 920 400 920 520 {lab=IBIAS}
+N 1100 400 1100 430 {lab=VSS}
+N 1100 430 1100 450 {lab=VSS}
+N 1060 400 1060 520 {lab=IBIAS}
+N 1240 400 1240 430 {lab=VSS}
+N 1240 430 1240 450 {lab=VSS}
+N 1200 400 1200 520 {lab=IBIAS}
+N 1380 400 1380 430 {lab=VSS}
+N 1380 430 1380 450 {lab=VSS}
+N 1340 400 1340 520 {lab=IBIAS}
+N 1520 400 1520 430 {lab=VSS}
+N 1520 430 1520 450 {lab=VSS}
+N 1480 400 1480 520 {lab=IBIAS}
+N 1660 400 1660 430 {lab=VSS}
+N 1660 430 1660 450 {lab=VSS}
+N 1620 400 1620 520 {lab=IBIAS}
+N 1800 400 1800 430 {lab=VSS}
+N 1800 430 1800 450 {lab=VSS}
+N 1760 400 1760 520 {lab=IBIAS}
+N -40 520 80 520 {lab=IBIAS}
+N 80 520 220 520 {lab=IBIAS}
+N 220 520 360 520 {lab=IBIAS}
+N 360 520 500 520 {lab=IBIAS}
+N 500 520 640 520 {lab=IBIAS}
+N 640 520 780 520 {lab=IBIAS}
+N 780 520 920 520 {lab=IBIAS}
+N 920 520 1060 520 {lab=IBIAS}
+N 1060 520 1200 520 {lab=IBIAS}
+N 1200 520 1340 520 {lab=IBIAS}
+N 1340 520 1480 520 {lab=IBIAS}
+N 1480 520 1620 520 {lab=IBIAS}
+N 1620 520 1760 520 {lab=IBIAS}
+N 1660 -30 1660 0 {lab=VDD}
+N 1660 -50 1660 -30 {lab=VDD}
+N 1800 -30 1800 0 {lab=VDD}
+N 1800 -50 1800 -30 {lab=VDD}
+N 1960 -30 1960 0 {lab=VDD}
+N 1960 -50 1960 -30 {lab=VDD}
+N 2120 -30 2120 0 {lab=VDD}
+N 2120 -50 2120 -30 {lab=VDD}
+N 1620 0 1620 50 {lab=PB}
+N 1620 50 1660 50 {lab=PB}
+N 1660 30 1660 50 {lab=PB}
+N 1660 50 1660 200 {lab=PB}
+N 1660 200 1660 370 {lab=PB}
+N 1760 0 1760 50 {lab=PTAU}
+N 1760 50 1800 50 {lab=PTAU}
+N 1800 30 1800 50 {lab=PTAU}
+N 1800 50 1800 200 {lab=PTAU}
+N 1800 200 1800 370 {lab=PTAU}
+N 1920 0 1920 50 {lab=PTAU}
+N 1800 50 1920 50 {lab=PTAU}
+N 1920 50 1960 50 {lab=PTAU}
+N 1960 50 2080 50 {lab=PTAU}
+N 2080 0 2080 50 {lab=PTAU}
+N 1960 30 1960 50 {lab=PTAU}
+N 2120 30 2120 80 {lab=DREP}
+N 2120 80 2320 80 {lab=DREP}
+N 2320 80 2320 130 {lab=DREP}
+N 2320 190 2320 205 {lab=RP1}
+N 2320 205 2320 220 {lab=RP1}
+N 2320 280 2320 295 {lab=RP2}
+N 2320 295 2320 310 {lab=RP2}
+N 2320 370 2320 385 {lab=RP3}
+N 2320 385 2320 400 {lab=RP3}
+N 2320 460 2320 475 {lab=RP4}
+N 2320 475 2320 490 {lab=RP4}
+N 2320 550 2320 565 {lab=RP5}
+N 2320 565 2320 580 {lab=RP5}
+N 2320 640 2320 655 {lab=RP6}
+N 2320 655 2320 670 {lab=RP6}
+N 2320 730 2320 745 {lab=RP7}
+N 2320 745 2320 760 {lab=RP7}
+N 2320 820 2320 835 {lab=RP8}
+N 2320 835 2320 850 {lab=RP8}
+N 2320 910 2320 925 {lab=RP9}
+N 2320 925 2320 940 {lab=RP9}
+N 2320 1000 2320 1015 {lab=RP10}
+N 2320 1015 2320 1030 {lab=RP10}
+N 2200 160 2320 160 {lab=VSS}
+N 2360 160 2400 160 {lab=VG}
+N 2200 250 2320 250 {lab=VSS}
+N 2360 250 2400 250 {lab=VG}
+N 2200 340 2320 340 {lab=VSS}
+N 2360 340 2400 340 {lab=VG}
+N 2200 430 2320 430 {lab=VSS}
+N 2360 430 2400 430 {lab=VG}
+N 2200 520 2320 520 {lab=VSS}
+N 2360 520 2400 520 {lab=VG}
+N 2200 610 2320 610 {lab=VSS}
+N 2360 610 2400 610 {lab=VG}
+N 2200 700 2320 700 {lab=VSS}
+N 2360 700 2400 700 {lab=VG}
+N 2200 790 2320 790 {lab=VSS}
+N 2360 790 2400 790 {lab=VG}
+N 2200 880 2320 880 {lab=VSS}
+N 2360 880 2400 880 {lab=VG}
+N 2200 970 2320 970 {lab=VSS}
+N 2360 970 2400 970 {lab=VG}
+N 2200 1060 2320 1060 {lab=VSS}
+N 2360 1060 2400 1060 {lab=VG}
+N 2200 160 2200 250 {lab=VSS}
+N 2200 250 2200 340 {lab=VSS}
+N 2200 340 2200 430 {lab=VSS}
+N 2200 430 2200 520 {lab=VSS}
+N 2200 520 2200 610 {lab=VSS}
+N 2200 610 2200 700 {lab=VSS}
+N 2200 700 2200 790 {lab=VSS}
+N 2200 790 2200 880 {lab=VSS}
+N 2200 880 2200 970 {lab=VSS}
+N 2200 970 2200 1060 {lab=VSS}
+N 2200 1060 2200 1100 {lab=VSS}
+N 2400 160 2400 250 {lab=VG}
+N 2400 250 2400 340 {lab=VG}
+N 2400 340 2400 350 {lab=VG}
+N 2400 350 2400 430 {lab=VG}
+N 2400 430 2400 520 {lab=VG}
+N 2400 520 2400 610 {lab=VG}
+N 2400 610 2400 700 {lab=VG}
+N 2400 700 2400 790 {lab=VG}
+N 2400 790 2400 880 {lab=VG}
+N 2400 880 2400 970 {lab=VG}
+N 2400 970 2400 1060 {lab=VG}
+N 2400 1060 2400 1140 {lab=VG}
+N 2400 1140 2460 1140 {lab=VG}
+N 2320 1090 2320 1140 {lab=VCM}
+N 2260 1140 2320 1140 {lab=VCM}
+N 2520 170 2520 200 {lab=VDD}
+N 2520 150 2520 170 {lab=VDD}
+N 2520 500 2520 530 {lab=VSS}
+N 2520 530 2520 550 {lab=VSS}
+N 2520 230 2520 350 {lab=VG}
+N 2520 350 2520 470 {lab=VG}
+N 2400 350 2520 350 {lab=VG}
+N 2520 350 2640 350 {lab=VG}
+N 2320 80 2820 80 {lab=DREP}
+N 2820 80 2820 200 {lab=DREP}
+N 2960 -30 2960 0 {lab=VDD}
+N 2960 -50 2960 -30 {lab=VDD}
+N 2960 30 2960 100 {lab=TAIL}
+N 2860 100 2860 170 {lab=TAIL}
+N 2860 100 2960 100 {lab=TAIL}
+N 2960 100 3040 100 {lab=TAIL}
+N 3040 100 3040 170 {lab=TAIL}
+N 2860 170 2860 200 {lab=TAIL}
+N 3040 170 3040 200 {lab=TAIL}
+N 3080 200 3140 200 {lab=VTAU}
+N 2860 230 2860 290 {lab=X}
+N 2860 290 2860 370 {lab=X}
+N 2740 290 2860 290 {lab=X}
+N 2640 290 2740 290 {lab=X}
+N 2740 290 2740 500 {lab=X}
+N 2560 500 2740 500 {lab=X}
+N 2900 400 3000 400 {lab=Y}
+N 3000 340 3000 400 {lab=Y}
+N 3000 340 3040 340 {lab=Y}
+N 3040 230 3040 340 {lab=Y}
+N 3040 340 3040 370 {lab=Y}
+N 2860 400 2860 430 {lab=VSS}
+N 2860 430 2860 450 {lab=VSS}
+N 3040 400 3040 430 {lab=VSS}
+N 3040 430 3040 450 {lab=VSS}
+C {iopin.sym} 2460 1140 0 0 {name=p1 lab=VG}
+C {iopin.sym} 2260 1140 0 1 {name=p2 lab=VCM}
+C {iopin.sym} 3140 200 0 0 {name=p3 lab=VTAU}
+C {iopin.sym} -40 520 0 1 {name=p4 lab=IBIAS}
+C {iopin.sym} 0 220 0 0 {name=p5 lab=VDD}
+C {iopin.sym} 0 250 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 100 400 0 0 {name=MN0a L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 240 400 0 0 {name=MN0b L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 380 400 0 0 {name=MN0c L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MN0d L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 400 0 0 {name=MN0e L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MN0f L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 940 400 0 0 {name=MN0g L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=MN0h L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 400 0 0 {name=MN0i L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1360 400 0 0 {name=MN0j L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MN0k L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MN1 L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1780 0 0 0 {name=MP1a L=12 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1940 0 0 0 {name=MP1b L=12 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP2 L=12 W=11.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1640 400 0 0 {name=MN2 L=16 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=MP3 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2940 0 0 0 {name=MP4 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 200 0 0 {name=MP5 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 160 0 1 {name=MR1 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 250 0 1 {name=MR2 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 340 0 1 {name=MR3 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 430 0 1 {name=MR4 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 520 0 1 {name=MR5 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 610 0 1 {name=MR6 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 700 0 1 {name=MR7 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 790 0 1 {name=MR8 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 880 0 1 {name=MR9 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 970 0 1 {name=MR10 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2340 1060 0 1 {name=MR11 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2840 200 0 0 {name=M1 L=12 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3060 200 0 1 {name=M2 L=12 W=40 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3020 400 0 0 {name=M3 L=14 W=56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2880 400 0 1 {name=M4 L=14 W=56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2540 500 0 1 {name=M5 L=5 W=40 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 320 0 0 {name=Cc W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 120 450 0 1 {name=l1 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 260 450 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 450 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 450 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 680 450 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 450 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 960 450 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 450 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 450 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1380 450 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1520 450 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1660 450 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 450 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1660 -50 0 1 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1800 -50 0 1 {name=l15 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1960 -50 0 1 {name=l16 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2120 -50 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1660 200 0 1 {name=l18 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1800 200 0 1 {name=l19 sig_type=std_logic lab=PTAU}
+C {lab_wire.sym} 2320 80 0 0 {name=l20 lab=DREP}
+C {lab_pin.sym} 2320 205 0 0 {name=l21 sig_type=std_logic lab=RP1}
+C {lab_pin.sym} 2320 295 0 0 {name=l22 sig_type=std_logic lab=RP2}
+C {lab_pin.sym} 2320 385 0 0 {name=l23 sig_type=std_logic lab=RP3}
+C {lab_pin.sym} 2320 475 0 0 {name=l24 sig_type=std_logic lab=RP4}
+C {lab_pin.sym} 2320 565 0 0 {name=l25 sig_type=std_logic lab=RP5}
+C {lab_pin.sym} 2320 655 0 0 {name=l26 sig_type=std_logic lab=RP6}
+C {lab_pin.sym} 2320 745 0 0 {name=l27 sig_type=std_logic lab=RP7}
+C {lab_pin.sym} 2320 835 0 0 {name=l28 sig_type=std_logic lab=RP8}
+C {lab_pin.sym} 2320 925 0 0 {name=l29 sig_type=std_logic lab=RP9}
+C {lab_pin.sym} 2320 1015 0 0 {name=l30 sig_type=std_logic lab=RP10}
+C {lab_pin.sym} 2200 1100 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 150 0 1 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2480 200 0 0 {name=l33 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 2520 550 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2520 350 0 0 {name=l35 lab=VG}
+C {lab_pin.sym} 2960 -50 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2920 0 0 0 {name=l37 sig_type=std_logic lab=PB}
+C {lab_wire.sym} 2960 100 0 0 {name=l38 lab=TAIL}
+C {lab_wire.sym} 2860 290 0 0 {name=l39 lab=X}
+C {lab_pin.sym} 3040 340 0 1 {name=l40 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 2860 450 0 0 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3040 450 0 1 {name=l42 sig_type=std_logic lab=VSS}
