@@ -16,16 +16,17 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists venv layout layout-picture test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
+.PHONY: all netlists venv layout layout-picture model test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
         crossings clean
 
 all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem writes the top cell's .subckt as a comment unless top_is_subckt is set.
+# xschem writes the top cell's .subckt as a comment unless top_is_subckt is set,
+# and takes its port order from the symbol beside the schematic.
 # undo_type memory keeps parallel runs from clashing on the undo files.
-build/xschem/%.spice: xschem/%.sch
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
@@ -64,8 +65,15 @@ layout-picture: doc/ilmint_core.png
 doc/ilmint_core.png: build/layout/ilmint_core.gds layout/picture.py
 	$(PYTHON_EXE) layout/picture.py $< $@ 480 800
 
+# MODEL
+model: build/model/ilmint_channel.osdi
+
+build/model/ilmint_channel.osdi: model/ilmint_channel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
 # Every configuration runs whole, and the target fails at the end if any failed.
-signoff: netlists layout venv
+signoff: netlists layout model venv
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 sim: netlists layout venv
