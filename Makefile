@@ -16,8 +16,9 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists venv layout layout-picture test signoff sim review-s1 review-s2 review-s3 review-s4 review-s5 review-m3 \
-        crossings clean
+.PHONY: all netlists venv layout layout-picture test signoff sim \
+        review-slow-loops-hot review-openloop review-slow-loops review-headroom \
+        review-noise-fallback review-fullscale-loose crossings clean
 
 all: netlists
 
@@ -81,42 +82,49 @@ clean:
 # benches match no row, so a sim there fails only when the run itself fails.
 REVIEW := signoff sim review/review.toml
 
-review-s1: netlists layout venv
+review-slow-loops-hot: netlists layout venv
 	$(REVIEW) slow_loops --corner ss_hot
 	$(REVIEW) slow_loops --corner ff_hot
 
-review-s2: netlists layout venv
+review-openloop: netlists layout venv
 	$(REVIEW) openloop --corner ff_hot
 
-review-s3: netlists layout venv
+review-slow-loops: netlists layout venv
 	for corner in tt ss_cold ss_hot ff_cold ff_hot; do $(REVIEW) slow_loops --corner $$corner || exit 1; done
 	$(REVIEW) cross_fullscale --corner ff_hot
 
-review-s4: netlists layout venv
+review-headroom: netlists layout venv
 	$(REVIEW) headroom --corner ss_cold
 
 # The forced fallback must print no figure: Newton gets one iteration and no stepping.
 # The run must also show the refusal, so a run that never started cannot pass.
-review-s5: netlists layout venv build/review/noise_forced_fallback.sp
+review-noise-fallback: netlists layout venv build/review/noise_forced_fallback.sp
 	signoff sim $(CONFIG) startup --corner tt
 	$(REVIEW) noise_forced_fallback --corner tt > build/review/noise_forced_fallback.log 2>&1 || true
 	grep -q 'fell back to a transient operating point' build/review/noise_forced_fallback.log
 	! grep -q 'x1_rms_mv=' build/review/noise_forced_fallback.log
 
-review-m3: netlists layout venv build/review/fullscale_loose.sp
+review-fullscale-loose: netlists layout venv build/review/fullscale_loose.sp
 	signoff sim $(CONFIG) fullscale --corner tt
 	$(REVIEW) fullscale_loose --corner tt
 
+# Generated review decks. Each sed expression must change the deck, or the review
+# run would compare a deck with itself.
+EDIT = sh -c 'sed -e "$$1" "$$2" > "$$2.edit" && ! cmp -s "$$2" "$$2.edit" && mv "$$2.edit" "$$2" \
+  || { echo "$$2: sed -e $$1 changed nothing"; rm -f "$$2" "$$2.edit"; exit 1; }' edit
+
 build/review/noise_forced_fallback.sp: benches/noise.sp
 	@mkdir -p $(@D)
-	sed -e '1s|$$|, with a forced transient operating point (generated from $<)|' \
-	  -e 's/^\.control$$/.options itl1=1 gminsteps=0 srcsteps=0\n.control/' $< > $@
+	cp $< $@
+	$(EDIT) '1s|$$|, with a forced transient operating point (generated from $<)|' $@
+	$(EDIT) 's/^\.control$$/.options itl1=1 gminsteps=0 srcsteps=0\n.control/' $@
 
 build/review/fullscale_loose.sp: benches/fullscale.sp
 	@mkdir -p $(@D)
-	sed -e '1s|$$|, at reltol 1e-4 and a 0.25 ns step (generated from $<)|' \
-	  -e 's/^\.options reltol=1e-5$$/.options reltol=1e-4/' \
-	  -e 's/^tran 0\.1n 1u 0 0\.1n$$/tran 0.25n 1u 0 0.25n/' $< > $@
+	cp $< $@
+	$(EDIT) '1s|$$|, at reltol 1e-4 and a 0.25 ns step (generated from $<)|' $@
+	$(EDIT) 's/^\.options reltol=1e-5$$/.options reltol=1e-4/' $@
+	$(EDIT) 's/^tran 0\.1n 1u 0 0\.1n$$/tran 0.25n 1u 0 0.25n/' $@
 
 # CROSSINGS
 # Outside CI. Transistors against passives and supply against temperature.

@@ -31,17 +31,17 @@ First review
      - OTA at ordinary gm/I, follower and res_high_po divider referred to VCM onto
        VPLUS (Thevenin at most 1 kohm)
      - baseline and baseline_mismatch rows at every corner; review servo run at
-       ss_hot and ff_hot (``make review-s1``): net current on C_S -0.44 pA and
-       -0.58 pA, offset at INT 0.002 mV and 0.022 mV
+       ss_hot and ff_hot (``make review-slow-loops-hot``): net current on C_S
+       -0.44 pA and -0.58 pA, offset at INT 0.002 mV and 0.022 mV
    * - S2
      - Charge share 96.6 to 96.9% at ff_cold and ff_hot with 500 MHz and 85 dB
      - serious
      - Loop gain in band raised (f_t Cf R_tot, or a second integrator below the
        crossover), A0 at least 90 dB to INT = 1.40 V, Miller capacitor in MIM
      - charge_share row at every corner, worst 98.04% (ff_hot); review open loop
-       at ff_hot (``make review-s2``): A0 82.4, 89.7 and 76.6 dB at INT 0.3, 0.8
-       and 1.40 V, f_t 54 to 57 MHz. The 90 dB is not reached, but the share and
-       the INL that it protects are met
+       at ff_hot (``make review-openloop``): A0 82.4, 89.7 and 76.6 dB at INT
+       0.3, 0.8 and 1.40 V, f_t 54 to 57 MHz. The 90 dB is not reached, but the
+       share and the INL that it protects are met
    * - S3
      - Replica gate needs 1.49 to 1.58 V when hot at 1.62 V; a half-swing drive
        lifts the gate above VDD
@@ -49,14 +49,14 @@ First review
      - Vov near 0.35 V, VTAU - VCM = 0.05 V with I_TAU = IREF/22, leak gate fed
        through a large res_high_po and C_boot, only gates, MIM and poly on it
      - decay and startup rows; review replica run at every corner
-       (``make review-s3``): VG 1.236 to 1.379 V, VDD - VG at least 0.240 V
-       (ss_hot); leak gate peak 1.950 V in the ff_hot full-scale run
+       (``make review-slow-loops``): VG 1.236 to 1.379 V, VDD - VG at least
+       0.240 V (ss_hot); leak gate peak 1.950 V in the ff_hot full-scale run
    * - S4
      - pfet_01v8 input pairs at 0.3 to 0.41 V leave their tails 0.03 to 0.2 V at
        ss_cold
      - serious
      - Low-threshold input pairs, tails at Vds of at least 0.15 V at ss_cold
-     - review operating point at ss_cold (``make review-s4``): tail Vds of
+     - review operating point at ss_cold (``make review-headroom``): tail Vds of
        0.469 V (integrator), 0.217 V (x1), 0.354 V (x8), 0.639 V (servo), 0.556 V
        (replica); every tail and load saturated, the least margin 0.08 V (MB3 in
        the integrator's class-AB bias)
@@ -67,8 +67,8 @@ First review
      - C_S returned to VCM, one-sided assist, every bench checks its operating
        point and prints no figure on a fallback
      - startup row with its settling time, 0.66 to 2.18 ms over the corners;
-       review noise run with a forced fallback (``make review-s5``) prints no
-       figure
+       review noise run with a forced fallback (``make review-noise-fallback``)
+       prints no figure
    * - M1
      - x8 recovery timed against the pre-pulse level reads 3600 ns or never settles
      - moderate
@@ -88,7 +88,7 @@ First review
        reltol 1e-5, 0.1 ns step
      - unit test with a known 97.0% share; fullscale prints both figures;
        tt at reltol 1e-5 and 0.1 ns against 1e-4 and 0.25 ns
-       (``make review-m3``): 99.093% both
+       (``make review-fullscale-loose``): 99.093% both
    * - M4
      - Body effect leaves 0.16 to 0.25%FS of INL with a half-swing drive
      - moderate

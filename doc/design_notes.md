@@ -19,8 +19,8 @@ project's benches (named where they matter).
   GN. A long-channel source with its own cascode (MPF, MPFC) added 5 dB.
 - The class-AB replica stacks did not fit at ss_cold. Bodies to source and wider
   devices helped, but the first cut left MB3 in triode there. After the second
-  pass the headroom review (`make review-s4`, commit c52663a) reads MB3 0.08 V
-  into saturation at ss_cold, the least margin of any tail or load.
+  pass the headroom review (`make review-headroom`, commit c52663a) reads MB3
+  0.08 V into saturation at ss_cold, the least margin of any tail or load.
 - Output quiescent current of 1.51 mA, from DIBL in the output PMOS at 1.5 V.
   The replica ratio was cut to 1/17.
 - Second pass, for noise and linearity:
@@ -60,7 +60,7 @@ project's benches (named where they matter).
     there and saved only 0.04 mV of noise. Neither was kept.
   - At 0.58 mA and 150/4 the fold mirror kept only 0.108 V of saturation
     margin at ss_cold (0.127 V before). MN1 and MN2 are 165/4, which holds
-    their current density and gives 0.119 V (`make review-s4`). The tail's
+    their current density and gives 0.119 V (`make review-headroom`). The tail's
     margin there fell from 0.26 to 0.16 V, because the narrower pair needs
     more Vsg. MB3 keeps the least margin, 0.08 V as before.
 
