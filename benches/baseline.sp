@@ -4,23 +4,13 @@
 .include $ROOT/benches/rig.spice
 
 .include $ROOT/benches/channel.spice
-.param start=1 ramp=10u vterm=0.3 ipk=0 tpk=50n sig=5.93n
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+.include $ROOT/benches/control.spice
 
 * OPERATING POINT
 * The servo's capacitor is open at DC, so the operating point is the settled loop.
-op
-echo "int $&v(xch.int)" > op.txt
-echo "vcm $&v(vcm)" >> op.txt
-echo "vg $&v(xch.xcore.vg)" >> op.txt
-echo "x1 $&v(x1)" >> op.txt
-echo "x8 $&v(x8)" >> op.txt
-echo "vdd $&v(vdd)" >> op.txt
+.include $ROOT/benches/operating_point.spice
 
 * IDLE
 tran 20n 20u 0 50n

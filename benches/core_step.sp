@@ -16,7 +16,7 @@ Iin sum 0 PWL(0 0 100n 0 101n 10u 200n 10u 201n 0)
 .nodeset v(sum)=0.3 v(int)=0.3
 
 .control
-set num_threads=1
+.include $ROOT/benches/control.spice
 tran 1n 400n
 meas tran rest find v(int) at=95n
 meas tran after find v(int) at=250n

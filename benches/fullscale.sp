@@ -4,7 +4,7 @@
 .include $ROOT/benches/rig.spice
 
 .include $ROOT/benches/channel.spice
-.param start=1 ramp=10u vterm=0.3 ipk=10m tpk=50n sig=5.93n
+.param ipk=10m
 
 * NETWORK COPY FOR R_NET
 * Same cells at the same corner, biased at DC, so the share uses this run's own resistors.
@@ -28,19 +28,10 @@ Xshadow_two shadow_device_two shadow_gate_two shadow_tail vdd sky130_fd_pr__pfet
 
 .options reltol=1e-5
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+.include $ROOT/benches/control.spice
 
 * OPERATING POINT
-op
-echo "int $&v(xch.int)" > op.txt
-echo "vcm $&v(vcm)" >> op.txt
-echo "vg $&v(xch.xcore.vg)" >> op.txt
-echo "x1 $&v(x1)" >> op.txt
-echo "x8 $&v(x8)" >> op.txt
-echo "vdd $&v(vdd)" >> op.txt
+.include $ROOT/benches/operating_point.spice
 let copy_current = abs(i(vcopy_in))
 let copy_tap = v(xnetwork_copy.tap)
 echo "copy_current $&copy_current" > network.txt

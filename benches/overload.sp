@@ -4,7 +4,7 @@
 .include $ROOT/benches/rig.spice
 
 .include $ROOT/benches/channel.spice
-.param start=1 ramp=10u vterm=0.3 ipk=50m tpk=50n sig=5.93n
+.param ipk=50m
 .param ipk_second=0 tpk_second=10.05u
 
 * SECOND PULSE
@@ -13,19 +13,10 @@ Bsecond pmt 0 I = {ipk_second}*(exp(-((time-{tpk_second})^2)/(2*{sig}^2)) + 0.01
 
 .options reltol=1e-4
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+.include $ROOT/benches/control.spice
 
 * OPERATING POINT
-op
-echo "int $&v(xch.int)" > op.txt
-echo "vcm $&v(vcm)" >> op.txt
-echo "vg $&v(xch.xcore.vg)" >> op.txt
-echo "x1 $&v(x1)" >> op.txt
-echo "x8 $&v(x8)" >> op.txt
-echo "vdd $&v(vdd)" >> op.txt
+.include $ROOT/benches/operating_point.spice
 echo "tpk 50e-9" > marks.txt
 echo "tpk_second 10.05e-6" >> marks.txt
 

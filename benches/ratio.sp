@@ -4,22 +4,13 @@
 .include $ROOT/benches/rig.spice
 
 .include $ROOT/benches/channel.spice
-.param start=1 ramp=10u vterm=0.3 ipk=1m tpk=50n sig=5.93n
+.param ipk=1m
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+.include $ROOT/benches/control.spice
 
 * OPERATING POINT
-op
-echo "int $&v(xch.int)" > op.txt
-echo "vcm $&v(vcm)" >> op.txt
-echo "vg $&v(xch.xcore.vg)" >> op.txt
-echo "x1 $&v(x1)" >> op.txt
-echo "x8 $&v(x8)" >> op.txt
-echo "vdd $&v(vdd)" >> op.txt
+.include $ROOT/benches/operating_point.spice
 
 * PULSE
 tran 0.25n 600n 0 0.25n

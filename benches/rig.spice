@@ -1,5 +1,10 @@
 * Bench rig around the channel: supply, references, PMT and sampling loads
 
+* DEFAULTS
+* A deck sets only the values that differ, after this include, because ngspice
+* takes the last .param of a name.
+.param start=1 ramp=10u vterm=0.3 ipk=0 tpk=50n sig=5.93n
+
 * SUPPLY
 * Every source ramps from start times its value over the time ramp (start = 1 holds it).
 Vsupply vdd_source 0 PWL(0 {start*vdd} {ramp} {vdd})

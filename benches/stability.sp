@@ -1,7 +1,6 @@
 * ilmint loop stability: five loops from AC drives at their references
 .include $ROOT/spice/ilmint_core.spice
 .include $ROOT/benches/rig.spice
-.param start=1 ramp=10u vterm=0.3 ipk=0 tpk=50n sig=5.93n
 
 * CHANNEL WITH THE SERVO OPENED FOR AC
 * Wired as ilmint_channel, with a source between the servo's VPLUS and the integrator's
@@ -23,19 +22,11 @@ Cw_ib_servo ib_servo 0 30f
 Cw_ib_rep ib_rep 0 30f
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+.include $ROOT/benches/control.spice
 
 * OPERATING POINT
-op
-echo "int $&v(int)" > op.txt
-echo "vcm $&v(vcm)" >> op.txt
-echo "vg $&v(xcore.vg)" >> op.txt
-echo "x1 $&v(x1)" >> op.txt
-echo "x8 $&v(x8)" >> op.txt
-echo "vdd $&v(vdd)" >> op.txt
+set channel = ""
+.include $ROOT/benches/operating_point.spice
 
 * DEVICE TABLE
 * Kept for the headroom review. The blocks sit at the top here, so the names stay short enough for show.

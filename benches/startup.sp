@@ -4,7 +4,7 @@
 .include $ROOT/benches/rig.spice
 
 Xch in x1 x8 vcm vref1 vref8 vtau iref vdd 0 ilmint_channel
-.param start=0 ramp=10u vterm=0.3 ipk=1m tpk=5m sig=5.93n
+.param start=0 ipk=1m tpk=5m
 
 * TIME-STEP GUIDE
 * Breakpoints every nanosecond from just before the pulse, because the PMT
@@ -13,10 +13,7 @@ Vguide guide 0 PULSE(0 1 {tpk-30n} 1n 1n 1n 4n)
 Rguide guide 0 1k
 
 .control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+.include $ROOT/benches/control.spice
 
 * WAKE-UP AND PULSE
 tran 1u 5.008m 0 1u

@@ -5,7 +5,7 @@
 .include $ROOT/build/xschem/ilmint_integrator.spice
 .include $ROOT/build/xschem/ilmint_feedback.spice
 .include $ROOT/build/xschem/ilmint_replica.spice
-.param start=1 ramp=10u vterm=0.3 ipk=0 tpk=50n sig=5.93n level=0.3
+.param level=0.3
 
 * OPEN LOOP
 * INN follows INT less a shift through 1 Gohm and is held for AC by 1 F, so the
@@ -25,7 +25,7 @@ Xx8 int vref8 x8 ib_x8 vdd 0 ilmint_x8
 Xbias iref ib_int ib_x1 ib_x8 ib_servo ib_rep vdd 0 ilmint_bias
 
 .control
-set num_threads=1
+.include $ROOT/benches/control.spice
 
 * LEVELS
 alterparam level=0.3

@@ -4,10 +4,9 @@
 .include $ROOT/benches/rig.spice
 
 Xch in x1 x8 vcm vref1 vref8 vtau iref vdd 0 ilmint_channel
-.param start=1 ramp=10u vterm=0.3 ipk=0 tpk=50n sig=5.93n
 
 .control
-set num_threads=1
+.include $ROOT/benches/control.spice
 op
 
 * SERVO
