@@ -4,7 +4,6 @@
 .include $ROOT/benches/rig.spice
 
 .include $ROOT/benches/channel.spice
-.param ipk=1m
 
 .control
 .include $ROOT/benches/control.spice
@@ -14,6 +13,8 @@
 op
 echo "vcm $&v(vcm)" > points.txt
 echo "vdd $&v(vdd)" >> points.txt
+
+* The point number is counted through a vector, because ngspice variables hold text.
 set point = 0
 foreach height 0.0001 0.00019307 0.000372759 0.000719686 0.0013895 0.0026827 0.00517947 0.01
   echo "ipk$point $height" >> points.txt
