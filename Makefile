@@ -16,7 +16,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists venv layout layout-picture model test signoff sim \
+.PHONY: all netlists venv layout layout-picture model datasheet-plots results-table test signoff sim \
         review-slow-loops-hot review-openloop review-slow-loops review-headroom \
         review-noise-fallback review-fullscale-loose crossings clean
 
@@ -72,6 +72,17 @@ model: build/model/ilmint_channel.osdi
 build/model/ilmint_channel.osdi: model/ilmint_channel.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# DATASHEET
+# From the last sign-off run in build/signoff. RUN names that run in every caption
+# and table, for example RUN="make signoff at commit 1234abc".
+datasheet-plots: venv
+	@test -n "$(RUN)" || { echo 'RUN must name the sign-off run'; exit 1; }
+	$(PYTHON) -m ilmint.figures build/signoff/ilmint/spec doc "$(RUN)"
+
+results-table: venv
+	@test -n "$(RUN)" || { echo 'RUN must name the sign-off run'; exit 1; }
+	$(PYTHON) -m ilmint.results "$(RUN)" README.md doc/datasheet.md
 
 # Every configuration runs whole, and the target fails at the end if any failed.
 signoff: netlists layout model venv

@@ -88,7 +88,7 @@ def noise_density(spec, output, run_name):
     axis.axvspan(1e4, 1e8, color="0.9", zorder=0)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("X1 noise (nV/rtHz)")
-    axis.set_title("X1 output noise density from .noise, band 10 kHz to 100 MHz shaded")
+    axis.set_title("X1 output noise density (.noise), 10 kHz to 100 MHz shaded")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7)
     _save(figure, output, run_name)

@@ -22,7 +22,8 @@ CARD_NAME = "ilmint_fitted"
 SWEEP_POINTS = [1e-4 * 100 ** (k / 7) for k in range(8)]
 FINE_POINTS = [1e-4 * 100 ** (k / 100) for k in range(101)]
 RATIO_POINT = 1e-3
-TRAN = "tran 0.25n 600n 0 0.25n"
+# Every x1 peak falls between 110 and 170 ns at the five corners.
+TRAN = "tran 0.25n 400n 0 0.25n"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

@@ -2,7 +2,6 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/rig.spice
-.param start=1 ramp=10u vterm=0.3 ipk=0 tpk=50n sig=5.93n
 
 * Both are driven from one source at INT's rest, loaded as in the channel.
 Vint int 0 DC 0.3 AC 1
@@ -16,9 +15,7 @@ Cw_x1 x1 0 40f
 Cw_x8 x8 0 40f
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+.include @ROOT@/benches/control.spice
 
 op
 echo "int $&v(int)" > amplifiers_op.txt

@@ -8,38 +8,38 @@ module ilmint_channel(IN, X1, X8, VCM, VREF1, VREF8, VTAU, IREF, VDD, VSS);
     electrical TAP, SUM, VPLUS, INT;
     electrical STAGE1, LAG, STAGE3, CS, X1_STATE, X8_STATE;
 
-    // NETWORK (network run: DC for the resistors, AC for the tap)
+    // NETWORK (network run, model/network.sp: DC for R1 and R2, AC for the tap)
     parameter real r1 = 200 from (0:inf);             // IN to TAP, ohm
     parameter real r2 = 250 from (0:inf);             // TAP to SUM, ohm
     parameter real c_tap = 33e-12 from (0:inf);       // TAP to VSS, F
 
-    // INTEGRATOR (integrator run: loop gain in the channel, pair at its operating point)
+    // INTEGRATOR (loop run, model/loop.sp: the op-amp's gain in the channel, the pair's operating point)
     parameter real a0 = 6.5e4 from (0:inf);           // DC gain
     parameter real f_p1 = 18e3 from (0:inf);          // dominant pole, Hz
     parameter real f_p2 = 200e3 from (0:inf);         // second integrator's pole, Hz
     parameter real f_z = 2e6 from (0:inf);            // its zero, Hz
     parameter real f_p3 = 200e6 from (0:inf);         // pole above the crossover, Hz
     parameter real v_steer = 0.2 from (0:inf);        // tail current over pair gm, the pair's Vov, V
-    parameter real int_low = 0.05;                    // output range, V
-    parameter real int_high = 1.5;
+    parameter real int_low = 0.05;                    // not fitted: INT only rises in operation, V
+    parameter real int_high = 1.5;                    // top of INT with SUM pulled down, V
 
-    // FEEDBACK (feedback run: admittance between SUM and INT)
+    // FEEDBACK (loop run: admittance between SUM and INT, and the decay after a large step)
     parameter real c_f = 18e-12 from (0:inf);         // F
     parameter real g_leak = 7e-6 from (0:inf);        // small-signal conductance, S
     parameter real leak_fall = 0.0 from [0:inf);      // fall of the conductance with its voltage, 1/V
 
-    // OVERLOAD CATCHER (feedback run: SUM pulled below its trip)
+    // OVERLOAD CATCHER (loop run: SUM pulled down at DC past INT's range)
     parameter real catch_v = 0.0;                     // SUM level where it starts, V
     parameter real catch_g = 0.05 from [0:inf);       // S
     parameter real catch_soft = 0.01 from (0:inf);    // knee width, V
 
-    // SERVO (servo run)
+    // SERVO (loop run: the OTA driven at its input and at C_S)
     parameter real servo_gm = 70e-9 from (0:inf);     // OTA, S
     parameter real servo_go = 2e-12 from (0:inf);     // OTA's output conductance, S
     parameter real servo_c = 25e-12 from (0:inf);     // C_S, F
     parameter real servo_k = 0.02 from (0:inf);       // C_S to VPLUS, follower and divider
 
-    // OUTPUT AMPLIFIERS (x1 and x8 runs: AC gain and bandwidth, DC output range)
+    // OUTPUT AMPLIFIERS (amplifier run, model/amplifiers.sp: AC gain and bandwidth, DC output range)
     parameter real x1_gain = 1.0 from (0:inf);
     parameter real x1_f3db = 20e6 from (0:inf);       // Hz
     parameter real x1_low = 0.1;                      // V
@@ -48,10 +48,10 @@ module ilmint_channel(IN, X1, X8, VCM, VREF1, VREF8, VTAU, IREF, VDD, VSS);
     parameter real x8_f3db = 5e6 from (0:inf);
     parameter real x8_low = 0.1;
     parameter real x8_high = 1.7;
-    parameter real out_soft = 0.02 from (0:inf);      // clip knee width, V
+    parameter real out_soft = 0.02 from (0:inf);      // not fitted: knee of the output clips, V
 
     // BIAS INPUT
-    parameter real r_iref = 50e3 from (0:inf);        // IREF's load, ohm
+    parameter real r_iref = 50e3 from (0:inf);        // not fitted: holds IREF near 0.5 V, ohm
 
     // Internal states are volts across a unit conductance.
     parameter real g_state = 1e-3 from (0:inf);

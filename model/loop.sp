@@ -2,7 +2,6 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/rig.spice
-.param start=1 ramp=10u vterm=0.3 ipk=0 tpk=50n sig=5.93n
 
 * CHANNEL WITH INJECTION POINTS
 * Vloop opens the integrator's loop for AC at VPLUS, Iinj drives the feedback
@@ -37,9 +36,7 @@ Xshadow shadow_drain shadow_gate shadow_tail vdd sky130_fd_pr__pfet_01v8_lvt L=1
 Xshadow_other shadow_other_drain shadow_other_gate shadow_tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+.include @ROOT@/benches/control.spice
 
 * OPERATING POINT
 op

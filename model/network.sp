@@ -8,9 +8,7 @@ Vin in 0 DC 0.2 AC 1
 Vsum sum 0 DC 0.3
 
 .control
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
+.include @ROOT@/benches/control.spice
 
 op
 let current = -i(vin)
