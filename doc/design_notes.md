@@ -1,10 +1,63 @@
 # Design notes
 
-Failures met while designing the channel, each with its cause and fix. Block
-figures come from scratch runs of single blocks, and channel figures from the
-project's benches (named where they matter).
+Each block is described as built, and then by the failures met while designing it,
+each with its cause and fix. The sign-off figures are kept in the channel's
+results (ilmint, Results) and are named here by their rows. Every other figure
+names the run or commit that measured it. Runs at commit 30a50ae are the review
+targets of the Makefile on the circuits of commit 1b5bcb5, with the core drawn and
+extracted unless a run says otherwise.
+
+## Network
+
+The anode current divides between the 50 ohm termination and R1 + R2, and C_tap
+at the tap spreads the pulse before it reaches SUM.
+
+- R1 is 200 ohm (res_high_po, 5.73 um wide and 2.25 um long), the widest bar
+  because it carries the 1 mA peak.
+- R2 is 250 ohm (5.73/3.13). R_net of 450 ohm sets the share of one tenth.
+- C_tap is 33 pF, 18 MIM units of 30 x 30 um with the bottom plate on VSS, which
+  gives tau_s of 4.1 ns at tt.
+- The wire-load estimates are 150 fF at IN, which includes the pad, and 20 fF at
+  the tap and at SUM.
+
+We weighed a larger C_tap against the pair's range (see Channel) and left the
+network as it was.
 
 ## Integrator
+
+A two-stage op-amp with a folded-cascode first stage, a class-AB output and a
+Miller T-network. Its input pair is low-threshold, because pfet_01v8 cannot work
+at 0.3 V inputs from 1.62 V.
+
+- Input pair M1, M2: pfet_01v8_lvt 240/1 in 24 fingers each, bodies at VDD,
+  gm/Id near 8.5 per volt. The tail MT (360/1), 90 times its 10 uA diode MPB1,
+  carries 0.87 mA, which holds the full-scale steering near 40%.
+- Fold: an NMOS mirror MN1, MN2 (165/4, 1:1 at 0.58 mA, long for 1/f noise)
+  under NMOS cascodes MC1, MC2 (120/0.35), which are biased from MBC. The PMOS
+  sources MP1 (532/2) and MP2 (340/2, 93 uA at tt) feed D1 and GN through the
+  cascodes MPC1, MPC2 (128/0.5). MP2's current keeps MC2 on while INT is stopped
+  after a full-scale pulse. MP1 carries MP2's current plus the class-AB branch,
+  so the noise of their shared bias PBL cancels.
+- Class-AB stage: MPF (192/2, 50 uA) with its cascode MPFC (192/1) feeds GP. The
+  control pair MFN (16/0.25) and MFP (32/0.35, body to source), both
+  low-threshold, sits between GP and GN at about 30 uA. Its gate biases VBN2 and
+  VBP2 come from replica stacks (MPB3, MFNR, MNOR and MPOR, MFPR, MB3), where
+  MPOR is 1/14.5 of MPO and MNOR 1/32 of MNO.
+- Output: MPO (pfet_01v8_lvt 800/1), saturated at INT = 1.40 V with VDD at
+  1.62 V, and MNO (nfet_01v8_lvt 160/1).
+- T-network: CC1 (ten 30 x 30 um MIM units) from INT to CM, CC2A and CC2B (two
+  units each) from GP and GN to CM, and RM (res_high_po 2/5) from CM to VSS,
+  which sets the zero. CC1 has ten units for margin at the cold corners.
+- Bias: MB0 takes the 10 uA of IB_INT. MB1, MB2, MB4 and MB5 copy 10 uA and MB3
+  20 uA into the PMOS bias diodes and the class-AB stacks, and MPB2 feeds the
+  NMOS cascode bias MBC.
+
+| Run at commit 30a50ae | Corner | Result |
+|---|---|---|
+| `make review-openloop`, core children from their schematics | ff_hot | A0 82.0, 89.4 and 76.3 dB at INT 0.30, 0.80 and 1.40 V, f_t 54 to 57 MHz |
+| `make review-headroom` | ss_cold | tail Vds 0.370 V (margin 0.162 V), MN1 and MN2 margins 0.118 and 0.116 V, MB3 margin 0.080 V, the least in the integrator |
+
+### Failures met
 
 - Charge share of 89.8% at tt in the first folded cascode. The 40 uA fold branches
   could not absorb the pair's swing of about 95 uA, so a cascode cut off. The fold
@@ -19,7 +72,7 @@ project's benches (named where they matter).
   GN. A long-channel source with its own cascode (MPF, MPFC) added 5 dB.
 - The class-AB replica stacks did not fit at ss_cold. Bodies to source and wider
   devices helped, but the first cut left MB3 in triode there. After the second
-  pass the headroom review (`make review-headroom`, commit c52663a) reads MB3
+  pass the headroom review (`make review-headroom`, commit c52663a) read MB3
   0.08 V into saturation at ss_cold, the least margin of any tail or load.
 - Output quiescent current of 1.51 mA, from DIBL in the output PMOS at 1.5 V.
   The replica ratio was cut to 1/17.
@@ -54,17 +107,138 @@ project's benches (named where they matter).
     by the tail against the compensation and hardly by the pair's gm. The tail
     went from 0.55 to 0.87 mA and the pair from 500/0.8 to 240/1, which takes
     gm/Id from 13.4 to 8.5 per volt and holds gm (3.7 mS) and the crossover.
-    The worst steering is now 40.1%.
+    The worst steering then read 40.1% (commit 381e766), and the pair_steering
+    row holds it since.
   - A 0.9 mA tail on a 300/1 pair raised gm and left the integrator 53.0
     degrees at ss_cold. A 360/1.5 pair, for less 1/f noise, gave 54.5 degrees
     there and saved only 0.04 mV of noise. Neither was kept.
   - At 0.58 mA and 150/4 the fold mirror kept only 0.108 V of saturation
     margin at ss_cold (0.127 V before). MN1 and MN2 are 165/4, which holds
-    their current density and gives 0.119 V (`make review-headroom`). The tail's
-    margin there fell from 0.26 to 0.16 V, because the narrower pair needs
-    more Vsg. MB3 keeps the least margin, 0.08 V as before.
+    their current density and gave 0.119 V (`make review-headroom`, commit
+    da13226). The tail's margin there fell from 0.26 to 0.16 V, because the
+    narrower pair needs more Vsg. MB3 kept the least margin, 0.08 V as before.
+
+## Feedback element
+
+Cf is ten 30 x 30 um MIM units (18 pF) from SUM to INT. The leak across it is a
+string of 11 nfet_01v8_lvt units of 2.5/2 in series, about 110 kohm, matched one
+to one with the replica's string. Its gate LG is fed from VG through R_big, a
+res_high_po serpentine 0.35 um wide and 6300 um long, and from INT through
+C_boot, one 30 x 30 um unit. C_lg (one 30 x 27 um unit) returns LG to VSS.
+
+The drive ratio k, the share of the INT swing that C_boot puts on LG, is near
+0.48. It had to come down from 0.62, because LG reached 2.08 to 2.27 V at five
+times full scale. The low-threshold leak and replica put VG 0.13 to 0.15 V lower,
+so LG stays under 1.98 V with INT at the rail. We did not go lower in k, because
+the full-scale decay slows as k falls. I_TAU is trimmed in the replica to centre
+the decay constant between ff_cold at 1 mA and ss_cold at full scale.
+
+### Failures met
+
+- With nfet_01v8 and k = 0.40 the full-scale decay constant was 2.71 us at
+  ss_cold (decay bench), and with k = 0.43 it was 2.62 us. The 1 mA decay at
+  ff_cold (1.52 us) fixes the low end, so the full-scale decay needs k near 0.48,
+  while LG stays under 1.98 V with INT at the rail only for k below about 0.44.
+  The low-threshold leak removes the conflict.
+- A 12-unit replica to re-centre the decay put VG at 1.422 V at ss_hot, over
+  VDD - 0.2 V. The leak went to 11 units instead, which leaves VG alone.
+- The smaller C_boot and C_lg shortened the LG time constant to about 19 us at
+  ff. R_big is 6300 um long now.
+
+## Replica bias
+
+The replica sets VG so that a string like the leak's carries I_TAU at
+VTAU - VCM = 50 mV.
+
+- I_TAU: IB_REP (10 uA) feeds MN0, a diode of 11 units of 4/16. MN1, one unit,
+  copies IBIAS/11 into the PMOS diode MP1a, MP1b (two units of 12/12). MP2, one
+  unit narrowed to 11.7/12, gives I_TAU = IBIAS/22.56 into DREP.
+- Replica string: 11 units of 2.5/2 lvt from DREP to VCM, gate VG. In the drawn
+  core its units alternate with the leak's in one row.
+- Loop amplifier: a pfet_01v8_lvt pair M1, M2 (40/12, 480 um2 each for 0.5 mV of
+  offset) on a 0.9 uA tail MP4 compares DREP with VTAU. Its loads M3, M4 (56/14)
+  sit deep in weak inversion. M5 (40/5) drives VG against MP5 (4/1, 0.9 uA),
+  which is sized for 0.2 V of headroom at ss_hot. Cc (one 30 x 30 um unit) from
+  X to VG sets the loop's crossover near 100 kHz.
+
+| Run at commit 30a50ae | Corner | VG | VDD - VG |
+|---|---|---|---|
+| `make review-slow-loops` | tt | 1.154 V | 0.645 V |
+| | ss_cold | 1.122 V | 0.497 V |
+| | ss_hot | 1.235 V | 0.384 V |
+| | ff_cold | 1.086 V | 0.892 V |
+| | ff_hot | 1.178 V | 0.441 V |
+
+### Failures met
+
+- I_TAU 8% low, because the mirror units were drawn with fingers rather than as
+  separate identical instances. They are now separate units.
+- Replica loop amplifier offset sigma of 1.09 mV from a small pair and loads. The
+  pair is now 480 um2 and the loads 14/14.
+- With the lvt chain, the replica's loop read as positive feedback at 10 Hz at
+  ff_hot (stability bench, pm_replica not measured). DREP followed VTAU with a
+  gain of 1.002, because the lvt pair had only 60 mV of Vds over Vdsat and turned
+  the loop amplifier's output swing back into input offset. The loads went from
+  14/14 to 56/14 and M5 from 10/5 to 40/5, which lowers X and Y. The gain became
+  0.9998 and the margin 52 to 72 degrees on the schematic (51.6 at ff_cold, down
+  from 62, commit 8f96ef2).
+
+## Servo
+
+The servo integrates INT against VCM on C_S and moves VPLUS through a follower
+and a divider, so that errors after C_S are nulled by the loop.
+
+- OTA: a pfet_01v8_lvt pair MA1, MA2 (8/20) in weak inversion, I/gm near 40 mV,
+  on a 3 to 6 nA tail MPT (1/20). NMOS mirrors MNA to MND (4/20) carry
+  cascodes MNE to MNH gated from IBIAS, and the PMOS mirror MPA, MPB (4/20) feeds
+  C_S.
+- C_S is 50 pF (28 units of 30 x 30 um) returned to VCM, so VPLUS rises with the
+  references at power-up.
+- The follower MSF (nfet_01v8_lvt 10/0.5) runs at 20 uA from its sink MNS
+  (16/1). The divider RA (20 kohm) and RB (1.05 kohm, to VCM) gives k = 1/20 and
+  1 kohm at VPLUS.
+- Start-up assist: MAB sets G one Vgs above VCM, and MAA beats the threshold
+  current of MPR (four times MPW) once INT is 50 mV below VCM. MAO then charges
+  C_S upward only. MAD is off in operation.
+- Bias: MN0 takes 10 uA, and MNN sends 1 uA into MPN, a wide diode in weak
+  inversion.
+
+| Run at commit 30a50ae | Corner | INT offset | Net current on C_S | VPLUS - VCM |
+|---|---|---|---|---|
+| `make review-slow-loops` | tt | 0.024 mV | -0.92 pA | -0.55 mV |
+| | ss_cold | -0.151 mV | -0.37 pA | -0.49 mV |
+| | ss_hot | 0.001 mV | -0.43 pA | -0.65 mV |
+| | ff_cold | 0.045 mV | -1.23 pA | -0.38 mV |
+| | ff_hot | 0.020 mV | -0.57 pA | -0.50 mV |
+
+### Failures met
+
+- Servo systematic offset of 2 to 4 mV, from Vds-dependent current in the
+  weak-inversion mirrors. Cascodes gated from IBIAS now sit on both sides of both
+  NMOS mirrors.
 
 ## x1 and x8
+
+Both are inverting two-stage Miller amplifiers with res_high_po gain resistors of
+10 kohm units (2 um wide, 60.4 um long), their inputs at bench references
+(VREF1 0.80 V, VREF8 0.4111 V) and a 1 pF MIM load each.
+
+- x1: Rin and Rf are two units each, with CF (14 x 14 um, about 0.4 pF) across
+  Rf, which matches x1's lag to x8's for the ratio. The nfet_01v8_lvt pair M1, M2
+  (64/1.25) sits on a 40 uA tail MT (32/1) with a pfet_01v8_lvt mirror M3, M4
+  (32/2). The second stage is M5 (pfet_01v8_lvt 60/0.5, 225 uA) against the sink
+  M6 (160/1), with RZ (2/2) and CC (20 x 20 um, about 0.8 pF) for a crossover
+  near 27 MHz. M6's gate line is filtered by RB1 to RB5 (five units) and the MOS
+  capacitor MCB (20/20), a pole near 1 MHz.
+- x8: Rin is one unit and Rf eight, with CF (8 x 8 um, about 0.13 pF) across the
+  distributed Rf. The pfet_01v8_lvt pair M1, M2 (96/2, body to VDD) sits on a
+  40 uA tail MT (64/1) with an NMOS mirror M3, M4 (24/3). The second stage is M5
+  (nfet 80/1, 130 uA) against the source M6 (240/1, 150 uA), with RZ (2/5) and CC
+  (10 x 10 um, about 0.2 pF) for a crossover near 16 MHz.
+- Each takes 10 uA into its own bias diode (MB), and x8 adds MBN and MBP for
+  its PMOS bias.
+
+### Failures met
 
 - x8 input pair in triode at tt and ff_hot. The NMOS load's Vgs was too high and
   the lvt pair's Vsg falls when warm. The load W/L went to 8 and the pair's body
@@ -81,17 +255,113 @@ project's benches (named where they matter).
 - x1 noise of 0.33 mV at ff_hot from the bias diode, mirrored about 22 times into
   the output sink. A 50 kohm and MOS-capacitor filter now sits on that gate line.
 
-## Slow loops
+## Bias
 
-- I_TAU 8% low, because the mirror units were drawn with fingers rather than as
-  separate identical instances. They are now separate units.
-- Replica loop amplifier offset sigma of 1.09 mV from a small pair and loads. The
-  pair is now 480 um2 and the loads 14/14.
-- Servo systematic offset of 2 to 4 mV, from Vds-dependent current in the
-  weak-inversion mirrors. Cascodes gated from IBIAS now sit on both sides of both
-  NMOS mirrors.
+IREF (10 uA) enters the diode MN0 (nfet_01v8 4/2), and MN1 copies it into the
+pfet_01v8_lvt diode MP0 (10/2), whose Vsg stays near 0.75 V at ss_cold. MP1 to
+MP5 give 10 uA to each block (IB_INT, IB_X1, IB_X8, IB_SERVO and IB_REP). The
+replica's copy sets I_TAU, so tau follows IREF. No failure was met here.
+
+## Overload catcher
+
+A pulse far over full scale makes the integrator slew. SUM then falls below ground
+within a few nanoseconds, well before INT reaches the rail, so the input pair's
+gate (body at VDD) and the leak's junction on SUM are stressed first. The catcher
+(`ilmint_clamp`) holds SUM instead of INT. It needs no bias port and draws no
+current from SUM above its trip point.
+
+| Port | Use |
+|---|---|
+| SUM | summing node, sensed by MB and fed by MC |
+| VDD | supply, and the drain of MC |
+| VSS | ground |
+
+- A pfet_01v8 pair with a 1:4 width ratio (MA 4/0.5, MB 16/0.5) and a 16 uA tail
+  (MPT) compares SUM with VSS. The catcher tripped (E halfway down) at
+  SUM = 0.083 V at ss_cold, 0.102 V at ff_cold, 0.130 V at tt, 0.152 V at ff_hot
+  and 0.163 V at ss_hot (scratch runs, commit 7f442b3).
+- MB's current is mirrored five times into E (MD 2/0.25, MN 20/0.25), where MPY
+  (20/1) cancels it up to half the tail. E therefore stays at VDD until the
+  trip, and nothing after it conducts.
+- Past the trip, MPE (2/0.15) and MPG (16/0.15) drive into MGD (6/0.15), which
+  sets the gate of MC (100/0.15). MC is a follower from VDD onto SUM. MN and MPY
+  are 20 um wide, so E falls twice as fast past the trip as in the first cut, at
+  the same ratio.
+- Bias comes from RB (res_high_po 0.35/120) into MNB, about 8 uA at tt. The cell
+  draws 40 uA at tt and 47 uA at ff_cold when SUM rests at 0.3 V (commit
+  1cc293d).
+- RS lifts the sources of the NMOS mirrors to VL, about 80 mV, and MGS (0.84/4)
+  holds G there at rest. G then stays above VSS when SUM's fall pulls it down
+  through MC's gate capacitance, and MC never sees more than VDD from gate to
+  drain.
+
+### Failures met
+
+- The first detector mirrored MB in subthreshold with L = 0.15 um. DIBL gave the
+  mirror a gain of about 21 instead of 5, so E sat at the trip with SUM at rest.
+  MD and MN are now 0.25 um long, and the dead zone sits at E, where the currents
+  are five times larger.
+- With G floating at rest, SUM's fall coupled G down through MC, and at 85 C the
+  leakage into G held it at 0.4 to 0.5 V, so MC passed 30 nA to 2 uA during a
+  full-scale pulse. MGS now holds G. A pfet_01v8_lvt pair for MPE and MPG leaked
+  enough at 85 C to lift G to 0.5 V, so they are pfet_01v8.
+- SUM reached -0.10 to -0.14 V at 5x full scale because D rose too slowly (6 uA
+  into the gates of MD and MN at L = 0.5 um). A smaller pair, L = 0.25 um for MD
+  and MN and a 16 uA tail brought ff_cold to +0.02 V.
+- MC's gate against its drain read 2.02 V at ff_cold (overload bench), because
+  G went 40 mV below VSS while VDD was 1.98 V. VL fixed it, and the worst oxide
+  moved to the input pair's gate against VDD, 1.960 V at ff_cold on the
+  schematic.
+- The catcher rang for two or three cycles at 3 ns. With SUM held by a 1 mA sink
+  at ff_cold, its loop had 21 degrees of margin (loop broken at MB's gate). MGD
+  went from 2/0.15 to 3/0.15, which gives 54 degrees and a clean catch. A 60 fF
+  feed-forward capacitor from SUM to E helped the margin but slowed the catch.
+- SUM fell to +0.6 mV at ff_cold on the drawn core (overload oxide 1.978 V, the
+  pair's gate against VDD), against +18 to +38 mV on the schematic. D and E ran
+  on neighbouring metal 2 tracks for about 72 um with 6.5 fF between them, and
+  the two nets move in opposite directions through MN's gain. MD and MN now sit
+  in their own ring with MN's source and drain swapped, so E's track ends where
+  D's begins (1.3 fF). Extraction also gave G 33 fF, E 27 fF and D 18 fF against
+  estimates of 5, 3 and 2 fF. MN and MPY were doubled, and MPG with MGD. SUM's
+  lowest level and the oxide at ff_cold are now those given with the
+  overload_oxide row.
+- The wider MPG's leakage overcame MGS at 85 C, and the current into SUM held at
+  0.185 V at ff_hot rose from 0.22 to 17 nA. MGS is 0.84/4, and the current is
+  0.28 nA again.
+
+### Checks outside the benches
+
+These come from scratch decks and configurations around the same netlists and
+decks, outside the sign-off configuration. Both commits lie before MN, MPY, MPG
+and MGD were doubled and MGS widened, so the figures are those of the first
+catcher sizes. The crossing record (Crossing runs, Results) gives the crossings
+of the current circuits.
+
+| Check | Corner | Commit | Result |
+|---|---|---|---|
+| catcher current with SUM held at 0.185 V, nominal | ff_hot | 7f442b3 | 26 nA |
+| same, 40 mismatch samples | ff_hot | 7f442b3 | up to 563 nA (sigma 89 nA) |
+| catcher current with SUM held at 0 V | ss_cold, ff_cold | 7f442b3 | 2.2 mA, 10.4 mA |
+| loop margin, SUM held by a 0.5, 1 and 2 mA sink, loop broken at MB's gate | ff_cold | 7f442b3 | 54, 54 and 89 deg |
+| same at 0.5 and 1 mA (0.5 and 2 mA at ss_hot) | tt, ss_cold, ff_hot, ss_hot | 7f442b3 | 88 deg or more, or a loop gain below 1 |
+| overload bench at the six crossings, oxide_v and second_pulse_error_pct_fs | crossings | 052adb1 | 1.962 V at most (x_tt_cold_high_supply), 0.28 to 0.58 %FS |
+| cross_decay and the replica's margin in cross_stability | crossings | 052adb1 | 1.67 to 2.25 us, 49.8 deg at least (x_ss_lowrc_cold) |
+
+The mismatch figure is open. The trip moves by about 0.6 mV/K. Part of that is
+DIBL in MN, whose gain over MD is 6.2 at ss_cold and 7.6 at ss_hot, and the rest
+is the pair's slope in moderate inversion. Near 0.185 V at 85 C a few millivolts
+of offset move the catcher's current by a decade. Lowering the trip at 85 C alone
+would need a trip that does not follow temperature. A gate on VL for MA, a cascode
+on MN and a 1:1 or 1:2 pair were tried, and each left 70 to 90 mV between the cold
+and hot trips. The integrator's steering fix did not raise SUM's full-scale
+minimum at ff_hot (the fullscale bench's sum_excursion_mv is still about 113 mV
+there, commit f1fa534), so the case stays open. A catcher leaking 0.5 uA for the
+30 ns that SUM spends near its minimum takes about 15 fC, 0.1% of the full-scale
+share, at the top of the range only.
 
 ## Channel
+
+Failures met only with the blocks together.
 
 - The replica's loop gain read as positive feedback below 1 Hz at ff_hot
   (stability bench). The servo's integrating loop reaches the replica's source
@@ -100,17 +370,18 @@ project's benches (named where they matter).
 - x1 output noise of 1.44 to 2.27 mV against 1.5 mV (noise bench, first whole
   run, commit 1d960c7). The integrator's fold mirror gave most of it as 1/f
   noise. The mirror went to L = 4 um at a 1:1 ratio, so the bias noise of the
-  tail and the fold sources now cancels. The run of commit c52663a reads 0.71 to
-  1.09 mV.
+  tail and the fold sources now cancels, and the noise row has held since.
 - INL of 0.497% FS at ff_hot, against 0.5% (linearity bench, first whole run).
   INT itself was compressed at full scale: the summing node's swing during the
   pulse compressed the input pair, and A0 fell from 86 dB at rest to 73 dB at
-  INT = 1.40 V when VDD is 1.62 V. With a larger tail and a wider output PMOS
-  the run of commit c52663a reads 0.09 to 0.24%. A0 at 1.40 V is still 77 dB
-  at ff_hot, short of the 90 dB that the plan asked for.
-- The charge share reads 100.2% at ff_cold (run of commit c52663a). The second
-  integrator of the T-network returns slightly more charge than it diverted
-  within the first microsecond. The row asks only for at least 97%.
+  INT = 1.40 V when VDD is 1.62 V. A larger tail and a wider output PMOS brought
+  the INL inside the inl row. A0 at 1.40 V is still 76.3 dB at ff_hot
+  (`make review-openloop` at commit 30a50ae), short of the 90 dB that the plan
+  asked for.
+- The charge share read 100.2% at ff_cold in the run of commit c52663a. The
+  second integrator of the T-network returns slightly more charge than it
+  diverted within the first microsecond. The charge_share row asks only for at
+  least 97%.
 - x1 peak INL of 0.636 %FS at ss, 1.62 V, -40 C with low passives (crossing
   run, commit 83d591e). The full-scale point lay 1.9% above the line of the
   smaller pulses, so the error is an expansion, and three candidates could be
@@ -128,11 +399,11 @@ project's benches (named where they matter).
 
   The fix is more fold current. MP2 went from 170/2 to 340/2 (93 uA at tt) and
   MP1 from 362/2 to 532/2, so it still carries MP2 plus the class-AB branch and
-  the PBL noise still cancels. MC2 now rests at 143 uA and falls to 19 uA at
-  that crossing, SUM rises by at most 27 mV, and the INL there is 0.172 %FS.
-  The larger tail alone made the case worse (38.8% steering, but 102.4%
-  charge and 0.854 %FS), because it does not change the current that the
-  recovery asks of MC2.
+  the PBL noise still cancels. MC2 now rests at 143 uA and fell to 19 uA at
+  that crossing, SUM rose by at most 27 mV, and the INL there read 0.172 %FS
+  (commit 381e766). The larger tail alone made the case worse (38.8% steering,
+  but 102.4% charge and 0.854 %FS), because it does not change the current that
+  the recovery asks of MC2.
 - The levers for the pair's range were weighed as follows:
   - Spreading at the tap. R1 = 200 ohm and R2 = 250 ohm already give the
     largest tau_s = C_tap (R1 + 50) R2 / (R_net + 50) for a 450 ohm network,
@@ -146,16 +417,35 @@ project's benches (named where they matter).
     0.77 mW (3.58 to 4.35 mW at tt) and 0.16 mV of noise at ff_hot (1.09 to
     1.25 mV), from the smaller pair area and the larger fold currents. The
     pair's offset sigma rises from 0.55 to 0.70 mV.
-- The fullscale bench reads the pair's drain currents by device name
-  (@m.xch.xcore.xamp.xm1 and its kin). An extracted core renames its devices,
-  so the steering figure must come from a schematic run of the core.
+- The fullscale bench read the pair's drain currents by device name
+  (@m.xch.xcore.xamp.xm1 and its kin), and an extracted core renames its
+  devices. The bench now reads each side's current from a copy of its device
+  driven with the drawn pair's own terminal voltages (commit 9c68947).
 
 ## Drawn core
 
-`layout/ilmint_core.tcl` places the kit's devices with Magic's own generators,
-one guard ring a device group, and draws the wires from its own size tables.
-Each row's pins drop to metal 2 tracks in a channel below the row, and nets used
-in more than one place run on metal 3 trunks at the left.
+`layout/ilmint_core.tcl` draws the integrator, feedback element, replica and
+catcher as one cell. It places the kit's devices with Magic's own generators, one
+guard ring a device group, and draws the wires from its own size tables, which
+follow the schematics by device name.
+
+- The MIM arrays lie at the top. The feedback array puts C_boot and C_lg in the
+  places nearest its centre and Cf around them, with a ring of dummies tied to
+  VSS. The compensation block holds CC1, CC2A, CC2B and the replica's Cc, five
+  units to a row. Every net runs on metal 5 lines in the gaps between unit rows,
+  and each top plate is reached by a narrow metal 4 strap.
+- Twelve device rows follow from the top down: the input pair, four PMOS rows and
+  two NMOS rows of the integrator, the leak and replica strings in one row with
+  their units alternating, three rows of the replica's bias and loop amplifier,
+  and a row for R_big and RM. The input pair is twelve units of M1 and twelve of
+  M2 in ABBA order with dummies.
+- Each row's pins drop to metal 2 tracks in a channel below the row, and nets used
+  in more than one place run on metal 3 trunks at the left.
+- The catcher is one row right of the input pair, top-aligned with it, with its
+  own channel and short trunks. MC's halves are stacked metal 2 to metal 4 plates
+  joined to metal 4 bars that carry SUM and VDD to the core's left edge.
+
+### Failures met
 
 - Every device shorted to the substrate in the first LVS. The ring around a
   group was sized from the script's wires only and cut through the devices. Each
@@ -173,8 +463,8 @@ in more than one place run on metal 3 trunks at the left.
   the whole plate was counted against the bottom plate at the metal 4 to metal 3
   rate, about 81 fF a unit. The top plate is now reached by a narrow metal 4
   strap down its centre, and the array's lines run on metal 5 in the gaps between
-  unit rows. Cf extracts at 18.26 pF. The remaining 6.5 fF a unit is the strap
-  itself over the bottom plate, which Magic always counts.
+  unit rows. Cf extracted at 18.26 pF (commit 79a5421). The remaining 6.5 fF a
+  unit is the strap itself over the bottom plate, which Magic always counts.
 - LVS failed on MT, M1, M2, MN1, MN2 and MP1 after the integrator's third pass
   resized them. The script's size tables and the pair's unit count (12 units a
   side in ABBA order) follow the schematic again.
@@ -192,115 +482,5 @@ in more than one place run on metal 3 trunks at the left.
   halves are stacked metal 2 to metal 4 plates joined to metal 4 bars (2.4 um for
   SUM, 3.0 um for VDD) with about 70 via1 cuts each. SUM and VDD are labelled on
   those bars. The bars over the input pair raise SUM's wiring capacitance from
-  327 to 421 fF. The integrator's margin on the drawn core is 56.1 degrees at
-  ss_cold (`.ci/run` on a clean clone of commit 1b5bcb5).
-
-## Overload catcher and leak drive
-
-A pulse far over full scale makes the integrator slew. SUM then falls below ground
-within a few nanoseconds, well before INT reaches the rail, so the input pair's
-gate (body at VDD) and the leak's junction on SUM are stressed first. The catcher
-(`ilmint_clamp`) holds SUM instead of INT. It needs no bias port and draws no
-current from SUM above its trip point.
-
-| Port | Use |
-|---|---|
-| SUM | summing node, sensed by MB and fed by MC |
-| VDD | supply, and the drain of MC |
-| VSS | ground |
-
-- A pfet_01v8 pair with a 1:4 width ratio and a 16 uA tail compares SUM with VSS.
-  The catcher trips (E halfway down) at SUM = 0.083 V at ss_cold, 0.102 V at
-  ff_cold, 0.130 V at tt, 0.152 V at ff_hot and 0.163 V at ss_hot.
-- MB's current is mirrored five times into E, where MPY cancels it up to half the
-  tail. E therefore stays at VDD until the trip, and nothing after it conducts.
-- Past the trip, MPE and MPG drive into MGD (6/0.15), which sets the gate of MC
-  (100/0.15). MC is a follower from VDD onto SUM. MN and MPY are 20 um wide, so
-  E falls twice as fast past the trip as in the first cut, at the same ratio.
-- Bias comes from RB (res_high_po) into MNB, about 8 uA at tt. The cell draws 40 uA
-  at tt and 47 uA at ff_cold when SUM rests at 0.3 V.
-- RS lifts the sources of the NMOS mirrors to VL, about 80 mV, and MGS holds G
-  there at rest. G then stays above VSS when SUM's fall pulls it down through
-  MC's gate capacitance, and MC never sees more than VDD from gate to drain.
-
-The leak's drive ratio k (the share of the INT swing that C_boot puts on LG) had
-to come down from 0.62, because LG reached 2.08 to 2.27 V at five times full scale.
-The leak and the replica are now in nfet_01v8_lvt, which puts VG 0.13 to 0.15 V
-lower, and k is near 0.48 (C_boot one 30x30 unit, C_lg 30x27). We did not go
-lower in k, because the full-scale decay slows as k falls (see the entries
-below). The leak has 11 units, one to one with the replica, and I_TAU is trimmed
-by MP2 (11.7/12) to centre the decay constant.
-
-### Failures met
-
-- The first detector mirrored MB in subthreshold with L = 0.15 um. DIBL gave the
-  mirror a gain of about 21 instead of 5, so E sat at the trip with SUM at rest.
-  MD and MN are now 0.25 um long, and the dead zone sits at E, where the currents
-  are five times larger.
-- With G floating at rest, SUM's fall coupled G down through MC, and at 85 C the
-  leakage into G held it at 0.4 to 0.5 V, so MC passed 30 nA to 2 uA during a
-  full-scale pulse. MGS now holds G. A pfet_01v8_lvt pair for MPE and MPG leaked
-  enough at 85 C to lift G to 0.5 V, so they are pfet_01v8.
-- SUM reached -0.10 to -0.14 V at 5x full scale because D rose too slowly (6 uA
-  into the gates of MD and MN at L = 0.5 um). A smaller pair, L = 0.25 um for MD
-  and MN and a 16 uA tail brought ff_cold to +0.02 V.
-- MC's gate against its drain read 2.02 V at ff_cold (overload bench), because
-  G went 40 mV below VSS while VDD was 1.98 V. VL fixed it. The worst oxide is
-  now the input pair's gate against VDD, 1.960 V at ff_cold.
-- The catcher rang for two or three cycles at 3 ns. With SUM held by a 1 mA sink
-  at ff_cold, its loop had 21 degrees of margin (loop broken at MB's gate). MGD
-  went from 2/0.15 to 3/0.15, which gives 54 degrees and a clean catch. A 60 fF
-  feed-forward capacitor from SUM to E helped the margin but slowed the catch.
-- With nfet_01v8 and k = 0.40 the full-scale decay constant was 2.71 us at
-  ss_cold (decay bench), and with k = 0.43 it was 2.62 us. The 1 mA decay at
-  ff_cold (1.52 us) fixes the low end, so the full-scale decay needs k near 0.48,
-  while LG stays under 1.98 V with INT at the rail only for k below about 0.44.
-  The low-threshold leak removes the conflict.
-- A 12-unit replica to re-centre the decay put VG at 1.422 V at ss_hot, over
-  VDD - 0.2 V. The leak went to 11 units instead, which leaves VG alone.
-- SUM fell to +0.6 mV at ff_cold on the drawn core (overload oxide 1.978 V, the
-  pair's gate against VDD), against +18 to +38 mV on the schematic. D and E ran
-  on neighbouring metal 2 tracks for about 72 um with 6.5 fF between them, and
-  the two nets move in opposite directions through MN's gain. MD and MN now sit
-  in their own ring with MN's source and drain swapped, so E's track ends where
-  D's begins (1.3 fF). Extraction also gave G 33 fF, E 27 fF and D 18 fF against
-  estimates of 5, 3 and 2 fF. With MN and MPY doubled, and MPG with MGD, SUM's
-  lowest level at ff_cold is +28.8 mV and the oxide 1.950 V.
-- The wider MPG's leakage overcame MGS at 85 C, and the current into SUM held at
-  0.185 V at ff_hot rose from 0.22 to 17 nA. MGS is 0.84/4, and the current is
-  0.28 nA again.
-- The smaller C_boot and C_lg shortened the LG time constant to about 19 us at
-  ff. R_big is 6300 um long now.
-- With the lvt chain, the replica's loop read as positive feedback at 10 Hz at
-  ff_hot (stability bench, pm_replica not measured). DREP followed VTAU with a
-  gain of 1.002, because the lvt pair had only 60 mV of Vds over Vdsat and turned
-  the loop amplifier's output swing back into input offset. The loads went from
-  14/14 to 56/14 and M5 from 10/5 to 40/5, which lowers X and Y. The gain is now
-  0.9998 and the margin 52 to 72 degrees (51.6 at ff_cold, down from 62).
-
-### Checks outside the benches
-
-These come from scratch decks and configurations around the same netlists and
-decks, outside the sign-off configuration.
-
-| Check | Corner | Result |
-|---|---|---|
-| catcher current with SUM held at 0.185 V, nominal | ff_hot | 26 nA |
-| same, 40 mismatch samples | ff_hot | up to 563 nA (sigma 89 nA) |
-| catcher current with SUM held at 0 V | ss_cold, ff_cold | 2.2 mA, 10.4 mA |
-| loop margin, SUM held by a 0.5, 1 and 2 mA sink, loop broken at MB's gate | ff_cold | 54, 54 and 89 deg |
-| same at 0.5 and 1 mA (0.5 and 2 mA at ss_hot) | tt, ss_cold, ff_hot, ss_hot | 88 deg or more, or a loop gain below 1 |
-| overload bench at the six crossings, oxide_v and second_pulse_error_pct_fs | crossings | 1.962 V at most (x_tt_cold_high_supply), 0.28 to 0.58 %FS |
-| cross_decay and the replica's margin in cross_stability | crossings | 1.67 to 2.25 us, 49.8 deg at least (x_ss_lowrc_cold) |
-
-The mismatch figure is open. The trip moves by about 0.6 mV/K. Part of that is
-DIBL in MN, whose gain over MD is 6.2 at ss_cold and 7.6 at ss_hot, and the rest
-is the pair's slope in moderate inversion. Near 0.185 V at 85 C a few millivolts
-of offset move the catcher's current by a decade. Lowering the trip at 85 C alone would
-need a trip that does not follow temperature. A gate on VL for MA, a cascode on
-MN and a 1:1 or 1:2 pair were tried, and each left 70 to 90 mV between the cold
-and hot trips. The integrator's steering fix did not raise SUM's full-scale
-minimum at ff_hot (the fullscale bench's sum_excursion_mv is still about 113 mV
-there), so the case stays open. A catcher leaking 0.5 uA for the 30 ns that SUM
-spends near its minimum takes about 15 fC, 0.1% of the full-scale share, at the
-top of the range only.
+  327 to 421 fF (commit f1fa534). The pm_integrator row gives the integrator's
+  margin on the drawn core.
