@@ -16,7 +16,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all netlists venv layout layout-picture model datasheet-plots results-table test signoff sim \
+.PHONY: all netlists venv layout layout-picture model datasheet-plots results-table test signoff release sim \
         review-slow-loops-hot review-openloop review-slow-loops review-headroom \
         review-noise-fallback review-fullscale-loose crossings clean
 
@@ -85,8 +85,12 @@ results-table: venv
 	$(PYTHON) -m ilmint.results "$(RUN)" README.md doc/datasheet.md
 
 # Every configuration runs whole, and the target fails at the end if any failed.
+# release holds them to the release bars, where nothing may stand pending.
 signoff: netlists layout model venv
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config $(SIGNOFF_FLAGS) || status=1; done; exit $$status
+
+release:
+	$(MAKE) signoff SIGNOFF_FLAGS=--release
 
 sim: netlists layout venv
 	signoff sim $(CONFIG) fullscale --corner tt

@@ -484,3 +484,42 @@ follow the schematics by device name.
   those bars. The bars over the input pair raise SUM's wiring capacitance from
   327 to 421 fF (commit f1fa534). The pm_integrator row gives the integrator's
   margin on the drawn core.
+
+## Model
+
+model/ilmint_channel.va models the whole channel with the channel's ports, in
+continuous time and with no events. The model bench (`python3 -m ilmint.model`)
+runs three block decks at each corner (model/network.sp, model/loop.sp and
+model/amplifiers.sp, through signoff's header and netlist, so the core is the
+extracted one), fits every parameter with ilmint/fit.py, writes the fitted
+`.model` card, and then runs the channel on transistors and the model at the
+same eight pulse heights, the model also at 101 heights and at one tenth of full
+scale. The loop run measures the op-amp's gain as V(INT)/(V(VPLUS) - V(SUM)) with
+the loop closed in the channel, which is exact for any load, and the feedback
+element's admittance with what the network takes subtracted through a 0 V
+source, which keeps Cf flat to 0.1% from 10 kHz to 4 MHz.
+
+Failures met while building it:
+
+- **No DC path at C_S.** The first model had the servo's OTA as a pure
+  transconductance into C_S, and ngspice reported a singular matrix at that node.
+  Fix: the OTA's output conductance, which the servo run gives (2.5 pS at tt).
+- **Run records overwritten.** The loop run and the transistor channel both wrote
+  op.txt in the same folder, so the fit read the channel's record. Fix: the loop
+  run writes loop_op.txt.
+- **Model 1.16 %FS low at full scale at tt with a linear leak.** The first fit took
+  the leak's conductance from the admittance near 100 kHz (10.15 uS at tt), but
+  after a full-scale step the leak carries only 8.4 uS per volt over the first
+  400 ns, so the transistors' peak grows faster than linearly and the model's does
+  not. Fix: a conductance g/(1 + k|v|), with k from the decay after a step of a
+  tenth of the full-scale charge injected at SUM (0.26 /V at tt).
+- **Catcher knee too soft.** With a fixed 20 mV knee the model's catcher passed
+  several uA while SUM dipped at full scale and took 1% of the charge at ff_hot.
+  Fix: the knee's width fitted to the catcher's DC sweep (10 mV), which leaves it
+  at tens of nA there.
+- **Steering too strong.** A tanh input stage compressed the differential current
+  by 5% at the 40% steering of ff_hot, where a square-law pair compresses by 2%.
+  Fix: the square-law pair's characteristic, which steers its whole tail at
+  sqrt(2) Vov with zero slope at the joint. With these fixes the agreement came to
+  0.33 to 0.73 %FS over the five corners (signoff sim of the model bench at commit
+  7c15a1e).
