@@ -81,6 +81,13 @@ From make release at commit daad5da (2026-12-21).
 
 <!-- end of results table -->
 
+Both configurations gave SIGNOFF PASS in that run, held to the release bars
+(`make release`), and nothing stands in `signoff/pending`. The planted faults were
+caught there: x8's compensation capacitor drawn too small fails pm_x8, x8's input
+resistor drawn 64.0 um long instead of 60.4 um fails model_ratio through the
+model's fitted x8 gain, and the core's input pair drains swapped in the layout
+fail LVS.
+
 The crossings of the corners' ranges are run outside CI ([doc/crossings.md](doc/crossings.md)),
 and every row holds there.
 
