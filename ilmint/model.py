@@ -76,7 +76,7 @@ def run_ngspice(folder, deck):
 
 # BLOCK RUNS AND FIT
 
-def fit_blocks(folder):
+def fit_blocks(folder, loop_log=""):
     """Every model parameter, from the network, loop and amplifier runs in folder."""
     path = lambda name: os.path.join(folder, name)
     parameters = {}
@@ -87,7 +87,7 @@ def fit_blocks(folder):
                                   column(network_ac, "tap_gain")))
 
     loop_op = read_values(path("loop_op.txt"))
-    problems = operating_point_problems(loop_op, "")
+    problems = operating_point_problems(loop_op, loop_log)
     if problems:
         raise MeasureError("loop run: operating point refused: " + "; ".join(problems))
     loop = read_table(path("loop.txt"))
@@ -175,10 +175,11 @@ def bench(folder, header, netlist, root, stream=sys.stdout):
         handle.write(SPICEINIT.format(osdi=osdi))
 
     values = {"HEADER": header, "NETLIST": netlist, "ROOT": root}
+    logs = {}
     for deck in ("network.sp", "loop.sp", "amplifiers.sp"):
         render(os.path.join(root, "model", deck), os.path.join(folder, deck), values)
-        run_ngspice(folder, deck)
-    parameters = fit_blocks(folder)
+        logs[deck] = run_ngspice(folder, deck)
+    parameters = fit_blocks(folder, logs["loop.sp"])
     with open(os.path.join(folder, "parameters.txt"), "w") as handle:
         for key, value in sorted(parameters.items()):
             handle.write(f"{key} {value:.8g}\n")
@@ -187,9 +188,9 @@ def bench(folder, header, netlist, root, stream=sys.stdout):
 
     render(os.path.join(root, "model", "channel.sp"), os.path.join(folder, "channel.sp"),
            dict(values, POINTS=point_lines(SWEEP_POINTS, "point", "v(xch.int) v(x1)")))
-    run_ngspice(folder, "channel.sp")
+    channel_log = run_ngspice(folder, "channel.sp")
     channel_op = read_values(os.path.join(folder, "op.txt"))
-    problems = operating_point_problems(channel_op, "")
+    problems = operating_point_problems(channel_op, channel_log)
     if problems:
         raise MeasureError("channel run: operating point refused: " + "; ".join(problems))
     transistor = swings(folder, "point", len(SWEEP_POINTS), checked=channel_op)

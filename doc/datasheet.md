@@ -24,11 +24,11 @@ through C_boot, and VG reaches that gate only through a large res_high_po, so th
 leak stays close to linear up to full scale. A slow servo integrates INT's error
 against VCM on a 50 pF MIM capacitor and feeds it back onto the op-amp's
 non-inverting input through a follower and a res_high_po divider of about 1/20,
-with unity gain near 1 kHz. It holds the output baseline against offsets that the leak amplifies about
-220 times.
+with unity gain near 1 kHz. It holds the output baseline against offsets that the
+leak amplifies about 220 times.
 
 x1 and x8 are inverting two-stage Miller amplifiers with res_high_po gain
-resistors in 10 kohm unit segments (one and one for x1, one and eight for x8),
+resistors in 10 kohm unit segments (two and two for x1, one and eight for x8),
 referred to VREF1 and VREF8. X8 clips above an eighth of full scale and recovers.
 Pulses far over full scale are caught at the summing node: a detector trips when
 SUM falls to about 0.1 V and a follower from VDD holds it there, so no gate oxide
