@@ -21,6 +21,7 @@ OSDI = "build/model/ilmint_channel.osdi"
 CARD_NAME = "ilmint_fitted"
 SWEEP_POINTS = [1e-4 * 100 ** (k / 7) for k in range(8)]
 FINE_POINTS = [1e-4 * 100 ** (k / 100) for k in range(101)]
+LINEAR_POINTS = [1e-4 + (1e-2 - 1e-4) * k / 100 for k in range(101)]
 RATIO_POINT = 1e-3
 # Every x1 peak falls between 110 and 170 ns at the five corners.
 TRAN = "tran 0.25n 400n 0 0.25n"
@@ -157,6 +158,14 @@ def agreement_pct_fs(transistor, model):
     return 100.0 * float(np.max(np.abs(model - transistor))) / full_scale
 
 
+def fine_inl(log_swings, linear_swings):
+    """INL of the log-spaced and the linearly spaced fine sweeps, and the worse of the two."""
+    log = measure.best_fit_inl(FINE_POINTS, log_swings)
+    linear = measure.best_fit_inl(LINEAR_POINTS, linear_swings)
+    return {"inl_fine_log_pct_fs": log, "inl_fine_linear_pct_fs": linear,
+            "inl_fine_pct_fs": max(log, linear)}
+
+
 def write_sweep(path, heights, **columns):
     names = list(columns)
     with open(path, "w") as handle:
@@ -197,14 +206,17 @@ def bench(folder, header, netlist, root, stream=sys.stdout):
 
     points = "\n".join([point_lines(SWEEP_POINTS, "model", "v(x1)"),
                         point_lines(FINE_POINTS, "fine", "v(x1)"),
+                        point_lines(LINEAR_POINTS, "linear", "v(x1)"),
                         point_lines([RATIO_POINT], "ratio", "v(x1) v(x8)")])
     render(os.path.join(root, "model", "model.sp"), os.path.join(folder, "model.sp"),
            dict(values, CARD=os.path.join(folder, "card.spice"), POINTS=points))
     run_ngspice(folder, "model.sp")
     model = swings(folder, "model", len(SWEEP_POINTS))
     fine = swings(folder, "fine", len(FINE_POINTS))
+    linear = swings(folder, "linear", len(LINEAR_POINTS))
     write_sweep(os.path.join(folder, "sweep.txt"), SWEEP_POINTS, transistor_v=transistor, model_v=model)
     write_sweep(os.path.join(folder, "fine.txt"), FINE_POINTS, model_v=fine)
+    write_sweep(os.path.join(folder, "fine_linear.txt"), LINEAR_POINTS, model_v=linear)
 
     path = os.path.join(folder, "ratio0.txt")
     run = read_table(path)
@@ -214,7 +226,8 @@ def bench(folder, header, netlist, root, stream=sys.stdout):
         raise MeasureError(f"{path}: x1 did not respond")
 
     print(f"x1_error_pct_fs = {agreement_pct_fs(transistor, model):.6g}", file=stream)
-    print(f"inl_fine_pct_fs = {measure.best_fit_inl(FINE_POINTS, fine):.6g}", file=stream)
+    for name, value in fine_inl(fine, linear).items():
+        print(f"{name} = {value:.6g}", file=stream)
     print(f"fullscale_v = {fine[-1]:.6g}", file=stream)
     print(f"x8_x1 = {x8 / x1:.6g}", file=stream)
     print(f"tau_us = {1e6 * parameters['c_f'] / parameters['g_leak']:.6g}", file=stream)

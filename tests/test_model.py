@@ -211,3 +211,61 @@ def test_render_refuses_missing_value(tmp_path):
 def test_swings_refuses_missing_point(tmp_path):
     with pytest.raises(MeasureError):
         model.swings(str(tmp_path), "point", 1)
+
+
+# FINE SWEEPS
+
+def _top_loss(heights, loss):
+    """Swings of an ideal 80 V/A channel whose top height alone falls short by loss, and their INL.
+
+    The INL is taken from the top point's leverage h in the least-squares line, so
+    its residual there is the shortfall times 1 - h.
+    """
+    x = np.asarray(heights)
+    swings = 80.0 * x
+    shortfall = loss * swings[-1]
+    swings[-1] -= shortfall
+    leverage = 1 / x.size + (x[-1] - x.mean()) ** 2 / np.sum((x - x.mean()) ** 2)
+    return swings, 100 * shortfall * (1 - leverage) / np.max(swings)
+
+
+def test_fine_inl_known_answers_for_a_top_loss():
+    log_swings, log_inl = _top_loss(model.FINE_POINTS, 0.014)
+    linear_swings, linear_inl = _top_loss(model.LINEAR_POINTS, 0.014)
+    result = model.fine_inl(log_swings, linear_swings)
+    assert result["inl_fine_log_pct_fs"] == pytest.approx(log_inl, rel=1e-6)
+    assert result["inl_fine_linear_pct_fs"] == pytest.approx(linear_inl, rel=1e-6)
+    assert result["inl_fine_log_pct_fs"] == pytest.approx(1.274, abs=0.002)
+    assert result["inl_fine_linear_pct_fs"] == pytest.approx(1.359, abs=0.002)
+    assert result["inl_fine_pct_fs"] == result["inl_fine_linear_pct_fs"]
+
+
+def test_fine_sweeps_span_the_range_in_both_spacings():
+    for heights in (model.FINE_POINTS, model.LINEAR_POINTS):
+        assert len(heights) == 101
+        assert heights[0] == pytest.approx(1e-4) and heights[-1] == pytest.approx(1e-2)
+    assert np.ptp(np.diff(model.LINEAR_POINTS)) == pytest.approx(0, abs=1e-12)
+    assert np.ptp(np.diff(np.log(model.FINE_POINTS))) == pytest.approx(0, abs=1e-9)
+
+
+def test_fine_inl_takes_the_worse_in_both_orders():
+    log_line = 80.0 * np.asarray(model.FINE_POINTS)
+    linear_line = 80.0 * np.asarray(model.LINEAR_POINTS)
+    log_bowed, log_inl = _top_loss(model.FINE_POINTS, 0.02)
+    linear_bowed, linear_inl = _top_loss(model.LINEAR_POINTS, 0.005)
+    first = model.fine_inl(log_bowed, linear_line)
+    assert first["inl_fine_pct_fs"] == pytest.approx(log_inl, rel=1e-6)
+    assert first["inl_fine_linear_pct_fs"] == pytest.approx(0, abs=1e-9)
+    second = model.fine_inl(log_line, linear_bowed)
+    assert second["inl_fine_pct_fs"] == pytest.approx(linear_inl, rel=1e-6)
+    assert second["inl_fine_log_pct_fs"] == pytest.approx(0, abs=1e-9)
+
+
+def test_fine_inl_refuses_a_missing_or_short_sweep():
+    swings = 80.0 * np.asarray(model.FINE_POINTS)
+    with pytest.raises(MeasureError):
+        model.fine_inl(swings, [])
+    with pytest.raises(MeasureError):
+        model.fine_inl(swings[:50], swings)
+    with pytest.raises(MeasureError):
+        model.fine_inl(swings, np.where(np.arange(101) == 7, np.nan, swings))
