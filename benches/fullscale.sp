@@ -1,4 +1,4 @@
-* ilmint full-scale pulse: swing, charge share, rise, x8 recovery and input pair steering
+* ilmint full-scale pulse: swing, charge share, rise, x8 recovery, input pair steering and catcher charge
 .include $ROOT/spice/ilmint_core.spice
 .include $ROOT/spice/ilmint_channel.spice
 .include $ROOT/benches/rig.spice
@@ -26,6 +26,16 @@ Vshadow_two shadow_drain_two shadow_device_two 0
 Xshadow_one shadow_device_one shadow_gate_one shadow_tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Xshadow_two shadow_device_two shadow_gate_two shadow_tail vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
+* CATCHER SHADOW
+* The catcher's output device MC (VDD to SUM, gate on the catcher's G) is read the
+* same way. Its drain is a copy of VDD too, so the shadow never loads the supply.
+* Vcatcher carries the source current, positive into SUM.
+Bcatcher_gate catcher_gate 0 V = v(xch.xcore.xclamp_g)
+Bcatcher_drain catcher_drain 0 V = v(vdd)
+Bcatcher_source catcher_source 0 V = v(xch.sum)
+Vcatcher catcher_device catcher_source 0
+Xcatcher catcher_drain catcher_gate catcher_device 0 sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
+
 .options reltol=1e-5
 .control
 .include $ROOT/benches/control.spice
@@ -37,17 +47,19 @@ let copy_tap = v(xnetwork_copy.tap)
 echo "copy_current $&copy_current" > network.txt
 echo "copy_tap $&copy_tap" >> network.txt
 
-* CHARGE, RISE AND PAIR STEERING
+* CHARGE, RISE, PAIR STEERING AND CATCHER
 * Drain currents of the input pair's shadows (M1 on SUM, M2 on VPLUS); their sum is the tail.
 echo "sum $&v(xch.sum)" >> op.txt
 save v(in) v(xch.sum) v(xch.xnet.tap) v(xch.int) v(x1) v(x8) i(vpmt_probe) i(vterm_probe)
-save i(vshadow_one) i(vshadow_two) v(xch.xcore.xfb_lg)
+save i(vshadow_one) i(vshadow_two) i(vcatcher) v(xch.xcore.xfb_lg)
 tran 0.1n 1u 0 0.1n
 wrdata fine.txt v(in) v(xch.sum) v(xch.xnet.tap) v(xch.int) v(x1) v(x8) i(vpmt_probe) i(vterm_probe)
 let pair_one = -i(vshadow_one)
 let pair_two = -i(vshadow_two)
 let pair_tail = pair_one + pair_two
 wrdata pair.txt pair_one pair_two pair_tail
+let catcher_current = i(vcatcher)
+wrdata catcher.txt catcher_current
 
 * RECOVERY
 tran 1n 8u 0 2n

@@ -118,6 +118,15 @@ def charge_share_pct(time, v_tap, v_sum, r2, q_pulse, r_net, stop=1e-6):
     return 100.0 * charge / share
 
 
+def catcher_charge_fc(time, current, start, stop):
+    """Charge in fC that the catcher's output device feeds into SUM from start to stop.
+
+    Nothing is subtracted, not even a rest current, because all of it flows
+    through the catcher.
+    """
+    return 1e15 * measure.integrate(time, current, start, stop)
+
+
 def x8_gain(time, integrator, x8, after=200e-9, span=2e-6):
     """x8 gain fitted against INT on the decay of an unclipped pulse."""
     t = np.asarray(time, dtype=float)
@@ -172,8 +181,16 @@ def fullscale(folder, report):
             column(pair, "pair_two", pair_path), column(pair, "pair_tail", pair_path),
             t[0], PAIR_WINDOW_S)
 
+    def catcher():
+        catcher_path = os.path.join(folder, "catcher.txt")
+        record = read_table(catcher_path)
+        return catcher_charge_fc(column(record, "time", catcher_path),
+                                 column(record, "catcher_current", catcher_path), t[0], PAIR_WINDOW_S)
+
     report.attempt("sum_excursion_mv", sum_excursion)
+    report.attempt("sum_min_v", lambda: float(np.min(column(fine, "v(xch.sum)", fine_path))))
     report.attempt("pair_steering_pct", steering)
+    report.attempt("catcher_fc", catcher)
 
     def recovery():
         small_path = os.path.join(folder, "small.txt")

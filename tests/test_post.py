@@ -173,7 +173,14 @@ def test_ratio_post_reads_both_outputs(tmp_path):
     assert float(figures["x8_x1"]) == pytest.approx(8.08, rel=1e-4)
 
 
-def _fullscale_run(folder, pair=True, sum_rest=True):
+def _catcher_current(t, charge, rest=0.0):
+    """A catcher current of a known charge in a 5 ns pulse at 60 ns, on a rest current."""
+    sigma = 5e-9
+    pulse = np.exp(-((t - 60e-9) ** 2) / (2 * sigma ** 2)) / (sigma * math.sqrt(2 * math.pi))
+    return rest + charge * pulse
+
+
+def _fullscale_run(folder, pair=True, sum_rest=True, catcher_charge=0.4e-15, catcher_rest=-3e-12):
     with open(folder / "op.txt", "w") as handle:
         handle.write("int 0.3\nvcm 0.3\nvg 1.2\nx1 1.30\nx8 1.30\nvdd 1.8\n")
         if sum_rest:
@@ -193,6 +200,9 @@ def _fullscale_run(folder, pair=True, sum_rest=True):
     if pair:
         _write_table(folder / "pair.txt", ["time", "pair_one", "pair_two", "pair_tail"],
                      [t, 0.435e-3 + 0.15e-3 * dip, 0.435e-3 - 0.15e-3 * dip, np.full_like(t, 0.87e-3)])
+    if catcher_charge is not None:
+        _write_table(folder / "catcher.txt", ["time", "catcher_current"],
+                     [t, _catcher_current(t, catcher_charge, catcher_rest)])
 
 
 def _fullscale_figures(folder):
@@ -228,6 +238,63 @@ def test_fullscale_post_without_the_sum_rest_level(tmp_path):
     _fullscale_run(tmp_path, sum_rest=False)
     figures, failed = _fullscale_figures(tmp_path)
     assert "sum_excursion_mv" not in figures and "sum_excursion_mv" in failed
+
+
+# CATCHER CHARGE
+
+def test_catcher_charge_known_answer():
+    t = np.linspace(0, 1e-6, 10001)
+    assert post.catcher_charge_fc(t, _catcher_current(t, 0.4e-15), 0, 1e-6) == pytest.approx(0.4, rel=1e-4)
+    assert post.catcher_charge_fc(t, _catcher_current(t, 0.8e-15), 0, 1e-6) == pytest.approx(0.8, rel=1e-4)
+
+
+def test_catcher_charge_keeps_its_sign():
+    t = np.linspace(0, 1e-6, 10001)
+    assert post.catcher_charge_fc(t, -_catcher_current(t, 0.4e-15), 0, 1e-6) == pytest.approx(-0.4, rel=1e-4)
+
+
+def test_catcher_charge_counts_the_rest_current():
+    t = np.linspace(0, 1e-6, 101)
+    assert post.catcher_charge_fc(t, np.full_like(t, 2e-9), 0, 1e-6) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_fullscale_post_gives_catcher_charge_and_sum_minimum(tmp_path):
+    _fullscale_run(tmp_path)
+    figures, _ = _fullscale_figures(tmp_path)
+    assert float(figures["catcher_fc"]) == pytest.approx(0.4 - 0.003, rel=1e-4)
+    assert float(figures["sum_min_v"]) == pytest.approx(0.301 - 0.064, abs=1e-6)
+
+
+def test_fullscale_post_catcher_charge_twice_and_reversed(tmp_path):
+    _fullscale_run(tmp_path, catcher_charge=0.8e-15, catcher_rest=0.0)
+    figures, _ = _fullscale_figures(tmp_path)
+    assert float(figures["catcher_fc"]) == pytest.approx(0.8, rel=1e-4)
+    _fullscale_run(tmp_path, catcher_charge=-0.4e-15, catcher_rest=0.0)
+    figures, _ = _fullscale_figures(tmp_path)
+    assert float(figures["catcher_fc"]) == pytest.approx(-0.4, rel=1e-4)
+
+
+def test_fullscale_post_without_the_catcher_record(tmp_path):
+    _fullscale_run(tmp_path, catcher_charge=None)
+    figures, failed = _fullscale_figures(tmp_path)
+    assert "catcher_fc" not in figures and "catcher_fc" in failed
+    assert "pair_steering_pct" in figures
+
+
+def test_fullscale_post_with_a_garbled_catcher_record(tmp_path):
+    _fullscale_run(tmp_path)
+    with open(tmp_path / "catcher.txt", "a") as handle:
+        handle.write("1.1e-6 oops\n")
+    figures, failed = _fullscale_figures(tmp_path)
+    assert "catcher_fc" not in figures and "catcher_fc" in failed
+
+
+def test_fullscale_post_with_a_short_catcher_record(tmp_path):
+    _fullscale_run(tmp_path)
+    t = np.linspace(0, 0.5e-6, 5001)
+    _write_table(tmp_path / "catcher.txt", ["time", "catcher_current"], [t, _catcher_current(t, 0.4e-15)])
+    figures, failed = _fullscale_figures(tmp_path)
+    assert "catcher_fc" not in figures and "catcher_fc" in failed
 
 
 def test_post_without_a_run_folder(monkeypatch):
