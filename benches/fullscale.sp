@@ -62,14 +62,19 @@ let catcher_current = i(vcatcher)
 wrdata catcher.txt catcher_current
 
 * RECOVERY
-tran 1n 8u 0 2n
+* Only the charge needs the tight tolerance and step, so the later runs take the
+* overload bench's tolerance. x8 settles about 3.8 us into the run at tt, and the
+* record keeps 2 us beyond that.
+option reltol=1e-4
+tran 5n 6u 0 5n
 let leak_gate = v(xch.xcore.xfb_lg)
 wrdata long.txt v(xch.int) v(x8) leak_gate
 
 * X8 GAIN, UNCLIPPED
 alterparam ipk=0.5m
 reset
-tran 1n 3u 0 2n
+option reltol=1e-4
+tran 5n 2.5u 0 5n
 wrdata small.txt v(xch.int) v(x8)
 .endc
 .end
