@@ -18,7 +18,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all netlists venv layout layout-picture model datasheet-plots results-table test signoff release sim \
         review-slow-loops-hot review-openloop review-slow-loops review-headroom \
-        review-noise-fallback review-fullscale-loose crossings clean
+        review-noise-fallback review-fullscale-loose review-catcher-mismatch crossings clean
 
 all: netlists
 
@@ -102,7 +102,8 @@ clean:
 # REVIEW RUNS
 # Outside CI, one target at a time, because targets share bench folders. Each prints
 # its figures and doc/design_review.rst records them. The review configuration's
-# benches match no row, so a sim there fails only when the run itself fails.
+# benches match no row but the catcher's mismatch row, so a sim there fails only
+# when the run itself fails or the catcher feeds more than 1 fC into SUM.
 REVIEW := signoff sim review/review.toml
 
 review-slow-loops-hot: netlists layout venv
@@ -131,6 +132,11 @@ review-fullscale-loose: netlists layout venv build/review/fullscale_loose.sp
 	signoff sim $(CONFIG) fullscale --corner tt
 	$(REVIEW) fullscale_loose --corner tt
 
+# The catcher in 16 mismatch samples at each hot corner, with the core from its
+# schematics. REVIEW_FLAGS can name a run folder (--out).
+review-catcher-mismatch: netlists layout venv build/review/fullscale_schematic.sp
+	$(REVIEW) fullscale_schematic --schematic --corner ff_hot,ss_hot --samples 16 -j 2 $(REVIEW_FLAGS)
+
 # Generated review decks. Each sed expression must change the deck, or the review
 # run would compare a deck with itself.
 EDIT = sh -c 'sed -e "$$1" "$$2" > "$$2.edit" && ! cmp -s "$$2" "$$2.edit" && mv "$$2.edit" "$$2" \
@@ -148,6 +154,14 @@ build/review/fullscale_loose.sp: benches/fullscale.sp
 	$(EDIT) '1s|$$|, at reltol 1e-4 and a 0.25 ns step (generated from $<)|' $@
 	$(EDIT) 's/^\.options reltol=1e-5$$/.options reltol=1e-4/' $@
 	$(EDIT) 's/^tran 0\.1n 1u 0 0\.1n$$/tran 0.25n 1u 0 0.25n/' $@
+
+# The schematic core keeps its hierarchy, so its inner nets are xamp.tail where
+# the extracted core has xamp_tail.
+build/review/fullscale_schematic.sp: benches/fullscale.sp
+	@mkdir -p $(@D)
+	cp $< $@
+	$(EDIT) '1s|$$|, core from its schematics (generated from $<)|' $@
+	$(EDIT) 's/xcore\.x\(amp\|clamp\|fb\)_/xcore.x\1./g' $@
 
 # CROSSINGS
 # Outside CI. Transistors against passives and supply against temperature.
