@@ -17,9 +17,10 @@ op
 echo "vcm $&v(vcm)" > points.txt
 echo "vdd $&v(vdd)" >> points.txt
 
-* The point number is counted through a vector, because ngspice variables hold text.
 * x1 peaks 137 to 166 ns into the run at tt and ss_hot, so 300 ns holds the peak with margin.
 save v(xch.int) v(x1)
+
+* The point number is counted through a vector, because ngspice variables hold text.
 set point = 0
 foreach height 0.0001 0.00019307 0.000372759 0.000719686 0.0013895 0.0026827 0.00517947 0.00625 0.0075 0.00875 0.01
   echo "ipk$point $height" >> points.txt
