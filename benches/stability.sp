@@ -51,11 +51,11 @@ wrdata loop_x8.txt v(vref8) v(xx8.inv)
 alter @vref8_source[acmag] = 0
 
 * REPLICA
-* Swept from 10 Hz, because below about 1 Hz the servo's loop reaches the replica's
-* source through VCM's 10 ohm and the drive no longer sees the replica's loop alone.
-alter @vtau_source[acmag] = 1
+* The loop holds the string's foot DREP at VCM, so VCM is its reference. Swept from
+* 10 Hz, because below about 1 Hz the servo's loop reaches VCM through its 10 ohm.
+alter @vcm_source[acmag] = 1
 ac dec 20 10 10g
 let replica_drain = v(xcore.xrep.drep)
-wrdata loop_replica.txt v(vtau) replica_drain
+wrdata loop_replica.txt v(vcm) replica_drain
 .endc
 .end

@@ -286,7 +286,7 @@ LOOPS = {
     "servo": ("loop_int.txt", "injection", "v(vplus_amp)", "v(vplus_servo)"),
     "x1": ("loop_x1.txt", "reference", "v(vref1)", "v(xx1.inv)"),
     "x8": ("loop_x8.txt", "reference", "v(vref8)", "v(xx8.inv)"),
-    "replica": ("loop_replica.txt", "reference", "v(vtau)", "replica_drain"),
+    "replica": ("loop_replica.txt", "reference", "v(vcm)", "replica_drain"),
 }
 
 
@@ -322,6 +322,7 @@ def decay(folder, report):
     if small is None or large is None:
         report.fail("tau_us", "a decay was not measured")
         return
+    report.figure("amplitude_ratio", large / small)
     report.figure("tau_us", measure.worst_from_centre([small, large], TAU_CENTRE_US))
 
 

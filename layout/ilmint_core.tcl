@@ -49,7 +49,12 @@ proc rect {layer x1 y1 x2 y2} {
     }
 }
 
+# The centre is snapped with the offsets included, so a square whose centre falls
+# half-way between grid points keeps its full size.
 proc square {layer x y half} {
+    global xoffset yoffset
+    set x [expr {[grid [expr {$x + $xoffset}]] - $xoffset}]
+    set y [expr {[grid [expr {$y + $yoffset}]] - $yoffset}]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
@@ -613,9 +618,9 @@ set rbig_l 6300
 set rbig_segments 48
 set rbig_pitch 1.6
 set cf_units 10
-set cboot_units 1
-set clg_units 1
-set clg_length 27
+set cboot_units 2
+set clg_units 2
+set clg_length 20.7
 
 # REPLICA BIAS
 set replica_units 11                    ;# same size as the leak units
@@ -623,10 +628,8 @@ set mirror_units 11
 # M3, M4 (56/14) and M5 (40/5) are drawn as four fingers each to keep the row height.
 set replica {
     MN0  {4 16 1}
-    MN1  {4 16 1}
+    MN1  {4.68 16 1}
     MN2  {4 16 2}
-    MP1  {12 12 1}
-    MP2  {11.7 12 1}
     MP3  {4 1 2}
     MP4  {4 1 1}
     MP5  {4 1 1}
@@ -637,6 +640,9 @@ set replica {
     M5   {10 5 4}
 }
 set replica_cc_units 1
+set divider_top_l 99
+set divider_bottom_l 2100
+set divider_bottom_segments 16
 
 # INTEGRATOR
 # The pair is drawn as twelve units of M1 and twelve of M2 in ABBA order.
@@ -700,8 +706,8 @@ proc row_leak {} {
                 LG [chain_node LK $index $leak_units SUM INT]
         }
         if {$index <= $replica_units} {
-            sized $nfet_lvt $leak_size [chain_node r_RP [expr {$index - 1}] $replica_units r_DREP VCM] \
-                VG [chain_node r_RP $index $replica_units r_DREP VCM]
+            sized $nfet_lvt $leak_size [chain_node r_RP [expr {$index - 1}] $replica_units VTAU r_DREP] \
+                r_VGR [chain_node r_RP $index $replica_units VTAU r_DREP]
         }
     }
     sized $nfet_lvt $leak_size VSS VSS VSS
@@ -709,9 +715,12 @@ proc row_leak {} {
 }
 
 proc row_resistors {} {
-    global rbig_w rbig_l rbig_segments rbig_pitch
+    global rbig_w rbig_l rbig_segments rbig_pitch divider_top_l divider_bottom_l divider_bottom_segments
     group_begin
     resistor_chain $rbig_w [expr {$rbig_l / double($rbig_segments)}] $rbig_segments $rbig_pitch VG LG
+    resistor_chain $rbig_w $divider_top_l 1 $rbig_pitch r_VGR VG
+    resistor_chain $rbig_w [expr {$divider_bottom_l / double($divider_bottom_segments)}] \
+        $divider_bottom_segments $rbig_pitch VG VCM
     resistor_chain 2 5 1 3 a_CM VSS
     group_end n VSS
 }
@@ -731,10 +740,11 @@ proc row_replica_nmos {} {
     group_begin
     sized $nfet [dict get $replica M3] r_Y r_Y VSS
     sized $nfet [dict get $replica M4] r_X r_Y VSS
-    sized $nfet [dict get $replica M5] VG r_X VSS
+    sized $nfet [dict get $replica M5] r_VGR r_X VSS
     group_end n VSS
     group_begin
-    sized $nfet [dict get $replica MN1] r_PTAU IB_REP VSS
+    sized $nfet [dict get $replica MN1] r_DREP IB_REP r_MS1
+    sized $nfet [dict get $replica MN1] r_MS1 IB_REP VSS
     sized $nfet [dict get $replica MN2] r_PB IB_REP VSS
     group_end n VSS
 }
@@ -743,16 +753,13 @@ proc row_replica_pmos {} {
     global pfet pfet_lvt replica
     # Loop amplifier pair, in its own well on TAIL
     group_begin
-    sized $pfet_lvt [dict get $replica M1] r_X r_DREP r_TAIL
-    sized $pfet_lvt [dict get $replica M2] r_Y VTAU r_TAIL
+    sized $pfet_lvt [dict get $replica M1] r_X VCM r_TAIL
+    sized $pfet_lvt [dict get $replica M2] r_Y r_DREP r_TAIL
     group_end p r_TAIL
     group_begin
-    sized $pfet [dict get $replica MP1] r_PTAU r_PTAU VDD
-    sized $pfet [dict get $replica MP2] r_DREP r_PTAU VDD
-    sized $pfet [dict get $replica MP1] r_PTAU r_PTAU VDD
     sized $pfet [dict get $replica MP3] r_PB r_PB VDD
     sized $pfet [dict get $replica MP4] r_TAIL r_PB VDD
-    sized $pfet [dict get $replica MP5] VG r_PB VDD
+    sized $pfet [dict get $replica MP5] r_VGR r_PB VDD
     group_end p VDD
 }
 
@@ -934,7 +941,7 @@ proc feedback_array {cf cboot clg clg_length columns} {
 # replica's Cc, five to a row.
 proc compensation_block {cc1 cc2 cc} {
     set units [concat [lrepeat $cc2 {a_GP a_CM}] [lrepeat $cc1 {INT a_CM}] \
-                   [lrepeat $cc2 {a_GN a_CM}] [lrepeat $cc {r_X VG}]]
+                   [lrepeat $cc2 {a_GN a_CM}] [lrepeat $cc {r_X r_VGR}]]
     set rows {}
     for {set index 0} {$index < [llength $units]} {incr index 5} {
         lappend rows [lrange $units $index [expr {$index + 4}]]

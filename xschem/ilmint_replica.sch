@@ -4,26 +4,31 @@ K {}
 V {}
 S {}
 E {}
-T {BIAS AND I_TAU = IBIAS/22} 0 160 0 0 0.3 0.3 {}
+T {BIAS AND I_TAU SINK} 0 160 0 0 0.3 0.3 {}
 T {MN0a to MN0k, diode of 11 units of 4/16 sharing 10 uA} 60 580 0 0 0.2 0.2 {}
 T {MN2 two units, 1.8 uA
-MN1 one unit, IBIAS/11, long for 1% matching} 1560 580 0 0 0.2 0.2 {}
-T {MP3 diode, 2 units of 4/1
-MP1a, MP1b diode, 2 units of 12/12
-MP2 one unit narrowed to 11.7, I_TAU = IBIAS/22.56,
-centres the decay constant between ff_cold at 1 mA
-and ss_cold at full scale} 1560 -180 0 0 0.2 0.2 {}
+MN1, MN1b sink, two units of 4.68/16 in series,
+I_TAU about IBIAS/18.8 at Vds 0.3 V in every corner,
+centres the decay between ff_cold at 1 mA
+and ss_hot at full scale} 1560 580 0 0 0.2 0.2 {}
+T {MP3 diode, 2 units of 4/1} 1560 -180 0 0 0.2 0.2 {}
 T {REPLICA, 11 SERIES UNITS (LEAK HAS 11)} 2100 1220 0 0 0.3 0.3 {}
-T {11 leak units of 2.5/2 lvt, matched one to one with the leak} 2100 1270 0 0 0.2 0.2 {}
+T {11 units of 2.5/2 lvt, matched one to one with the leak,
+from VTAU down to DREP, which the loop holds at VCM} 2100 1270 0 0 0.2 0.2 {}
 T {LOOP AMPLIFIER} 2500 -220 0 0 0.3 0.3 {}
-T {M1, M2 matched, WL 480 um2, 0.5 mV Avt
+T {M1 on VCM, M2 on DREP, matched, WL 480 um2, 0.5 mV Avt
 MP4 tail 0.9 uA
 M3, M4 matched, deep in weak inversion, X and Y sit
 low enough to keep the lvt-chain pair saturated at
 ff_hot, WL 784 um2
 M5 twice M3 density, 0.9 uA
 MP5 0.9 uA, W/L 4 for 0.2 V headroom at ss_hot
-Cc Miller, sets 100 kHz loop crossover} 2780 600 0 0 0.2 0.2 {}
+Cc Miller, sets 100 kHz loop crossover}
+T {LEVEL SHIFT} 2700 1020 0 0 0.3 0.3 {}
+T {Rdt, Rdb divide VGR - VCM, so VG sits 60 mV below VGR.
+The replica loses half its 50 mV of Vds as gate drive,
+and this puts the leak at rest at the replica's
+conductance over temperature. About 0.4 uA from VGR.} 2700 1070 0 0 0.2 0.2 {} 2780 600 0 0 0.2 0.2 {}
 N 80 340 80 400 {lab=IBIAS}
 N 80 340 120 340 {lab=IBIAS}
 N 120 340 120 370 {lab=IBIAS}
@@ -93,8 +98,6 @@ N 1480 400 1480 520 {lab=IBIAS}
 N 1660 400 1660 430 {lab=VSS}
 N 1660 430 1660 450 {lab=VSS}
 N 1620 400 1620 520 {lab=IBIAS}
-N 1800 400 1800 430 {lab=VSS}
-N 1800 430 1800 450 {lab=VSS}
 N 1760 400 1760 520 {lab=IBIAS}
 N -40 520 80 520 {lab=IBIAS}
 N 80 520 220 520 {lab=IBIAS}
@@ -109,33 +112,19 @@ N 1200 520 1340 520 {lab=IBIAS}
 N 1340 520 1480 520 {lab=IBIAS}
 N 1480 520 1620 520 {lab=IBIAS}
 N 1620 520 1760 520 {lab=IBIAS}
+N 1800 430 1800 490 {lab=MS1}
+N 1800 400 1840 400 {lab=VSS}
+N 1800 520 1840 520 {lab=VSS}
+N 1800 550 1800 570 {lab=VSS}
 N 1660 -30 1660 0 {lab=VDD}
 N 1660 -50 1660 -30 {lab=VDD}
-N 1800 -30 1800 0 {lab=VDD}
-N 1800 -50 1800 -30 {lab=VDD}
-N 1960 -30 1960 0 {lab=VDD}
-N 1960 -50 1960 -30 {lab=VDD}
-N 2120 -30 2120 0 {lab=VDD}
-N 2120 -50 2120 -30 {lab=VDD}
 N 1620 0 1620 50 {lab=PB}
 N 1620 50 1660 50 {lab=PB}
 N 1660 30 1660 50 {lab=PB}
 N 1660 50 1660 200 {lab=PB}
 N 1660 200 1660 370 {lab=PB}
-N 1760 0 1760 50 {lab=PTAU}
-N 1760 50 1800 50 {lab=PTAU}
-N 1800 30 1800 50 {lab=PTAU}
-N 1800 50 1800 200 {lab=PTAU}
-N 1800 200 1800 370 {lab=PTAU}
-N 1920 0 1920 50 {lab=PTAU}
-N 1800 50 1920 50 {lab=PTAU}
-N 1920 50 1960 50 {lab=PTAU}
-N 1960 50 2080 50 {lab=PTAU}
-N 2080 0 2080 50 {lab=PTAU}
-N 1960 30 1960 50 {lab=PTAU}
-N 2120 30 2120 80 {lab=DREP}
-N 2120 80 2320 80 {lab=DREP}
-N 2320 80 2320 130 {lab=DREP}
+N 1800 200 1800 370 {lab=DREP}
+N 2320 80 2320 130 {lab=VTAU}
 N 2320 190 2320 205 {lab=RP1}
 N 2320 205 2320 220 {lab=RP1}
 N 2320 280 2320 295 {lab=RP2}
@@ -157,27 +146,27 @@ N 2320 925 2320 940 {lab=RP9}
 N 2320 1000 2320 1015 {lab=RP10}
 N 2320 1015 2320 1030 {lab=RP10}
 N 2200 160 2320 160 {lab=VSS}
-N 2360 160 2400 160 {lab=VG}
+N 2360 160 2400 160 {lab=VGR}
 N 2200 250 2320 250 {lab=VSS}
-N 2360 250 2400 250 {lab=VG}
+N 2360 250 2400 250 {lab=VGR}
 N 2200 340 2320 340 {lab=VSS}
-N 2360 340 2400 340 {lab=VG}
+N 2360 340 2400 340 {lab=VGR}
 N 2200 430 2320 430 {lab=VSS}
-N 2360 430 2400 430 {lab=VG}
+N 2360 430 2400 430 {lab=VGR}
 N 2200 520 2320 520 {lab=VSS}
-N 2360 520 2400 520 {lab=VG}
+N 2360 520 2400 520 {lab=VGR}
 N 2200 610 2320 610 {lab=VSS}
-N 2360 610 2400 610 {lab=VG}
+N 2360 610 2400 610 {lab=VGR}
 N 2200 700 2320 700 {lab=VSS}
-N 2360 700 2400 700 {lab=VG}
+N 2360 700 2400 700 {lab=VGR}
 N 2200 790 2320 790 {lab=VSS}
-N 2360 790 2400 790 {lab=VG}
+N 2360 790 2400 790 {lab=VGR}
 N 2200 880 2320 880 {lab=VSS}
-N 2360 880 2400 880 {lab=VG}
+N 2360 880 2400 880 {lab=VGR}
 N 2200 970 2320 970 {lab=VSS}
-N 2360 970 2400 970 {lab=VG}
+N 2360 970 2400 970 {lab=VGR}
 N 2200 1060 2320 1060 {lab=VSS}
-N 2360 1060 2400 1060 {lab=VG}
+N 2360 1060 2400 1060 {lab=VGR}
 N 2200 160 2200 250 {lab=VSS}
 N 2200 250 2200 340 {lab=VSS}
 N 2200 340 2200 430 {lab=VSS}
@@ -189,31 +178,33 @@ N 2200 790 2200 880 {lab=VSS}
 N 2200 880 2200 970 {lab=VSS}
 N 2200 970 2200 1060 {lab=VSS}
 N 2200 1060 2200 1100 {lab=VSS}
-N 2400 160 2400 250 {lab=VG}
-N 2400 250 2400 340 {lab=VG}
-N 2400 340 2400 350 {lab=VG}
-N 2400 350 2400 430 {lab=VG}
-N 2400 430 2400 520 {lab=VG}
-N 2400 520 2400 610 {lab=VG}
-N 2400 610 2400 700 {lab=VG}
-N 2400 700 2400 790 {lab=VG}
-N 2400 790 2400 880 {lab=VG}
-N 2400 880 2400 970 {lab=VG}
-N 2400 970 2400 1060 {lab=VG}
-N 2400 1060 2400 1140 {lab=VG}
-N 2400 1140 2460 1140 {lab=VG}
-N 2320 1090 2320 1140 {lab=VCM}
-N 2260 1140 2320 1140 {lab=VCM}
+N 2400 160 2400 250 {lab=VGR}
+N 2400 250 2400 340 {lab=VGR}
+N 2400 340 2400 350 {lab=VGR}
+N 2400 350 2400 430 {lab=VGR}
+N 2400 430 2400 520 {lab=VGR}
+N 2400 520 2400 610 {lab=VGR}
+N 2400 610 2400 700 {lab=VGR}
+N 2400 700 2400 790 {lab=VGR}
+N 2400 790 2400 880 {lab=VGR}
+N 2400 880 2400 970 {lab=VGR}
+N 2400 970 2400 1060 {lab=VGR}
+N 2320 1090 2320 1140 {lab=DREP}
+N 2600 1050 2600 1080 {lab=VGR}
+N 2600 1140 2600 1200 {lab=VG}
+N 2600 1170 2660 1170 {lab=VG}
+N 2600 1260 2600 1290 {lab=VCM}
+N 2560 1110 2580 1110 {lab=VSS}
+N 2560 1230 2580 1230 {lab=VSS}
 N 2520 170 2520 200 {lab=VDD}
 N 2520 150 2520 170 {lab=VDD}
 N 2520 500 2520 530 {lab=VSS}
 N 2520 530 2520 550 {lab=VSS}
-N 2520 230 2520 350 {lab=VG}
-N 2520 350 2520 470 {lab=VG}
-N 2400 350 2520 350 {lab=VG}
-N 2520 350 2640 350 {lab=VG}
-N 2320 80 2820 80 {lab=DREP}
-N 2820 80 2820 200 {lab=DREP}
+N 2520 230 2520 350 {lab=VGR}
+N 2520 350 2520 470 {lab=VGR}
+N 2400 350 2520 350 {lab=VGR}
+N 2520 350 2640 350 {lab=VGR}
+N 2820 80 2820 200 {lab=VCM}
 N 2960 -30 2960 0 {lab=VDD}
 N 2960 -50 2960 -30 {lab=VDD}
 N 2960 30 2960 100 {lab=TAIL}
@@ -223,7 +214,7 @@ N 2960 100 3040 100 {lab=TAIL}
 N 3040 100 3040 170 {lab=TAIL}
 N 2860 170 2860 200 {lab=TAIL}
 N 3040 170 3040 200 {lab=TAIL}
-N 3080 200 3140 200 {lab=VTAU}
+N 3080 200 3140 200 {lab=DREP}
 N 2860 230 2860 290 {lab=X}
 N 2860 290 2860 370 {lab=X}
 N 2740 290 2860 290 {lab=X}
@@ -239,9 +230,18 @@ N 2860 400 2860 430 {lab=VSS}
 N 2860 430 2860 450 {lab=VSS}
 N 3040 400 3040 430 {lab=VSS}
 N 3040 430 3040 450 {lab=VSS}
-C {iopin.sym} 2460 1140 0 0 {name=p1 lab=VG}
-C {iopin.sym} 2260 1140 0 1 {name=p2 lab=VCM}
-C {iopin.sym} 3140 200 0 0 {name=p3 lab=VTAU}
+C {iopin.sym} 2660 1170 0 0 {name=p1 lab=VG}
+C {sky130_fd_pr/res_high_po.sym} 2600 1110 0 0 {name=Rdt W=0.35 L=99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 1230 0 0 {name=Rdb W=0.35 L=2100 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 1050 0 0 {name=l49 sig_type=std_logic lab=VGR}
+C {lab_pin.sym} 2600 1290 0 0 {name=l50 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2560 1110 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2560 1230 0 0 {name=l52 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2320 1140 0 0 {name=l43 sig_type=std_logic lab=DREP}
+C {iopin.sym} 0 280 0 0 {name=p2 lab=VCM}
+C {lab_pin.sym} 3140 200 0 1 {name=l44 sig_type=std_logic lab=DREP}
+C {lab_pin.sym} 2820 80 0 1 {name=l45 sig_type=std_logic lab=VCM}
+C {iopin.sym} 0 310 0 0 {name=p3 lab=VTAU}
 C {iopin.sym} -40 520 0 1 {name=p4 lab=IBIAS}
 C {iopin.sym} 0 220 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 0 250 0 0 {name=p6 lab=VSS}
@@ -256,10 +256,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=MN0h L=16 W=4 nf=1 mult=1 mode
 C {sky130_fd_pr/nfet_01v8.sym} 1220 400 0 0 {name=MN0i L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 400 0 0 {name=MN0j L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MN0k L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MN1 L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1780 0 0 0 {name=MP1a L=12 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1940 0 0 0 {name=MP1b L=12 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MP2 L=12 W=11.7 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MN1 L=16 W=4.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 520 0 0 {name=MN1b L=16 W=4.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1840 400 0 1 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1840 520 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1800 570 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 1800 460 0 0 {name=l48 lab=MS1}
 C {sky130_fd_pr/nfet_01v8.sym} 1640 400 0 0 {name=MN2 L=16 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1640 0 0 0 {name=MP3 L=1 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2940 0 0 0 {name=MP4 L=1 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -293,14 +295,10 @@ C {lab_pin.sym} 1240 450 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1380 450 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 450 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 450 0 1 {name=l12 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1800 450 0 1 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 -50 0 1 {name=l14 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1800 -50 0 1 {name=l15 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1960 -50 0 1 {name=l16 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2120 -50 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1660 200 0 1 {name=l18 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 1800 200 0 1 {name=l19 sig_type=std_logic lab=PTAU}
-C {lab_wire.sym} 2320 80 0 0 {name=l20 lab=DREP}
+C {lab_pin.sym} 1800 200 0 1 {name=l19 sig_type=std_logic lab=DREP}
+C {lab_pin.sym} 2320 80 0 0 {name=l20 sig_type=std_logic lab=VTAU}
 C {lab_pin.sym} 2320 205 0 0 {name=l21 sig_type=std_logic lab=RP1}
 C {lab_pin.sym} 2320 295 0 0 {name=l22 sig_type=std_logic lab=RP2}
 C {lab_pin.sym} 2320 385 0 0 {name=l23 sig_type=std_logic lab=RP3}
@@ -315,7 +313,7 @@ C {lab_pin.sym} 2200 1100 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2520 150 0 1 {name=l32 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2480 200 0 0 {name=l33 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 2520 550 0 0 {name=l34 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2520 350 0 0 {name=l35 lab=VG}
+C {lab_wire.sym} 2520 350 0 0 {name=l35 lab=VGR}
 C {lab_pin.sym} 2960 -50 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2920 0 0 0 {name=l37 sig_type=std_logic lab=PB}
 C {lab_wire.sym} 2960 100 0 0 {name=l38 lab=TAIL}
