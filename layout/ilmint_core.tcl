@@ -614,13 +614,13 @@ proc sized {model size drain gate source} {
 set leak_units 11
 set leak_size {2.5 2 1}
 set rbig_w 0.35
-set rbig_l 6300
-set rbig_segments 48
+set rbig_l 12600
+set rbig_segments 96
 set rbig_pitch 1.6
 set cf_units 10
 set cboot_units 2
 set clg_units 2
-set clg_length 20.7
+set clg_length 23.5
 
 # REPLICA BIAS
 set replica_units 11                    ;# same size as the leak units
@@ -628,7 +628,7 @@ set mirror_units 11
 # M3, M4 (56/14) and M5 (40/5) are drawn as four fingers each to keep the row height.
 set replica {
     MN0  {4 16 1}
-    MN1  {4.68 16 1}
+    MN1  {4.52 16 1}
     MN2  {4 16 2}
     MP3  {4 1 2}
     MP4  {4 1 1}
@@ -640,7 +640,7 @@ set replica {
     M5   {10 5 4}
 }
 set replica_cc_units 1
-set divider_top_l 99
+set divider_top_l 70
 set divider_bottom_l 2100
 set divider_bottom_segments 16
 

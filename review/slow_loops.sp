@@ -22,9 +22,15 @@ echo "assist_current_na = $&assist"
 echo "vplus_shift_mv = $&vplus_shift"
 
 * REPLICA
+* VGR is the loop amplifier's output, and VG the leak's gate bias below it. Inner nets of
+* the drawn core carry the extracted netlist's flat names (xrep_vgr for xrep/vgr).
 let vg = v(xch.xcore.vg)
-let headroom = v(vdd) - v(xch.xcore.vg)
+let vgr = v(xch.xcore.xrep_vgr)
+let headroom = v(vdd) - vgr
+let foot = 1e3 * (v(xch.xcore.xrep_drep) - v(vcm))
 echo "vg_v = $&vg"
-echo "vg_headroom_v = $&headroom"
+echo "vgr_v = $&vgr"
+echo "vgr_headroom_v = $&headroom"
+echo "drep_offset_mv = $&foot"
 .endc
 .end

@@ -7,8 +7,8 @@ E {}
 T {BIAS AND I_TAU SINK} 0 160 0 0 0.3 0.3 {}
 T {MN0a to MN0k, diode of 11 units of 4/16 sharing 10 uA} 60 580 0 0 0.2 0.2 {}
 T {MN2 two units, 1.8 uA
-MN1, MN1b sink, two units of 4.68/16 in series,
-I_TAU about IBIAS/18.8 at Vds 0.3 V in every corner,
+MN1, MN1b sink, two units of 4.52/16 in series,
+I_TAU about IBIAS/20.7 at Vds 0.3 V in every corner,
 centres the decay between ff_cold at 1 mA
 and ss_hot at full scale} 1560 580 0 0 0.2 0.2 {}
 T {MP3 diode, 2 units of 4/1} 1560 -180 0 0 0.2 0.2 {}
@@ -25,10 +25,10 @@ M5 twice M3 density, 0.9 uA
 MP5 0.9 uA, W/L 4 for 0.2 V headroom at ss_hot
 Cc Miller, sets 100 kHz loop crossover}
 T {LEVEL SHIFT} 2700 1020 0 0 0.3 0.3 {}
-T {Rdt, Rdb divide VGR - VCM, so VG sits 60 mV below VGR.
-The replica loses half its 50 mV of Vds as gate drive,
-and this puts the leak at rest at the replica's
-conductance over temperature. About 0.4 uA from VGR.} 2700 1070 0 0 0.2 0.2 {} 2780 600 0 0 0.2 0.2 {}
+T {Rdt, Rdb divide VGR - VCM, so VG sits about 30 mV below VGR.
+The replica loses half its 50 mV of Vds, and some body effect,
+as gate drive, and this puts the leak at rest at the
+replica's conductance. About 0.4 uA from VGR.} 2700 1070 0 0 0.2 0.2 {} 2780 600 0 0 0.2 0.2 {}
 N 80 340 80 400 {lab=IBIAS}
 N 80 340 120 340 {lab=IBIAS}
 N 120 340 120 370 {lab=IBIAS}
@@ -231,7 +231,7 @@ N 2860 430 2860 450 {lab=VSS}
 N 3040 400 3040 430 {lab=VSS}
 N 3040 430 3040 450 {lab=VSS}
 C {iopin.sym} 2660 1170 0 0 {name=p1 lab=VG}
-C {sky130_fd_pr/res_high_po.sym} 2600 1110 0 0 {name=Rdt W=0.35 L=99 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 1110 0 0 {name=Rdt W=0.35 L=70 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 2600 1230 0 0 {name=Rdb W=0.35 L=2100 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 1050 0 0 {name=l49 sig_type=std_logic lab=VGR}
 C {lab_pin.sym} 2600 1290 0 0 {name=l50 sig_type=std_logic lab=VCM}
@@ -256,8 +256,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=MN0h L=16 W=4 nf=1 mult=1 mode
 C {sky130_fd_pr/nfet_01v8.sym} 1220 400 0 0 {name=MN0i L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 400 0 0 {name=MN0j L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MN0k L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MN1 L=16 W=4.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 520 0 0 {name=MN1b L=16 W=4.68 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MN1 L=16 W=4.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 520 0 0 {name=MN1b L=16 W=4.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 400 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 520 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 570 0 1 {name=l13 sig_type=std_logic lab=VSS}
