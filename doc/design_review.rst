@@ -6,7 +6,8 @@ and the plan as input. Concrete cases were worked through it by hand calculation
 and only faults that a case could show were kept. The plan was fixed, and each
 finding below has a test or a run in the project. A second set of cases, found
 later by reading the plan and the specification, follows, then a third found in
-runs of the first cut, and the review of the overload change.
+runs of the first cut, the review of the overload change, the review of the built
+channel and the review of the decay change.
 
 The last column of each table names what covers the finding: a row of the
 sign-off configuration, a unit test, or a review run. Row figures are kept only in
@@ -281,3 +282,125 @@ of the kit and a behavioural model of the network and the op-amp.
        judged against the level just before it
      - overload bench, whose int_return_us is printed as information at every
        corner; overload_second_pulse row
+
+Review of the built channel
+---------------------------
+
+The released channel (commit 1d8ebbd) was read by one reviewer, netlists,
+benches, measurement code, model and configurations, looking for faults of the
+circuit as built and for benches that cannot see what their rows claim. No
+simulation was run in that review. The runs named below were made afterwards to
+check each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - The catcher trips at 0.152 V at ff_hot, about 35 mV below SUM's lowest
+       level at full scale, so mismatch might let it feed SUM during a
+       full-scale pulse
+     - moderate
+     - None needed: not confirmed. The fullscale bench prints the catcher's
+       charge into SUM (``catcher_fc``), and the project row catcher_charge
+       holds it to at most 1 fC at every corner
+     - catcher_charge row; ``make review-catcher-mismatch`` (R1_RUN)
+   * - R2
+     - The charge row integrates R2's current only, so charge fed into SUM by
+       another path (the catcher) would not show in charge_pct
+     - minor
+     - None: the row measures the charge that enters the summing node from the
+       network, as the specification names it. The catcher's own charge has
+       its own row since R1
+     - charge_share and catcher_charge rows
+   * - R3
+     - The best-fit line through 8 log-spaced heights gives the 10 mA point a
+       leverage of 0.785, so a 1.4% loss at 10 mA alone reads 0.51 %FS. The
+       model's fine sweep is log-spaced too
+     - serious
+     - Three more heights between 5 and 10 mA in the linearity bench, and the
+       fine sweep run at linearly spaced heights as well, with inl_fine the
+       worse of the two. The INL limit stays
+     - unit test of a top-only loss on the bench's own heights (reads at least
+       0.8 %FS); inl and inl_fine rows
+   * - R4
+     - The decay constant spans 1.54 us (ff_cold, 1 mA) to 2.46 us (ss_cold,
+       full scale) over the corners, and 20 mismatch samples read 2.31 to
+       2.63 us at ss_cold and 1.47 to 1.63 us at ff_cold
+     - serious
+     - Replica and feedback element redesigned (Decay change, below): I_TAU
+       sunk at VCM by one NMOS mirror, bias mirrors at L = 8 um, a level shift
+       between the replica's gate and the leak's, k near 0.52 with the LG time
+       constant tripled
+     - decay, decay_mismatch, decay_mismatch_ss_cold and
+       decay_mismatch_ff_cold rows; the sources one at a time in the design
+       notes (Replica bias, Spread of the decay constant)
+
+Decay change
+------------
+
+The redesign of the replica, its bias and the leak's gate drive changed the
+architecture, so it was reviewed by a reviewer who had only the specification and
+the changed plan. The plan then had the replica's string hanging from VTAU with
+an NMOS sink holding its foot at VCM, a divider of 99 and 2100 um between the
+loop amplifier's output and VCM feeding the leak's gate bias, bias mirrors at
+L = 8 um, and C_boot and C_lg of two units each with C_lg 20.7 um long. The
+reviewer worked the cases with small ngspice decks of the kit's devices, an ideal
+integrator and ideal bias currents.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - D1
+     - With the leak's own gate capacitance, C_lg of 20.7 um gives k of 0.556
+       to 0.562, and LG reaches 2.00 V at ff_cold with INT at the rail at five
+       times full scale
+     - serious
+     - C_lg 24.5 um (k near 0.51)
+     - overload_oxide row at every corner. The overload bench at ff_cold
+       read LG at 1.981 V with 20.7 um (commit b3cb931) and D1_FIG V with
+       24.5 um (commit D1_COMMIT)
+   * - D2
+     - The divider gives 4.5% of VGR - VCM (36 to 44 mV), so the leak at rest
+       conducts 3.0 to 4.7% less than the replica
+     - moderate
+     - Top resistor 70 um (3.3%), I_TAU recentred on the simulated span
+     - decay rows; the leak's rest resistance over the corners in the design
+       notes (Spread of the decay constant)
+   * - D3
+     - The loop amplifier's pair has 0.72 mV of offset sigma, not 0.5 mV, so
+       the decay's mismatch sigma is 1.7 to 1.8% rather than 1.3%
+     - minor
+     - Budget taken as measured. The pair was not enlarged, because its gate
+       capacitance on DREP sets the loop's second pole
+     - decay_mismatch rows at tt, ss_cold and ff_cold; the share of each
+       device group in the design notes (Spread of the decay constant)
+   * - D4
+     - The sink is two 4.72/16 units in series against 4/16 diode units, and
+       I_TAU moves 4.4% over temperature
+     - minor
+     - None. A single sink unit with 19 identical diode units tracks within
+       0.7% (scratch DC runs), but the binding pair of corners (ff_cold at
+       1 mA against ss_cold at full scale) is cold at both ends, so the span
+       does not narrow, while the sink's mismatch share rises from 0.9 to about
+       1.4% and the diode needs a second row in the drawn core
+     - decay rows
+   * - D5
+     - LG settles with R_big (C_boot + C_lg) after power-up, about 53 us at ss,
+       so a pulse 300 us after the supply reads the decay 2.7% long
+     - minor
+     - The start-up bench fires its pulse only after INT has settled within
+       1 mV of VCM, milliseconds after the supply (with R_big now 12600 um the
+       LG time constant is about 100 us at ss)
+     - startup row

@@ -620,7 +620,7 @@ set rbig_pitch 1.6
 set cf_units 10
 set cboot_units 2
 set clg_units 2
-set clg_length 23.5
+set clg_length 24.5
 
 # REPLICA BIAS
 set replica_units 11                    ;# same size as the leak units
@@ -628,7 +628,7 @@ set mirror_units 11
 # M3, M4 (56/14) and M5 (40/5) are drawn as four fingers each to keep the row height.
 set replica {
     MN0  {4 16 1}
-    MN1  {4.52 16 1}
+    MN1  {4.56 16 1}
     MN2  {4 16 2}
     MP3  {4 1 2}
     MP4  {4 1 1}

@@ -17,7 +17,7 @@ T {GATE DRIVE} -40 990 0 0 0.3 0.3 {}
 T {R_big serpentine 12600 um, LG time constant near
 65 us at ff, thirty times the decay
 C_boot two units, couples INT onto LG
-C_lg two units of 30x23.5, drive ratio k near 0.52,
+C_lg two units of 30x24.5, drive ratio k near 0.51,
 the most that keeps LG under 1.98 V with INT
 at the rail at ff_cold} 780 1060 0 0 0.2 0.2 {}
 N 40 0 340 0 {lab=SUM}
@@ -120,7 +120,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 840 0 0 {name=ML10 L=2 W=2.5 nf=1 mult=1 
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 920 0 0 {name=ML11 L=2 W=2.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 140 1120 2 0 {name=Rbig W=0.35 L=12600 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1120 0 0 {name=Cboot W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 380 1120 0 0 {name=Clg W=30 L=23.5 MF=2 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 1120 0 0 {name=Clg W=30 L=24.5 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 340 160 0 1 {name=l1 sig_type=std_logic lab=LK1}
 C {lab_pin.sym} 340 240 0 1 {name=l2 sig_type=std_logic lab=LK2}
 C {lab_pin.sym} 340 320 0 1 {name=l3 sig_type=std_logic lab=LK3}

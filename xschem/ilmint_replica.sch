@@ -7,8 +7,8 @@ E {}
 T {BIAS AND I_TAU SINK} 0 160 0 0 0.3 0.3 {}
 T {MN0a to MN0k, diode of 11 units of 4/16 sharing 10 uA} 60 580 0 0 0.2 0.2 {}
 T {MN2 two units, 1.8 uA
-MN1, MN1b sink, two units of 4.52/16 in series,
-I_TAU about IBIAS/20.7 at Vds 0.3 V in every corner,
+MN1, MN1b sink, two units of 4.56/16 in series,
+I_TAU about IBIAS/20.5 at Vds 0.3 V in every corner,
 centres the decay between ff_cold at 1 mA
 and ss_hot at full scale} 1560 580 0 0 0.2 0.2 {}
 T {MP3 diode, 2 units of 4/1} 1560 -180 0 0 0.2 0.2 {}
@@ -256,8 +256,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 1080 400 0 0 {name=MN0h L=16 W=4 nf=1 mult=1 mode
 C {sky130_fd_pr/nfet_01v8.sym} 1220 400 0 0 {name=MN0i L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 400 0 0 {name=MN0j L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MN0k L=16 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MN1 L=16 W=4.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1780 520 0 0 {name=MN1b L=16 W=4.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 400 0 0 {name=MN1 L=16 W=4.56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1780 520 0 0 {name=MN1b L=16 W=4.56 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 400 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1840 520 0 1 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1800 570 0 1 {name=l13 sig_type=std_logic lab=VSS}

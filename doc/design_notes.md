@@ -121,17 +121,20 @@ at 0.3 V inputs from 1.62 V.
 ## Feedback element
 
 Cf is ten 30 x 30 um MIM units (18 pF) from SUM to INT. The leak across it is a
-string of 11 nfet_01v8_lvt units of 2.5/2 in series, about 110 kohm, matched one
+string of 11 nfet_01v8_lvt units of 2.5/2 in series, about 107 kohm, matched one
 to one with the replica's string. Its gate LG is fed from VG through R_big, a
-res_high_po serpentine 0.35 um wide and 6300 um long, and from INT through
-C_boot, one 30 x 30 um unit. C_lg (one 30 x 27 um unit) returns LG to VSS.
+res_high_po serpentine 0.35 um wide and 12600 um long, and from INT through
+C_boot, two 30 x 30 um units. C_lg (two 30 x 23.5 um units) returns LG to VSS.
 
 The drive ratio k, the share of the INT swing that C_boot puts on LG, is near
-0.48. It had to come down from 0.62, because LG reached 2.08 to 2.27 V at five
-times full scale. The low-threshold leak and replica put VG 0.13 to 0.15 V lower,
-so LG stays under 1.98 V with INT at the rail. We did not go lower in k, because
-the full-scale decay slows as k falls. I_TAU is trimmed in the replica to centre
-the decay constant between ff_cold at 1 mA and ss_cold at full scale.
+0.52 after the leak's own gate capacitance. The leak's conductance stays flat
+with INT only for k near (1 + delta)/2, about 0.58, where delta is the string's
+body-effect slope. k is held below that by LG's peak with INT at the rail at
+five times full scale, which must stay under 1.98 V at ff_cold (1.947 V there,
+overload bench at commit 55c7961). The replica's level shift puts VG about 30 mV
+lower than before, which pays for part of the rise from 0.465. The doubled
+C_boot and C_lg and the doubled R_big give LG a time constant near 65 us at ff
+and 100 us at ss, thirty times the decay, so LG's boost holds through it.
 
 ### Failures met
 
@@ -144,30 +147,44 @@ the decay constant between ff_cold at 1 mA and ss_cold at full scale.
   VDD - 0.2 V. The leak went to 11 units instead, which leaves VG alone.
 - The smaller C_boot and C_lg shortened the LG time constant to about 19 us at
   ff. R_big is 6300 um long now.
+- The full-scale decay was 9 to 27% longer than the 1 mA decay (decay bench at
+  commit 1d8ebbd, extracted core: 1.157 at tt, 1.176 at ss_cold, 1.085 at ss_hot,
+  1.272 at ff_cold and 1.170 at ff_hot). Two causes were separated. A DC sweep of
+  the string alone with an ideal gate drive (scratch runs on commit 1d8ebbd) gives
+  a full-scale to 1 mA ratio of 1.06 to 1.13 at k = 0.48, because k sat below
+  (1 + delta)/2. The rest, largest at ff_cold where R_big and C_lg are both low, is
+  LG's boost draining through R_big during the decay. C_boot and C_lg went to
+  two units each, with C_lg 20.7 um long for k near 0.55, and the decay bench
+  read an amplitude ratio of 1.035 to 1.070 (commit b3cb931).
+- At that k, LG reached 1.981 V at ff_cold with INT at the rail at five times
+  full scale (overload bench, commit b3cb931), over the 1.98 V limit, as the
+  change's review had found. C_lg went to 23.5 um (k near 0.52), and R_big to
+  12600 um so that less of the boost drains during the decay. LG then peaks at
+  1.947 V and the amplitude ratio reads 1.046 to 1.081 (commit 55c7961). A
+  ratio near 1 needs k near 0.58, which the oxide does not allow with the
+  string's body at VSS.
 
 ## Replica bias
 
-The replica sets VG so that a string like the leak's carries I_TAU at
-VTAU - VCM = 50 mV.
+The replica sets the gate of a string like the leak's so that it carries I_TAU
+at VTAU - VCM = 50 mV, with its source at VCM as the leak's is at rest.
 
-- I_TAU: IB_REP (10 uA) feeds MN0, a diode of 11 units of 4/16. MN1, one unit,
-  copies IBIAS/11 into the PMOS diode MP1a, MP1b (two units of 12/12). MP2, one
-  unit narrowed to 11.7/12, gives I_TAU = IBIAS/22.56 into DREP.
-- Replica string: 11 units of 2.5/2 lvt from DREP to VCM, gate VG. In the drawn
-  core its units alternate with the leak's in one row.
+- I_TAU: IB_REP (10 uA) feeds MN0, a diode of 11 units of nfet_01v8 4/16. MN1
+  and MN1b, two units of 4.52/16 in series, sink I_TAU (about 0.49 uA) from DREP.
+  The sink sits at Vds = 0.30 V at every corner, so its error against the diode
+  does not move with VDD and is taken up by the centring.
+- Replica string: 11 units of 2.5/2 lvt from VTAU down to DREP, gate VGR. VTAU
+  supplies I_TAU. In the drawn core its units alternate with the leak's in one
+  row.
 - Loop amplifier: a pfet_01v8_lvt pair M1, M2 (40/12, 480 um2 each for 0.5 mV of
-  offset) on a 0.9 uA tail MP4 compares DREP with VTAU. Its loads M3, M4 (56/14)
-  sit deep in weak inversion. M5 (40/5) drives VG against MP5 (4/1, 0.9 uA),
-  which is sized for 0.2 V of headroom at ss_hot. Cc (one 30 x 30 um unit) from
-  X to VG sets the loop's crossover near 100 kHz.
-
-| Run at commit 30a50ae | Corner | VG | VDD - VG |
-|---|---|---|---|
-| `make review-slow-loops` | tt | 1.154 V | 0.645 V |
-| | ss_cold | 1.122 V | 0.497 V |
-| | ss_hot | 1.235 V | 0.384 V |
-| | ff_cold | 1.086 V | 0.892 V |
-| | ff_hot | 1.178 V | 0.441 V |
+  offset) on a 0.9 uA tail MP4 compares DREP with VCM, M1 on VCM and M2 on DREP.
+  Its loads M3, M4 (56/14) sit deep in weak inversion. M5 (40/5) drives VGR
+  against MP5 (4/1, 0.9 uA), which is sized for 0.2 V of headroom at ss_hot. Cc
+  (one 30 x 30 um unit) from X to VGR sets the loop's crossover near 100 kHz.
+- Level shift: Rdt (res_high_po 0.35/70) and Rdb (0.35/2100) divide VGR - VCM,
+  so VG, the leak's gate bias, sits about 30 mV below VGR. The replica loses
+  (1 + delta) x 25 mV of gate drive to its own Vds, which the leak at rest does
+  not, and the shift gives it back. It draws about 0.4 uA from VGR.
 
 ### Failures met
 
@@ -182,7 +199,51 @@ VTAU - VCM = 50 mV.
   14/14 to 56/14 and M5 from 10/5 to 40/5, which lowers X and Y. The gain became
   0.9998 and the margin 52 to 72 degrees on the schematic (51.6 at ff_cold, down
   from 62, commit 8f96ef2).
+- I_TAU moved 9% between ss_cold and ff_cold (434.5 nA against 475.0 nA, scratch
+  runs of the bias cell and the replica on commit 1d8ebbd). Every mirror on its
+  way (the bias cell's NMOS and PMOS mirrors at L = 2 um, MN0 to MN1, and the
+  PMOS mirror MP1 to MP2 into DREP) had an output whose drain voltage moves with
+  VDD, so channel-length modulation made I_TAU grow with VDD. The PMOS mirror is
+  gone: the string now hangs from VTAU and an NMOS sink holds its foot at VCM.
+  The bias mirrors went to L = 8 um (Bias).
+- The leak at rest conducted 7% (hot) to 15% (cold) more than the replica (DC
+  runs of the string alone on commit 1d8ebbd), because the replica's 50 mV of Vds
+  costs it half that as gate drive and Vov is lowest when cold. The 1 mA decay
+  at ff_cold was 1.542 us against the 1.5 us limit. The level shift above fixed
+  it. A first divider of 99 um overshot, so the leak at rest conducted 3 to 5%
+  less than the replica, as the change's review found; the top resistor is 70 um
+  now.
 
+### Spread of the decay constant
+
+The decay constant is Cf times the leak's rest resistance, times the full-scale
+to 1 mA ratio where the worse of the two is judged. The sources, one at a time:
+
+| Source | Old design (commit 1d8ebbd) | Now (commit b3cb931) |
+|---|---|---|
+| Cf's MIM corner (Cf alone, .ac at each corner) | 16.08 pF (ff) to 20.40 pF (ss), -11.6 to +12.2% | unchanged, the replica cannot see it |
+| Leak's rest resistance (1 mA decay over Cf, decay bench) | 95.9 kohm (ff_cold) to 105.7 kohm (ss_hot), +/-5% | 105.3 kohm (ff_cold) to 109.3 kohm (ff_hot), +/-1.9% |
+| Full-scale to 1 mA ratio (decay bench) | 1.085 to 1.272 | 1.035 to 1.070 |
+
+The mismatch of each device group comes from DC runs of the bias cell, the
+replica and the leak at rest (scratch, commit 55c7961), with mismatch in every
+device and then with one group replaced by an ideal part: an ideal IB_REP for the
+bias mirrors, an ideal I_TAU sink, and an ideal loop that holds DREP at VCM. A
+group's share is the root of the difference of squares, 40 samples each, sigma of
+the decay constant:
+
+| Group | tt | ss_cold | ff_cold |
+|---|---|---|---|
+| Every device | 1.66% | 1.80% | 1.78% |
+| Loop amplifier (every device against an ideal loop) | 1.43% | 1.52% | 1.61% |
+| I_TAU sink against its diode | 0.89% | 0.99% | 0.96% |
+| Bias mirrors | 0.48% | 0.67% | 0.49% |
+| Leak and replica strings alone | 0.36% | 0.52% | 0.53% |
+
+The loop amplifier's pair (0.72 mV of offset sigma against 50 mV) leads. Its gate
+capacitance sits on DREP and sets the loop's second pole, so the pair was not made
+larger. The decay bench with 20 samples at each cold corner gives the rows
+decay_mismatch_ss_cold and decay_mismatch_ff_cold.
 ## Servo
 
 The servo integrates INT against VCM on C_S and moves VPLUS through a follower
@@ -257,10 +318,18 @@ Both are inverting two-stage Miller amplifiers with res_high_po gain resistors o
 
 ## Bias
 
-IREF (10 uA) enters the diode MN0 (nfet_01v8 4/2), and MN1 copies it into the
-pfet_01v8_lvt diode MP0 (10/2), whose Vsg stays near 0.75 V at ss_cold. MP1 to
-MP5 give 10 uA to each block (IB_INT, IB_X1, IB_X8, IB_SERVO and IB_REP). The
-replica's copy sets I_TAU, so tau follows IREF. No failure was met here.
+IREF (10 uA) enters the diode MN0 (nfet_01v8 16/8 in two fingers), and MN1
+copies it into the pfet_01v8_lvt diode MP0 (40/8 in two fingers). MP1 to MP5
+give 10 uA to each block (IB_INT, IB_X1, IB_X8, IB_SERVO and IB_REP). The
+replica's copy sets I_TAU, so tau follows IREF.
+
+### Failures met
+
+- At L = 2 um the replica's copy moved 5.7% between ss_cold and ff_cold (9.91 uA
+  against 10.49 uA, scratch runs on commit 1d8ebbd), because MN1's and MP5's
+  drains move with VDD while the diodes' do not. At L = 8 um and the same W/L it
+  moves 2.3% (9.97 against 10.21 uA), and every block's current at tt is within
+  2% of what it was.
 
 ## Overload catcher
 
