@@ -124,14 +124,15 @@ Cf is ten 30 x 30 um MIM units (18 pF) from SUM to INT. The leak across it is a
 string of 11 nfet_01v8_lvt units of 2.5/2 in series, about 107 kohm, matched one
 to one with the replica's string. Its gate LG is fed from VG through R_big, a
 res_high_po serpentine 0.35 um wide and 12600 um long, and from INT through
-C_boot, two 30 x 30 um units. C_lg (two 30 x 23.5 um units) returns LG to VSS.
+C_boot, two 30 x 30 um units. C_lg (two 30 x 24.5 um units) returns LG to VSS.
 
 The drive ratio k, the share of the INT swing that C_boot puts on LG, is near
-0.52 after the leak's own gate capacitance. The leak's conductance stays flat
+0.51 after the leak's own gate capacitance. The leak's conductance stays flat
 with INT only for k near (1 + delta)/2, about 0.58, where delta is the string's
 body-effect slope. k is held below that by LG's peak with INT at the rail at
-five times full scale, which must stay under 1.98 V at ff_cold (1.947 V there,
-overload bench at commit 55c7961). The replica's level shift puts VG about 30 mV
+five times full scale, which must stay under 1.98 V (1.924 V at ff_cold and
+1.957 V at tt, 1.98 V and -40 C, overload bench on commit 09554d3's circuit with
+the sink at 4.52 um). The replica's level shift puts VG about 30 mV
 lower than before, which pays for part of the rise from 0.465. The doubled
 C_boot and C_lg and the doubled R_big give LG a time constant near 65 us at ff
 and 100 us at ss, thirty times the decay, so LG's boost holds through it.
@@ -158,11 +159,13 @@ and 100 us at ss, thirty times the decay, so LG's boost holds through it.
   read an amplitude ratio of 1.035 to 1.070 (commit b3cb931).
 - At that k, LG reached 1.981 V at ff_cold with INT at the rail at five times
   full scale (overload bench, commit b3cb931), over the 1.98 V limit, as the
-  change's review had found. C_lg went to 23.5 um (k near 0.52), and R_big to
-  12600 um so that less of the boost drains during the decay. LG then peaks at
-  1.947 V and the amplitude ratio reads 1.046 to 1.081 (commit 55c7961). A
-  ratio near 1 needs k near 0.58, which the oxide does not allow with the
-  string's body at VSS.
+  change's review had found. R_big went to 12600 um so that less of the boost
+  drains during the decay. At C_lg of 23.5 um LG peaked at 1.947 V at ff_cold
+  but 1.971 V at the crossing of typical transistors, 1.98 V and -40 C (commit
+  55c7961), so C_lg is 24.5 um (k near 0.51). The amplitude ratio then reads 1.05
+  to 1.11. A ratio near 1 needs k near 0.58, which the gate oxide does not allow
+  with the string's body at VSS. An isolated p-well for the string, with its
+  body at VCM, would lower VG and take the body out of the oxide's account.
 
 ## Replica bias
 
