@@ -89,7 +89,7 @@ First review
      - The servo's kick after a large pulse stacks in a one-transient sweep
      - moderate
      - Each sweep point starts from its own operating point
-     - inl row, whose linearity bench starts each of its eight points from
+     - inl row, whose linearity bench starts each of its eleven points from
        its own operating point
    * - M3
      - Charge by subtraction multiplies simulator error by nine

@@ -62,6 +62,11 @@ def inl_fine(spec, output, run_name):
         full_scale = float(np.max(np.abs(model)))
         line, = axis.plot(heights * 1e3, _residual_pct_fs(heights, model, slope, offset, full_scale),
                           label=f"model {corner}")
+        linear = read_table(os.path.join(folder, "fine_linear.txt"))
+        heights, model = column(linear, "ipk"), column(linear, "model_v")
+        slope, offset = np.polyfit(heights, model, 1)
+        axis.plot(heights * 1e3, _residual_pct_fs(heights, model, slope, offset, float(np.max(np.abs(model)))),
+                  ":", color=line.get_color())
         # transistor points against their own best-fit line
         points, transistor = column(sweep, "ipk"), column(sweep, "transistor_v")
         slope, offset = np.polyfit(points, transistor, 1)
@@ -71,7 +76,7 @@ def inl_fine(spec, output, run_name):
     axis.set_xscale("log")
     axis.set_xlabel("pulse peak (mA)")
     axis.set_ylabel("x1 peak INL (% of full scale)")
-    axis.set_title("INL, model over 101 heights (lines), transistors at 8 (dots)")
+    axis.set_title("INL, model over 101 log-spaced (solid) and 101 linearly spaced (dotted) heights, transistors (dots)", fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, ncol=3)
     _save(figure, output, run_name)

@@ -162,10 +162,10 @@ Vov), Cf and the leak with a conductance that falls with its voltage, the
 catcher, the servo with its capacitor and divider, and x1 and x8 with their gains,
 bandwidths and output ranges. The model bench (`python3 -m ilmint.model`, bench
 `model`) runs the blocks at each corner, fits every parameter to them, then runs
-the channel on transistors at the linearity sweep's eight pulse heights and the
-model at the same heights and at 101 heights from 0.1 to 10 mA. The row
-model_agreement holds the largest difference of the x1 swings, and inl_fine the
-INL over the fine sweep.
+the channel on transistors at the linearity sweep's eight log-spaced heights and the
+model at the same heights and at 101 log-spaced and 101 linearly spaced heights
+from 0.1 to 10 mA. The row model_agreement holds the largest difference of the x1
+swings, and inl_fine the worse INL of the two fine sweeps.
 
 The fitted parameters, from the model bench of the same run:
 
@@ -217,8 +217,8 @@ X1 and INT for a full-scale pulse at ss_hot, tt and ff_cold (bench fullscale).
 
 ![INL over the fine sweep](inl_fine.png)
 
-x1 peak INL against a best-fit line, from the model over 101 heights and from the
-transistors at the linearity sweep's eight (bench model). The model's INL is of
+x1 peak INL against a best-fit line, from the model over its two fine sweeps and
+from the transistors at the model bench's eight heights (bench model). The model's INL is of
 the same size as the transistors' but not of the same shape above 3 mA, where the
 transistors at the fast corners peak near 5 mA and the model rises to 10 mA. The
 model's x1 swing stays within the model_agreement row at every point, and the
