@@ -309,7 +309,12 @@ check each finding.
      - None needed: not confirmed. The fullscale bench prints the catcher's
        charge into SUM (``catcher_fc``), and the project row catcher_charge
        holds it to at most 1 fC at every corner
-     - catcher_charge row; ``make review-catcher-mismatch`` (R1_RUN)
+     - catcher_charge row; ``make review-catcher-mismatch`` at commit
+       41c7fef (core from its schematics, 16 samples each): catcher_fc -0.0191
+       to -0.0184 fC at ff_hot and -0.0194 to -0.0190 fC at ss_hot, which is
+       the output device's junction leakage out of SUM (at most 0.0005 fC above
+       each sample's rest current), and SUM's lowest level 0.183 to 0.192 V
+       and 0.215 to 0.222 V
    * - R2
      - The charge row integrates R2's current only, so charge fed into SUM by
        another path (the catcher) would not show in charge_pct
