@@ -374,8 +374,9 @@ integrator and ideal bias currents.
      - serious
      - C_lg 24.5 um (k near 0.51)
      - overload_oxide row at every corner. The overload bench at ff_cold
-       read LG at 1.981 V with 20.7 um (commit b3cb931) and D1_FIG V with
-       24.5 um (commit D1_COMMIT)
+       read LG at 1.981 V with 20.7 um (commit b3cb931) and 1.924 V with
+       24.5 um (commit 09554d3's circuit with the sink at 4.52 um), and the
+       overload crossing at typical transistors, 1.98 V and -40 C read 1.957 V
    * - D2
      - The divider gives 4.5% of VGR - VCM (36 to 44 mV), so the leak at rest
        conducts 3.0 to 4.7% less than the replica

@@ -222,11 +222,18 @@ at VTAU - VCM = 50 mV, with its source at VCM as the leak's is at rest.
 The decay constant is Cf times the leak's rest resistance, times the full-scale
 to 1 mA ratio where the worse of the two is judged. The sources, one at a time:
 
-| Source | Old design (commit 1d8ebbd) | Now (commit b3cb931) |
+| Source | Old design (commit 1d8ebbd) | Now (commit 09554d3) |
 |---|---|---|
 | Cf's MIM corner (Cf alone, .ac at each corner) | 16.08 pF (ff) to 20.40 pF (ss), -11.6 to +12.2% | unchanged, the replica cannot see it |
-| Leak's rest resistance (1 mA decay over Cf, decay bench) | 95.9 kohm (ff_cold) to 105.7 kohm (ss_hot), +/-5% | 105.3 kohm (ff_cold) to 109.3 kohm (ff_hot), +/-1.9% |
-| Full-scale to 1 mA ratio (decay bench) | 1.085 to 1.272 | 1.035 to 1.070 |
+| Leak's rest resistance (1 mA decay over Cf, decay bench) | 95.9 kohm (ff_cold) to 105.7 kohm (ss_hot), +/-5% | 101.5 kohm (ff_cold) to 107.4 kohm (ff_hot), +/-2.8% |
+| Full-scale to 1 mA ratio (decay bench) | 1.085 to 1.272 | 1.050 (ss_hot) to 1.106 (ff_cold) |
+| 20 mismatch samples, worse of the two decays (decay bench) | 2.31 to 2.63 us at ss_cold, 1.47 to 1.63 us at ff_cold | 2.199 to 2.379 us at ss_cold, 1.588 to 1.709 us at ff_cold |
+
+The leak's rest resistance now spans 2.8% each way, because the two-unit sink's
+ratio to its diode moves about 4% with temperature (D4 in the review record). The
+span that binds runs from ff_cold at 1 mA to ss_cold at full scale, cold at both
+ends, so Cf's corner and the full-scale ratio set it. I_TAU is centred between
+those two.
 
 The mismatch of each device group comes from DC runs of the bias cell, the
 replica and the leak at rest (scratch, commit 55c7961), with mismatch in every
