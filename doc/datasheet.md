@@ -17,11 +17,14 @@ therefore does not depend on the op-amp's speed at any corner.
 The integrator is a folded-cascode op-amp with a class-AB output, a
 low-threshold PMOS input pair and a Miller T-network, with 18 pF of MIM feedback
 (Cf, ten units). Its charge decays through eleven long-channel low-threshold NMOS
-in series. Their gate is set by a replica loop, which forces a copy of the leak
-to carry I_TAU = IREF/22 at VTAU - VCM = 50 mV, so the decay constant follows Cf
-only (2 us nominal). A fraction of the INT swing is coupled onto the leak's gate
-through C_boot, and VG reaches that gate only through a large res_high_po, so the
-leak stays close to linear up to full scale. A slow servo integrates INT's error
+in series. Their gate is set by a replica loop: a copy of the leak hangs from
+VTAU, and the loop holds its foot at VCM while an NMOS mirror sinks I_TAU (about
+IREF/20.5) from it, so the copy carries I_TAU at 50 mV. The leak's gate bias sits
+about 30 mV below the copy's, a divider's share that gives back the gate drive
+the copy loses to its own 50 mV. The decay constant then follows Cf and little
+else (about 1.9 us at tt). About half of the INT swing is coupled onto the leak's
+gate through C_boot, and VG reaches that gate only through a large res_high_po,
+so the leak stays close to linear up to full scale. A slow servo integrates INT's error
 against VCM on a 50 pF MIM capacitor and feeds it back onto the op-amp's
 non-inverting input through a follower and a res_high_po divider of about 1/20,
 with unity gain near 1 kHz. It holds the output baseline against offsets that the
@@ -73,7 +76,7 @@ loads.
 | VCM | input | 0.30 V | source through 10 ohm, sets INT's rest |
 | VREF1 | input | 0.80 V | source through 10 ohm, sets X1's rest at 1.30 V |
 | VREF8 | input | 0.4111 V | source through 10 ohm, sets X8's rest at 1.30 V |
-| VTAU | input | 0.35 V, VCM + 50 mV | source through 10 ohm, sets the replica's drain voltage and so the decay constant |
+| VTAU | input | 0.35 V, VCM + 50 mV, supplies about 0.5 uA | source through 10 ohm, sets the replica's drain voltage and so the decay constant |
 | IREF | input | 10 uA into the pin | current source from VDD, the master bias |
 | VDD | supply | 1.62 to 1.98 V (row power at tt) | source through 0.5 ohm with 100 nF |
 | VSS | supply | 0 V | ground |
