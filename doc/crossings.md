@@ -64,3 +64,26 @@ integrator's).
 - The earlier fallback to a transient operating point at ff, 1.98 V, -40 C with
   high passives does not recur: every bench that starts at rest gives Newton the
   rest levels as a `.nodeset` (`benches/channel.spice`).
+
+## After the decay change
+
+The replica, its bias and the leak's gate drive changed after the run above
+(design notes, Replica bias), so the benches that they bear on were run again at
+the crossings: decay and stability at all six with `signoff sim review/review.toml
+cross_decay` and `cross_stability`, and overload at the two with the highest leak
+gate, on commit f8b9760 (circuits of commit 09554d3). The other benches were not
+rerun.
+
+| Crossing | tau, 1 mA (us) | tau, full scale (us) | replica PM (deg) | least PM (deg) | oxide (V) |
+|---|---|---|---|---|---|
+| x_ss_lowrc_hot | 1.739 | 1.891 | 79.6 | 66.6 (integrator) | not rerun |
+| x_ss_lowrc_cold | 1.679 | 1.873 | 63.0 | 58.2 (integrator) | not rerun |
+| x_ff_highrc_cold | 2.039 | 2.202 | 71.4 | 53.7 (integrator) | 1.952 (leak gate) |
+| x_ff_highrc_hot | 2.160 | 2.271 | 80.8 | 64.6 (integrator) | not rerun |
+| x_tt_cold_high_supply | 1.839 | 2.017 | 68.9 | 54.5 (integrator) | 1.957 (leak gate) |
+| x_tt_hot_low_supply | 1.942 | 2.070 | 80.5 | 65.3 (integrator) | not rerun |
+
+Every figure holds its row. The replica loop no longer has the least margin
+anywhere; its worst, 63.0 degrees at slow transistors with low passives at
+-40 C, was 47.5 before. The leak's gate at 1.98 V and -40 C, 23 mV under the
+oxide limit, is the thinnest margin of these runs.
