@@ -70,9 +70,10 @@ integrator's).
 The replica, its bias and the leak's gate drive changed after the run above
 (design notes, Replica bias), so the benches that they bear on were run again at
 the crossings: decay and stability at all six with `signoff sim review/review.toml
-cross_decay` and `cross_stability`, and overload at the two with the highest leak
-gate, on commit f8b9760 (circuits of commit 09554d3). The other benches were not
-rerun.
+cross_decay` and `cross_stability` on commit f8b9760 (circuits of commit
+09554d3), and overload at the two crossings with the highest leak gate on commit
+09554d3's circuit with the sink at 4.52 um instead of 4.56 um. The other benches
+were not rerun.
 
 | Crossing | tau, 1 mA (us) | tau, full scale (us) | replica PM (deg) | least PM (deg) | oxide (V) |
 |---|---|---|---|---|---|
