@@ -8,28 +8,28 @@
 .control
 .include $ROOT/benches/control.spice
 
-* OPERATING POINT
-* The servo's capacitor is open at DC, so the operating point is the settled loop.
-.include $ROOT/benches/operating_point.spice
-
 * IDLE
-tran 20n 20u 0 50n
+* The servo's capacitor is open at DC, so the transient starts from the settled
+* loop, and its first sample is the operating point that op.txt records.
+tran 1u 20u 0 1u
 wrdata idle.txt v(x1)
+.include $ROOT/benches/first_sample.spice
 
 * TERMINATION REFERENCE 5 MV OFF VCM
-alterparam vterm=0.295
-reset
+* Vterm_probe is in series with the termination, so its value moves the reference
+* without a reset, which would parse the deck again.
+alter vterm_probe dc=0.005
 op
 echo "int_low $&v(xch.int)" > skew.txt
 echo "vcm_low $&v(vcm)" >> skew.txt
 echo "vdd_low $&v(vdd)" >> skew.txt
 echo "x1_low $&v(x1)" >> skew.txt
-alterparam vterm=0.305
-reset
+alter vterm_probe dc=-0.005
 op
 echo "int_high $&v(xch.int)" >> skew.txt
 echo "vcm_high $&v(vcm)" >> skew.txt
 echo "vdd_high $&v(vdd)" >> skew.txt
 echo "x1_high $&v(x1)" >> skew.txt
+rusage totiter
 .endc
 .end
