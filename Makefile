@@ -18,7 +18,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all netlists venv layout layout-picture model datasheet-plots results-table test signoff release sim \
         review-slow-loops-hot review-openloop review-slow-loops review-headroom \
-        review-noise-fallback review-fullscale-loose crossings clean
+        review-noise-fallback review-fullscale-loose rest-levels crossings clean
 
 all: netlists
 
@@ -148,6 +148,22 @@ build/review/fullscale_loose.sp: benches/fullscale.sp
 	$(EDIT) '1s|$$|, at reltol 1e-4 and a 0.25 ns step (generated from $<)|' $@
 	$(EDIT) 's/^\.options reltol=1e-5$$/.options reltol=1e-4/' $@
 	$(EDIT) 's/^tran 0\.1n 1u 0 0\.1n$$/tran 0.25n 1u 0 0.25n/' $@
+
+# REST LEVELS
+# benches/rest_levels_channel.spice and rest_levels_blocks.spice give Newton the
+# channel's nets at rest, taken at the corner whose supply is nearest the run's, so
+# most operating points converge in a few iterations. A stale file costs only
+# time, because every net is released before the solution: run this after a change
+# to the circuits and commit both files.
+comma := ,
+REST_CORNERS := ss_hot tt ff_cold
+REST_LEVELS := $(REST_CORNERS:%=build/review/rest_levels/spec/rest_levels/%/levels.txt)
+REST_SOURCE = the review bench rest_levels at $(subst $() $(),$(comma) ,$(REST_CORNERS)), commit $$(git rev-parse --short HEAD)
+
+rest-levels: netlists layout venv
+	$(REVIEW) rest_levels --corner $(subst $() $(),$(comma),$(REST_CORNERS)) -j 2 --out build/review/rest_levels
+	$(PYTHON) -m ilmint.rest benches/rest_levels_channel.spice "$(REST_SOURCE)" $(REST_LEVELS)
+	$(PYTHON) -m ilmint.rest --blocks benches/rest_levels_blocks.spice "$(REST_SOURCE)" $(REST_LEVELS)
 
 # CROSSINGS
 # Outside CI. Transistors against passives and supply against temperature.
