@@ -4,6 +4,7 @@
 .include $ROOT/benches/rig.spice
 
 .include $ROOT/benches/channel.spice
+.include $ROOT/benches/rest_levels_channel.spice
 
 .control
 .include $ROOT/benches/control.spice
@@ -30,6 +31,5 @@ echo "int_high $&v(xch.int)" >> skew.txt
 echo "vcm_high $&v(vcm)" >> skew.txt
 echo "vdd_high $&v(vdd)" >> skew.txt
 echo "x1_high $&v(x1)" >> skew.txt
-rusage totiter
 .endc
 .end

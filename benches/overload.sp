@@ -4,6 +4,7 @@
 .include $ROOT/benches/rig.spice
 
 .include $ROOT/benches/channel.spice
+.include $ROOT/benches/rest_levels_channel.spice
 .param ipk=50m
 .param ipk_second=0 tpk_second=10.05u
 

@@ -20,6 +20,7 @@ Cw_ib_x1 ib_x1 0 30f
 Cw_ib_x8 ib_x8 0 30f
 Cw_ib_servo ib_servo 0 30f
 Cw_ib_rep ib_rep 0 30f
+.include $ROOT/benches/rest_levels_blocks.spice
 
 .control
 .include $ROOT/benches/control.spice
