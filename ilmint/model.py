@@ -1,8 +1,10 @@
-"""The model bench: block runs, fitted Verilog-A channel, and its agreement with the transistors.
+"""The model benches: block runs, fitted Verilog-A channel, and its agreement with the transistors.
 
-Run as `python3 -m ilmint.model` in the project's root by signoff, with
-SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set. Figures go to stdout as
-'name = value'; the exit status is 1 when a run or a fit fails.
+Run as `python3 -m ilmint.model` (bench model) or `python3 -m ilmint.model ratio`
+(bench model_ratio, the block runs and the model's gain ratio alone) in the
+project's root by signoff, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR
+set. Figures go to stdout as 'name = value'; the exit status is 1 when a run or a
+fit fails.
 """
 
 import os
@@ -54,8 +56,7 @@ def render(template, target, values):
 def point_lines(heights, prefix, vectors):
     lines = []
     for index, height in enumerate(heights):
-        lines += [f"alterparam ipk={height:.6g}", "reset", TRAN,
-                  f"wrdata {prefix}{index}.txt {vectors}", ""]
+        lines += [f"alter vheight dc={height:.6g}", TRAN, f"wrdata {prefix}{index}.txt {vectors}", ""]
     return "\n".join(lines)
 
 
@@ -167,7 +168,8 @@ def write_sweep(path, heights, **columns):
 
 # BENCH
 
-def bench(folder, header, netlist, root, stream=sys.stdout):
+def fitted_channel(folder, header, netlist, root):
+    """Block runs, the fit and the model card; returns the deck values and the parameters."""
     osdi = os.path.join(root, OSDI)
     if not os.path.isfile(osdi):
         raise MeasureError(f"{osdi}: not built (make model)")
@@ -183,8 +185,24 @@ def bench(folder, header, netlist, root, stream=sys.stdout):
     with open(os.path.join(folder, "parameters.txt"), "w") as handle:
         for key, value in sorted(parameters.items()):
             handle.write(f"{key} {value:.8g}\n")
-    with open(os.path.join(folder, "card.spice"), "w") as handle:
+    card = os.path.join(folder, "card.spice")
+    with open(card, "w") as handle:
         handle.write(fit.model_card(CARD_NAME, parameters))
+    return dict(values, CARD=card), parameters
+
+
+def peak_ratio(path):
+    """x8/x1 ratio of the peak swings in one model run, each from its first sample."""
+    run = read_table(path)
+    x1 = -measure.peak_excursion(column(run, "v(x1)", path), column(run, "v(x1)", path)[0])
+    x8 = -measure.peak_excursion(column(run, "v(x8)", path), column(run, "v(x8)", path)[0])
+    if not x1 > 0:
+        raise MeasureError(f"{path}: x1 did not respond")
+    return x8 / x1
+
+
+def bench(folder, header, netlist, root, stream=sys.stdout):
+    values, parameters = fitted_channel(folder, header, netlist, root)
 
     render(os.path.join(root, "model", "channel.sp"), os.path.join(folder, "channel.sp"),
            dict(values, POINTS=point_lines(SWEEP_POINTS, "point", "v(xch.int) v(x1)")))
@@ -196,31 +214,39 @@ def bench(folder, header, netlist, root, stream=sys.stdout):
     transistor = swings(folder, "point", len(SWEEP_POINTS), checked=channel_op)
 
     points = "\n".join([point_lines(SWEEP_POINTS, "model", "v(x1)"),
-                        point_lines(FINE_POINTS, "fine", "v(x1)"),
-                        point_lines([RATIO_POINT], "ratio", "v(x1) v(x8)")])
+                        point_lines(FINE_POINTS, "fine", "v(x1)")])
     render(os.path.join(root, "model", "model.sp"), os.path.join(folder, "model.sp"),
-           dict(values, CARD=os.path.join(folder, "card.spice"), POINTS=points))
+           dict(values, POINTS=points))
     run_ngspice(folder, "model.sp")
     model = swings(folder, "model", len(SWEEP_POINTS))
     fine = swings(folder, "fine", len(FINE_POINTS))
     write_sweep(os.path.join(folder, "sweep.txt"), SWEEP_POINTS, transistor_v=transistor, model_v=model)
     write_sweep(os.path.join(folder, "fine.txt"), FINE_POINTS, model_v=fine)
 
-    path = os.path.join(folder, "ratio0.txt")
-    run = read_table(path)
-    x1 = -measure.peak_excursion(column(run, "v(x1)", path), column(run, "v(x1)", path)[0])
-    x8 = -measure.peak_excursion(column(run, "v(x8)", path), column(run, "v(x8)", path)[0])
-    if not x1 > 0:
-        raise MeasureError(f"{path}: x1 did not respond")
-
     print(f"x1_error_pct_fs = {agreement_pct_fs(transistor, model):.6g}", file=stream)
     print(f"inl_fine_pct_fs = {measure.best_fit_inl(FINE_POINTS, fine):.6g}", file=stream)
     print(f"fullscale_v = {fine[-1]:.6g}", file=stream)
-    print(f"x8_x1 = {x8 / x1:.6g}", file=stream)
     print(f"tau_us = {1e6 * parameters['c_f'] / parameters['g_leak']:.6g}", file=stream)
 
 
-def main():
+def ratio_bench(folder, header, netlist, root, stream=sys.stdout):
+    """The model's x8/x1 ratio alone, with no transistor sweep."""
+    values, _ = fitted_channel(folder, header, netlist, root)
+    render(os.path.join(root, "model", "model.sp"), os.path.join(folder, "model.sp"),
+           dict(values, POINTS=point_lines([RATIO_POINT], "ratio", "v(x1) v(x8)")))
+    run_ngspice(folder, "model.sp")
+    print(f"x8_x1 = {peak_ratio(os.path.join(folder, 'ratio0.txt')):.6g}", file=stream)
+
+
+BENCHES = {"channel": bench, "ratio": ratio_bench}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1 or (argv and argv[0] not in BENCHES):
+        print(f"usage: python3 -m ilmint.model [{'|'.join(BENCHES)}]", file=sys.stderr)
+        return 2
+    run = BENCHES[argv[0] if argv else "channel"]
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -233,7 +259,7 @@ def main():
             print(f"model: {path} does not exist", file=sys.stderr)
             return 2
     try:
-        bench(os.path.abspath(folder), os.path.abspath(header), os.path.abspath(netlist), os.getcwd())
+        run(os.path.abspath(folder), os.path.abspath(header), os.path.abspath(netlist), os.getcwd())
     except MeasureError as error:
         print(f"model: no figures: {error}", file=sys.stderr)
         return 1

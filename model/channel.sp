@@ -4,6 +4,8 @@
 .include @ROOT@/spice/ilmint_channel.spice
 .include @ROOT@/benches/rig.spice
 .include @ROOT@/benches/channel.spice
+.include @ROOT@/benches/rest_levels_channel.spice
+.include @ROOT@/model/pulse.spice
 
 .control
 .include @ROOT@/benches/control.spice

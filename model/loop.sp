@@ -22,7 +22,8 @@ Xbias iref ib_int ib_x1 ib_x8 ib_servo ib_rep vdd 0 ilmint_bias
 Cw_int int 0 80f
 Cw_x1 x1 0 40f
 Cw_x8 x8 0 40f
-.nodeset v(int)=0.3 v(sum)=0.3 v(vplus)=0.3 v(x1)=1.3 v(x8)=1.3
+.nodeset v(vplus)=0.3
+.include @ROOT@/benches/rest_levels_blocks.spice
 
 * PAIR SHADOWS
 * The drawn pair's devices carry extraction names, so its tail current and gm are
@@ -81,9 +82,9 @@ alter iservo acmag=0
 * LEAK AT LARGE SIGNAL
 * A tenth of the full-scale charge, taken from SUM in 20 ns, lifts INT by about
 * the x1 full scale, and the decay that follows gives the leak's current against
-* its voltage with the bootstrap acting as in a pulse.
+* its voltage with the bootstrap acting as in a pulse. The fit reads 150 to 400 ns.
 alter @icharge[pulse] [ 0 0.8m 20n 1n 1n 20n 1 ]
-tran 0.5n 3u 0 0.5n
+tran 0.5n 500n 0 0.5n
 wrdata leak.txt v(int) v(sum) i(vnet)
 alter @icharge[pulse] [ 0 0 20n 1n 1n 20n 1 ]
 

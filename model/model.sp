@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @ROOT@/benches/rig.spice
 .include @CARD@
+.include @ROOT@/model/pulse.spice
 
 Nch in x1 x8 vcm vref1 vref8 vtau iref vdd 0 ilmint_fitted
 

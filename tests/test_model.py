@@ -211,3 +211,45 @@ def test_render_refuses_missing_value(tmp_path):
 def test_swings_refuses_missing_point(tmp_path):
     with pytest.raises(MeasureError):
         model.swings(str(tmp_path), "point", 1)
+
+
+# SWEEP LINES AND RATIO
+
+def test_point_lines_set_each_height_without_a_reset():
+    text = model.point_lines([1e-4, 1e-2], "point", "v(x1)")
+    assert "reset" not in text and "alterparam" not in text
+    assert text.index("alter vheight dc=0.0001") < text.index("wrdata point0.txt v(x1)")
+    assert text.index("alter vheight dc=0.01") < text.index("wrdata point1.txt v(x1)")
+    assert text.count(model.TRAN) == 2
+
+
+def write_ratio_run(path, x1_drop, x8_drop):
+    time = np.linspace(0, 400e-9, 81)
+    shape = np.exp(-((time - 150e-9) / 40e-9) ** 2)
+    rows = np.column_stack([time, 1.3 - x1_drop * shape, 1.3 - x8_drop * shape])
+    np.savetxt(path, rows, header="time v(x1) v(x8)", comments="")
+
+
+def test_peak_ratio_known_answer(tmp_path):
+    path = tmp_path / "ratio0.txt"
+    write_ratio_run(path, 0.08, 0.64)
+    assert model.peak_ratio(str(path)) == pytest.approx(8.0, rel=1e-6)
+    write_ratio_run(path, 0.08, 0.32)
+    assert model.peak_ratio(str(path)) == pytest.approx(4.0, rel=1e-6)
+
+
+def test_peak_ratio_refuses_missing_or_dead_runs(tmp_path):
+    path = tmp_path / "ratio0.txt"
+    with pytest.raises(MeasureError):
+        model.peak_ratio(str(path))
+    write_ratio_run(path, -0.08, 0.64)
+    with pytest.raises(MeasureError):
+        model.peak_ratio(str(path))
+    path.write_text("time v(x1)\n0 1.3\n1e-9 1.2\n")
+    with pytest.raises(MeasureError):
+        model.peak_ratio(str(path))
+
+
+def test_main_refuses_an_unknown_bench():
+    assert model.main(["fine"]) == 2
+    assert model.main(["ratio", "channel"]) == 2
