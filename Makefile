@@ -119,7 +119,8 @@ review-slow-loops: netlists layout venv
 review-headroom: netlists layout venv
 	$(REVIEW) headroom --corner ss_cold
 
-# The forced fallback must print no figure: Newton gets one iteration and no stepping.
+# The forced fallback must print no figure: Newton gets one iteration, no stepping
+# and no rest levels, from which one iteration can be enough.
 # The run must also show the refusal, so a run that never started cannot pass.
 review-noise-fallback: netlists layout venv build/review/noise_forced_fallback.sp
 	signoff sim $(CONFIG) startup --corner tt
@@ -140,6 +141,7 @@ build/review/noise_forced_fallback.sp: benches/noise.sp
 	@mkdir -p $(@D)
 	cp $< $@
 	$(EDIT) '1s|$$|, with a forced transient operating point (generated from $<)|' $@
+	$(EDIT) '/rest_levels_channel\.spice/d' $@
 	$(EDIT) 's/^\.control$$/.options itl1=1 gminsteps=0 srcsteps=0\n.control/' $@
 
 build/review/fullscale_loose.sp: benches/fullscale.sp
