@@ -165,7 +165,9 @@ bandwidths and output ranges. The model bench (`python3 -m ilmint.model`, bench
 the channel on transistors at the linearity sweep's eight pulse heights and the
 model at the same heights and at 101 heights from 0.1 to 10 mA. The row
 model_agreement holds the largest difference of the x1 swings, and inl_fine the
-INL over the fine sweep.
+INL over the fine sweep. The bench `model_ratio` (`python3 -m ilmint.model ratio`)
+repeats the block runs and the fit and runs the model once, at one tenth of full
+scale, for the row model_ratio.
 
 The fitted parameters, from the model bench of the same run:
 

@@ -493,8 +493,10 @@ runs three block decks at each corner (model/network.sp, model/loop.sp and
 model/amplifiers.sp, through signoff's header and netlist, so the core is the
 extracted one), fits every parameter with ilmint/fit.py, writes the fitted
 `.model` card, and then runs the channel on transistors and the model at the
-same eight pulse heights, the model also at 101 heights and at one tenth of full
-scale. The loop run measures the op-amp's gain as V(INT)/(V(VPLUS) - V(SUM)) with
+same eight pulse heights, the model also at 101 heights. A second bench,
+model_ratio (`python3 -m ilmint.model ratio`), repeats the block runs and the fit
+and runs the model at one tenth of full scale alone, so that a fault in x8 reruns
+the block runs and not the transistor sweep. The loop run measures the op-amp's gain as V(INT)/(V(VPLUS) - V(SUM)) with
 the loop closed in the channel, which is exact for any load, and the feedback
 element's admittance with what the network takes subtracted through a 0 V
 source, which keeps Cf flat to 0.1% from 10 kHz to 4 MHz.
@@ -523,3 +525,53 @@ Failures met while building it:
   sqrt(2) Vov with zero slope at the joint. With these fixes the agreement came to
   0.33 to 0.73 %FS over the five corners (signoff sim of the model bench at commit
   7c15a1e).
+
+## Sign-off run time
+
+The channel's benches were trimmed for CI time with every figure held. The table
+gives the time of one run at tt (ngspice's own run, from `signoff sim ... --corner
+tt --samples 0 -j 1` on a machine shared with other jobs, so each time is good to
+about 20%) at commit 1d8ebbd and after the trim at commit fe45d33, and the number
+of runs in a whole sign-off run, fault reruns included.
+
+| Bench | Runs | Before (s) | After (s) |
+|---|---|---|---|
+| baseline | 205 | 54 | 5 (about 20 at ss_cold) |
+| ratio | 45 | 58 | 18 |
+| noise | 5 | 28 | 4 |
+| power | 1 | 29 | 7 |
+| stability | 5, and 10 for the x8 compensation fault | 66 | 7 |
+| startup | 5 | 711 | 126 |
+| overload | 5 | 209 | 199 |
+| model | 5 | 569 | 257 |
+| model_ratio | 5, and 10 for the x8 resistor fault | | 94 |
+
+What the time went to, and what was done:
+
+- An operating point took 2300 to 2800 Newton iterations of gmin stepping (7 to
+  10 s), and a tran, ac or noise analysis computes its own, so an op before it
+  was a second one. The benches now include benches/rest_levels_channel.spice
+  (or rest_levels_blocks.spice, where the blocks sit at the top), nodesets at
+  the levels of the corner whose supply is nearest the run's. An operating point
+  then converges in 8 to 12 iterations at tt, ss_hot, ff_hot and ff_cold, and
+  without gmin stepping in the mismatch samples tried at tt and ff_cold. At ss_cold it still needs gmin stepping (about 1400
+  iterations), because the 1.62 V corners differ by temperature alone, which a
+  nodeset cannot see, and no single set converges at both ends. Every net is
+  released before the solution, so the levels move a figure only within Newton's
+  tolerance. A stale file costs time and nothing else: `make rest-levels` after
+  a change to the circuits.
+- `reset` parses the deck and the PDK's models again (about 2 s). The baseline's
+  reference skews move the termination probe's value instead, and the model's
+  sweeps set the pulse height through Vheight (model/pulse.spice).
+- The start-up bench held breakpoints every nanosecond from the pulse to the end,
+  33000 of its 40000 samples. They now stop after the pulse's tail, and
+  breakpoints every 20 ns carry the decay.
+- The leak run of the model read 150 to 400 ns of a 3 us record. The x8 fault
+  now reruns the model_ratio bench, the block runs and one model pulse, and not
+  the transistor sweep.
+- ngspice's DC sweep starts gmin stepping afresh at every point of the catcher
+  run (about 1000 iterations each, about 60 s for 25 points), whatever the step.
+  It is left as it is.
+- The overload bench keeps its 4 ns step over 40 us. With 40 ns, SUM's sampled
+  minimum moved from 0.91 to 0.52 mV at tt, because the dip lasts a few
+  nanoseconds.
