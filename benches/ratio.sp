@@ -14,7 +14,7 @@
 * Every x1 and x8 peak falls before 200 ns. The first sample is the transient's own
 * operating point, which op.txt records.
 save v(x1) v(x8) v(xch.int) v(xch.xcore.vg) v(vcm) v(vdd)
-tran 0.25n 400n 0 0.25n
+tran 0.5n 400n 0 0.5n
 wrdata pulse.txt v(x1) v(x8)
 .include $ROOT/benches/first_sample.spice
 .endc
