@@ -531,13 +531,13 @@ Failures met while building it:
 The channel's benches were trimmed for CI time with every figure held. The table
 gives the time of one run at tt (ngspice's own run, from `signoff sim ... --corner
 tt --samples 0 -j 1` on a machine shared with other jobs, so each time is good to
-about 20%) at commit 1d8ebbd and after the trim at commit fe45d33, and the number
+about 20%) at commit 1d8ebbd and after the trim at commit 98615a9, and the number
 of runs in a whole sign-off run, fault reruns included.
 
 | Bench | Runs | Before (s) | After (s) |
 |---|---|---|---|
 | baseline | 205 | 54 | 5 (about 20 at ss_cold) |
-| ratio | 45 | 58 | 18 |
+| ratio | 45 | 58 | 11 |
 | noise | 5 | 28 | 4 |
 | power | 1 | 29 | 7 |
 | stability | 5, and 10 for the x8 compensation fault | 66 | 7 |
