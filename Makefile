@@ -18,7 +18,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all netlists venv layout layout-picture model datasheet-plots results-table test signoff release sim \
         review-slow-loops-hot review-openloop review-slow-loops review-headroom \
-        review-noise-fallback review-fullscale-loose review-catcher-mismatch crossings clean
+        review-noise-fallback review-fullscale-loose review-catcher-mismatch rest-levels crossings clean
 
 all: netlists
 
@@ -120,7 +120,8 @@ review-slow-loops: netlists layout venv
 review-headroom: netlists layout venv
 	$(REVIEW) headroom --corner ss_cold
 
-# The forced fallback must print no figure: Newton gets one iteration and no stepping.
+# The forced fallback must print no figure: Newton gets one iteration, no stepping
+# and no rest levels, from which one iteration can be enough.
 # The run must also show the refusal, so a run that never started cannot pass.
 review-noise-fallback: netlists layout venv build/review/noise_forced_fallback.sp
 	signoff sim $(CONFIG) startup --corner tt
@@ -146,6 +147,7 @@ build/review/noise_forced_fallback.sp: benches/noise.sp
 	@mkdir -p $(@D)
 	cp $< $@
 	$(EDIT) '1s|$$|, with a forced transient operating point (generated from $<)|' $@
+	$(EDIT) '/rest_levels_channel\.spice/d' $@
 	$(EDIT) 's/^\.control$$/.options itl1=1 gminsteps=0 srcsteps=0\n.control/' $@
 
 build/review/fullscale_loose.sp: benches/fullscale.sp
@@ -162,6 +164,22 @@ build/review/fullscale_schematic.sp: benches/fullscale.sp
 	cp $< $@
 	$(EDIT) '1s|$$|, core from its schematics (generated from $<)|' $@
 	$(EDIT) 's/xcore\.x\(amp\|clamp\|fb\)_/xcore.x\1./g' $@
+
+# REST LEVELS
+# benches/rest_levels_channel.spice and rest_levels_blocks.spice give Newton the
+# channel's nets at rest, taken at the corner whose supply is nearest the run's, so
+# most operating points converge in a few iterations. A stale file costs only
+# time, because every net is released before the solution: run this after a change
+# to the circuits and commit both files.
+comma := ,
+REST_CORNERS := ss_hot tt ff_cold
+REST_LEVELS := $(REST_CORNERS:%=build/review/rest_levels/spec/rest_levels/%/levels.txt)
+REST_SOURCE = the review bench rest_levels at $(subst $() $(),$(comma) ,$(REST_CORNERS)), commit $$(git rev-parse --short HEAD)
+
+rest-levels: netlists layout venv
+	$(REVIEW) rest_levels --corner $(subst $() $(),$(comma),$(REST_CORNERS)) -j 2 --out build/review/rest_levels
+	$(PYTHON) -m ilmint.rest benches/rest_levels_channel.spice "$(REST_SOURCE)" $(REST_LEVELS)
+	$(PYTHON) -m ilmint.rest --blocks benches/rest_levels_blocks.spice "$(REST_SOURCE)" $(REST_LEVELS)
 
 # CROSSINGS
 # Outside CI. Transistors against passives and supply against temperature.

@@ -169,6 +169,9 @@ the channel on transistors at the linearity sweep's eight log-spaced heights and
 model at the same heights and at 101 log-spaced and 101 linearly spaced heights
 from 0.1 to 10 mA. The row model_agreement holds the largest difference of the x1
 swings, and inl_fine the worse INL of the two fine sweeps.
+The bench `model_ratio` (`python3 -m ilmint.model ratio`)
+repeats the block runs and the fit and runs the model once, at one tenth of full
+scale, for the row model_ratio.
 
 The fitted parameters, from the model bench of the same run:
 
