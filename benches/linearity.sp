@@ -4,6 +4,7 @@
 .include $ROOT/benches/rig.spice
 
 .include $ROOT/benches/channel.spice
+.include $ROOT/benches/rest_levels_channel.spice
 
 .control
 .include $ROOT/benches/control.spice
