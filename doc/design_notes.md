@@ -563,6 +563,12 @@ follow the schematics by device name.
   those bars. The bars over the input pair raise SUM's wiring capacitance from
   327 to 421 fF (commit f1fa534). The pm_integrator row gives the integrator's
   margin on the drawn core.
+- LVS lost the catcher's two resistors when the feedback array grew by one net
+  line (decay change). Magic reported "no room for contacts" on three via2 cuts,
+  each 0.275 um tall instead of 0.28 um: the catcher's rows moved by 10.2 um, and
+  a via whose centre fell half-way between grid points was rounded down at one
+  edge and up at the other. Each square's centre is now snapped to the grid with
+  the row's offset included, so every cut keeps its full size.
 
 ## Model
 
