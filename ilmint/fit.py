@@ -124,11 +124,15 @@ def feedback(frequency, admittance, low=2e4, high=1e6):
     return {"c_f": c_f, "g_leak": g_leak}
 
 
+LEAK_FALL_LEAST = -0.3  # 1/V, keeps 1 + fall |v| above 0.4 over INT's whole range
+
+
 def leak_fall(time, v_int, v_sum, i_network, c_f, g_leak, start=150e-9, stop=400e-9):
     """How fast the leak's conductance falls with its voltage, from the decay after a large step.
 
     The leak carries what leaves SUM into the network less what charges Cf. Its
-    conductance over the window, against g_leak, gives g_leak / (1 + fall v).
+    conductance over the window, against g_leak, gives g_leak / (1 + fall v). A
+    gate drive a little above the leak's need makes the fall slightly negative.
     """
     time = np.asarray(time, dtype=float)
     across = np.asarray(v_int, dtype=float) - np.asarray(v_sum, dtype=float)
@@ -147,8 +151,9 @@ def leak_fall(time, v_int, v_sum, i_network, c_f, g_leak, start=150e-9, stop=400
     conductance = float(np.sum(current[keep] * step[keep]) / np.sum(step[keep] ** 2))
     conductance = _positive("leak conductance at large signal", conductance)
     fall = (g_leak / conductance - 1.0) / float(np.mean(step[keep]))
-    if fall < 0:
-        raise MeasureError(f"leak: conductance rises with voltage ({conductance:.4g} S against {g_leak:.4g} S)")
+    if fall < LEAK_FALL_LEAST:
+        raise MeasureError(f"leak: conductance rises with voltage faster than the model carries "
+                           f"({conductance:.4g} S against {g_leak:.4g} S)")
     return {"leak_fall": fall}
 
 

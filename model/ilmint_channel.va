@@ -26,7 +26,7 @@ module ilmint_channel(IN, X1, X8, VCM, VREF1, VREF8, VTAU, IREF, VDD, VSS);
     // FEEDBACK (loop run: admittance between SUM and INT, and the decay after a large step)
     parameter real c_f = 18e-12 from (0:inf);         // F
     parameter real g_leak = 7e-6 from (0:inf);        // small-signal conductance, S
-    parameter real leak_fall = 0.0 from [0:inf);      // fall of the conductance with its voltage, 1/V
+    parameter real leak_fall = 0.0 from [-0.3:inf);   // fall of the conductance with its voltage, 1/V
 
     // OVERLOAD CATCHER (loop run: SUM pulled down at DC past INT's range)
     parameter real catch_v = 0.0;                     // SUM level where it starts, V
@@ -84,7 +84,7 @@ module ilmint_channel(IN, X1, X8, VCM, VREF1, VREF8, VTAU, IREF, VDD, VSS);
         I(TAP, VSS) <+ c_tap * ddt(V(TAP, VSS));
 
         // FEEDBACK
-        // The leak's conductance falls as a full-scale step takes it out of triode.
+        // The leak's conductance moves with its voltage as far as the gate drive falls short of its need.
         I(SUM, INT) <+ c_f * ddt(V(SUM, INT)) + g_leak * V(SUM, INT) / (1 + leak_fall * abs(V(SUM, INT)));
 
         // INTEGRATOR

@@ -101,7 +101,7 @@ def leak_decay(fall, g_leak=10e-6, c_f=18.3e-12, step=0.85):
 
 
 def test_leak_fall_known_answer():
-    for fall in (0.1, 0.4):
+    for fall in (-0.2, -0.05, 0.1, 0.4):
         time, v_int, v_sum, i_network, _ = leak_decay(fall)
         # the record starts from rest, then steps
         time = np.concatenate([[-1e-9], time])

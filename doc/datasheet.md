@@ -161,7 +161,7 @@ model/ilmint_channel.va is a continuous-time Verilog-A model of the whole channe
 compiled by OpenVAF, with the channel's ports. It carries the network and its tap
 capacitor, the op-amp's gain with two poles, a zero and a pole above the crossover,
 the input pair's steering (a square-law pair that steers its whole tail at sqrt(2)
-Vov), Cf and the leak with a conductance that falls with its voltage, the
+Vov), Cf and the leak with a conductance that moves with its voltage, the
 catcher, the servo with its capacitor and divider, and x1 and x8 with their gains,
 bandwidths and output ranges. The model bench (`python3 -m ilmint.model`, bench
 `model`) runs the blocks at each corner, fits every parameter to them, then runs
