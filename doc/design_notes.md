@@ -166,6 +166,13 @@ and 100 us at ss, thirty times the decay, so LG's boost holds through it.
   to 1.11. A ratio near 1 needs k near 0.58, which the gate oxide does not allow
   with the string's body at VSS. An isolated p-well for the string, with its
   body at VCM, would lower VG and take the body out of the oxide's account.
+- INL at ff_hot reads 0.213 %FS on the linearity bench's eleven heights (CI run
+  of commit 7fc6b8f), over the 0.2 %FS stretch and within the 0.5 %FS row. The
+  old circuit read 0.168 %FS on the same heights. Within the first 400 ns the
+  stronger gate drive makes the leak conduct slightly more at large INT at the
+  fast corners (the model's fit at ff_cold gives -0.016 per volt), which
+  compresses the top of the range. The decay's margins and the leak's oxide
+  leave no room to set k per corner, so the stretch stays missed for now.
 
 ## Replica bias
 
@@ -610,6 +617,13 @@ Failures met while building it:
   sqrt(2) Vov with zero slope at the joint. With these fixes the agreement came to
   0.33 to 0.73 %FS over the five corners (signoff sim of the model bench at commit
   7c15a1e).
+- **Leak conductance rising with voltage.** After the decay change raised the
+  leak's gate drive, the model bench refused ff_cold: 150 to 400 ns after a large
+  step the leak conducted 1.5% more than at rest (1.035e-5 S against 1.02e-5 S,
+  CI run of commit eaee090). The fit took only a falling conductance. Fix: the
+  fit and the model take a fall down to -0.3 per volt, which keeps
+  1 + fall |v| above 0.4 over INT's range. ff_cold then fits -0.016 per volt and
+  agrees within 0.32 %FS (model bench at commit 7fc6b8f).
 
 ## Sign-off run time
 
@@ -630,6 +644,33 @@ of runs in a whole sign-off run, fault reruns included.
 | overload | 5 | 209 | 199 |
 | model | 5 | 569 | 257 |
 | model_ratio | 5, and 10 for the x8 resistor fault | | 94 |
+| decay | 85 | 90 | 23 |
+| fullscale | 5 | 319 | 264 |
+| linearity (8, then 11 heights) | 5 | 304 | 204 |
+
+The decay bench's two records went from 8 us at a 4 ns step limit to 6 us at 50 ns
+(commit b3cb931), and decay, fullscale and linearity then took the rest levels too
+(commit 76dcf90). Their figures at tt were unchanged to the printed digit.
+
+In the whole `.ci/run` on a clean clone of commit 7fc6b8f (23 min 35 s on 8 cores,
+157 CPU minutes), the channel's spec took 1146 s, its faults 157 s and the drawn
+core's configuration about 90 s. The runs of each bench, from its run folders
+(first to last file of each run, one ngspice thread a run):
+
+| Bench | Runs | CPU (s) | Longest run (s) |
+|---|---|---|---|
+| baseline | 205 | 1660 | 27 |
+| model | 5 | 1526 | 348 |
+| decay | 85 | 1095 | 31 |
+| fullscale | 5 | 1037 | 227 |
+| overload | 5 | 969 | 204 |
+| linearity | 5 | 809 | 188 |
+| ratio | 45 | 643 | 19 |
+| startup | 5 | 612 | 125 |
+| model_ratio | 5 | 423 | 104 |
+| stability | 5 | 60 | 29 |
+| noise | 5 | 32 | 13 |
+| power | 1 | 6 | 6 |
 
 What the time went to, and what was done:
 
@@ -659,4 +700,6 @@ What the time went to, and what was done:
   It is left as it is.
 - The overload bench keeps its 4 ns step over 40 us. With 40 ns, SUM's sampled
   minimum moved from 0.91 to 0.52 mV at tt, because the dip lasts a few
-  nanoseconds.
+  nanoseconds. A 20 ns step with breakpoints every nanosecond over each pulse
+  cut the run from 194 to 142 s at tt but moved second_pulse_error_pct_fs from
+  0.145 to 0.025 %FS, so it was not kept either.
