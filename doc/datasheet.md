@@ -227,11 +227,13 @@ X1 and INT for a full-scale pulse at ss_hot, tt and ff_cold (bench fullscale).
 ![INL over the fine sweep](inl_fine.png)
 
 x1 peak INL against a best-fit line, from the model over its two fine sweeps and
-from the transistors at the model bench's eight heights (bench model). The model's INL is of
-the same size as the transistors' but not of the same shape above 3 mA, where the
-transistors at the fast corners peak near 5 mA and the model rises to 10 mA. The
-model's x1 swing stays within the model_agreement row at every point, and the
-transistor row inl remains the one that binds.
+from the transistors at the model bench's eight heights (bench model). The model's INL
+stays under 0.05 %FS, well under the transistors', which reach 0.2 %FS near 5 mA
+at the fast corners. The model carries the leak's conductance against its voltage
+as one law fitted 150 to 400 ns after a step, and not the peak's dependence on
+the leak's gate drive during the pulse. The model's x1 swing stays within the
+model_agreement row at every point, and the transistor row inl remains the one
+that binds.
 
 ![X1 noise density](noise_density.png)
 
