@@ -229,9 +229,8 @@ X1 and INT for a full-scale pulse at ss_hot, tt and ff_cold (bench fullscale).
 x1 peak INL against a best-fit line, from the model over its two fine sweeps and
 from the transistors at the model bench's eight heights (bench model). The model's INL
 stays under 0.05 %FS, well under the transistors', which reach 0.2 %FS near 5 mA
-at the fast corners. The model carries the leak's conductance against its voltage
-as one law fitted 150 to 400 ns after a step, and not the peak's dependence on
-the leak's gate drive during the pulse. The model's x1 swing stays within the
+at the fast corners, so the model does not reproduce that compression (design
+notes, Feedback element). The model's x1 swing stays within the
 model_agreement row at every point, and the transistor row inl remains the one
 that binds.
 
