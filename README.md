@@ -84,8 +84,8 @@ From .ci/run on a clean clone of commit 7fc6b8f.
 
 <!-- end of results table -->
 
-Both configurations gave SIGNOFF PASS in that run, and nothing stands in
-`signoff/pending`. The stretch row inl_stretch, which gates nothing, is missed at
+Both configurations gave SIGNOFF PASS in that run. `signoff/pending` lists only
+the timing channel's parts and rows, which are not built yet. The stretch row inl_stretch, which gates nothing, is missed at
 ff_hot (0.213 %FS against 0.2). The linearity bench now has three heights between
 5 and 10 mA, where the eight log-spaced heights read a loss at the top at a third
 of its size, and the leak's stronger gate drive of the decay change adds to the
