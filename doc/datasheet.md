@@ -22,7 +22,8 @@ VTAU, and the loop holds its foot at VCM while an NMOS mirror sinks I_TAU (about
 IREF/20.5) from it, so the copy carries I_TAU at 50 mV. The leak's gate bias sits
 about 30 mV below the copy's, a divider's share that gives back the gate drive
 the copy loses to its own 50 mV. The decay constant then follows Cf and little
-else (about 1.9 us at tt). About half of the INT swing is coupled onto the leak's
+else (1.90 us at tt for a 1 mA pulse, decay bench in the CI run of commit
+7fc6b8f). About half of the INT swing is coupled onto the leak's
 gate through C_boot, and VG reaches that gate only through a large res_high_po,
 so the leak stays close to linear up to full scale. A slow servo integrates INT's error
 against VCM on a 50 pF MIM capacitor and feeds it back onto the op-amp's
@@ -227,9 +228,9 @@ X1 and INT for a full-scale pulse at ss_hot, tt and ff_cold (bench fullscale).
 ![INL over the fine sweep](inl_fine.png)
 
 x1 peak INL against a best-fit line, from the model over its two fine sweeps and
-from the transistors at the model bench's eight heights (bench model). The model's INL
-stays under 0.05 %FS, well under the transistors', which reach 0.2 %FS near 5 mA
-at the fast corners, so the model does not reproduce that compression (design
+from the transistors at the model bench's eight heights (bench model). In the CI
+run of commit 7fc6b8f the model's INL stays under 0.05 %FS, well under the
+transistors', which reach 0.2 %FS near 5 mA at the fast corners, so the model does not reproduce that compression (design
 notes, Feedback element). The model's x1 swing stays within the
 model_agreement row at every point, and the transistor row inl remains the one
 that binds.
