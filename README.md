@@ -112,8 +112,9 @@ make signoff   # every bench at every corner, the model, the drawn core and the 
 Both make their own virtual environment in `build/venv` from `requirements.txt`
 (numpy, scipy, pytest, matplotlib) the first time, and run from it. `make signoff`
 builds the netlists, the core's layout and the model first, and runs `signoff run`
-on each configuration in `signoff/`. `.ci/run` took 23 min 35 s in all on 8 cores,
-on a clean clone of commit 7fc6b8f with an empty HOME. `make sim`
+on each configuration in `signoff/`. `.ci/run` took 23 min 35 s in all on 8 cores
+on a clean clone of commit 7fc6b8f with an empty HOME, and 24 min 47 s on commit
+a439cba, whose changes after 7fc6b8f are documents and lists only. `make sim`
 runs the full-scale pulse alone at typical and writes build/fullscale_tt.png.
 `.ci/run` installs the system packages that it needs and calls `make netlists`,
 `make test` and `make signoff`.
