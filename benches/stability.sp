@@ -1,10 +1,11 @@
-* ilmint loop stability: five loops from AC drives at their references
-.include $ROOT/spice/ilmint_core.spice
-.include $ROOT/benches/rig.spice
+* ilmint loop stability: each op-amp loop broken at its amplifier's inverting-input gate
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/benches/rig.spice
 
-* CHANNEL WITH THE SERVO OPENED FOR AC
-* Wired as ilmint_channel, with a source between the servo's VPLUS and the integrator's
-* input. Its return ratio is exact there, because that input is a gate.
+* CHANNEL
+* Wired as ilmint_channel, with a source between the servo's VPLUS and the
+* integrator's input. Its return ratio is exact there, because that input is a gate.
 Xnet in sum 0 ilmint_network
 Xcore sum int vplus_amp vcm vtau ib_int ib_rep vdd 0 ilmint_core
 Vinj vplus_amp vplus_servo DC 0 AC 0
@@ -20,43 +21,90 @@ Cw_ib_x1 ib_x1 0 30f
 Cw_ib_x8 ib_x8 0 30f
 Cw_ib_servo ib_servo 0 30f
 Cw_ib_rep ib_rep 0 30f
-.include $ROOT/benches/rest_levels_blocks.spice
+.include @ROOT@/benches/rest_levels_blocks.spice
+
+* LOOP BREAKS
+* The netlist is a copy in which each amplifier's inverting-input gate sits on a net
+* of its own. At each break a series source and a shunt current source into the
+* driving side give Tian's double injection, so the gate's own load stays in the loop.
+Vbreak_int @INTBACK@ @INTGATE@ DC 0 AC 0
+Ibreak_int 0 @INTBACK@ DC 0 AC 0
+Vbreak_x1 @X1BACK@ @X1GATE@ DC 0 AC 0
+Ibreak_x1 0 @X1BACK@ DC 0 AC 0
+Vbreak_x8 @X8BACK@ @X8GATE@ DC 0 AC 0
+Ibreak_x8 0 @X8BACK@ DC 0 AC 0
+Vbreak_rep @REPBACK@ @REPGATE@ DC 0 AC 0
+Ibreak_rep 0 @REPBACK@ DC 0 AC 0
 
 .control
-.include $ROOT/benches/control.spice
+.include @ROOT@/benches/control.spice
 
 * OPERATING POINT
 set channel = ""
-.include $ROOT/benches/operating_point.spice
+.include @ROOT@/benches/operating_point.spice
 
 * DEVICE TABLE
 * Kept for the headroom review. The blocks sit at the top here, so the names stay short enough for show.
 show m : vds vdsat > devices.txt
 
-* INTEGRATOR AND SERVO
-alter @vinj[acmag] = 1
+* SERVO
+alter vinj acmag=1
 ac dec 20 0.1 10g
-wrdata loop_int.txt v(vplus_amp) v(sum) v(vplus_servo)
-alter @vinj[acmag] = 0
+wrdata loop_servo.txt v(vplus_amp) v(vplus_servo)
+alter vinj acmag=0
+
+* INTEGRATOR
+* Swept from 1 MHz. Below about 10 kHz the servo, which holds INT's mean at VCM, takes
+* the loop gain at this gate to zero, and its own margin is the servo's figure.
+alter vbreak_int acmag=1
+ac dec 20 1meg 10g
+let gate = v(@INTGATE@)
+let back = v(@INTBACK@)
+wrdata loop_int_voltage.txt gate back
+alter vbreak_int acmag=0
+alter ibreak_int acmag=1
+ac dec 20 1meg 10g
+let into_gate = i(vbreak_int)
+wrdata loop_int_current.txt into_gate
+alter ibreak_int acmag=0
 
 * X1
-alter @vref1_source[acmag] = 1
+alter vbreak_x1 acmag=1
 ac dec 20 0.1 10g
-wrdata loop_x1.txt v(vref1) v(xx1.inv)
-alter @vref1_source[acmag] = 0
+let gate = v(@X1GATE@)
+let back = v(@X1BACK@)
+wrdata loop_x1_voltage.txt gate back
+alter vbreak_x1 acmag=0
+alter ibreak_x1 acmag=1
+ac dec 20 0.1 10g
+let into_gate = i(vbreak_x1)
+wrdata loop_x1_current.txt into_gate
+alter ibreak_x1 acmag=0
 
 * X8
-alter @vref8_source[acmag] = 1
+alter vbreak_x8 acmag=1
 ac dec 20 0.1 10g
-wrdata loop_x8.txt v(vref8) v(xx8.inv)
-alter @vref8_source[acmag] = 0
+let gate = v(@X8GATE@)
+let back = v(@X8BACK@)
+wrdata loop_x8_voltage.txt gate back
+alter vbreak_x8 acmag=0
+alter ibreak_x8 acmag=1
+ac dec 20 0.1 10g
+let into_gate = i(vbreak_x8)
+wrdata loop_x8_current.txt into_gate
+alter ibreak_x8 acmag=0
 
 * REPLICA
-* The loop holds the string's foot DREP at VCM, so VCM is its reference. Swept from
-* 10 Hz, because below about 1 Hz the servo's loop reaches VCM through its 10 ohm.
-alter @vcm_source[acmag] = 1
-ac dec 20 10 10g
-let replica_drain = v(xcore.xrep.drep)
-wrdata loop_replica.txt v(vcm) replica_drain
+alter vbreak_rep acmag=1
+ac dec 20 0.1 10g
+let gate = v(@REPGATE@)
+let back = v(@REPBACK@)
+wrdata loop_replica_voltage.txt gate back
+alter vbreak_rep acmag=0
+alter ibreak_rep acmag=1
+ac dec 20 0.1 10g
+let into_gate = i(vbreak_rep)
+wrdata loop_replica_current.txt into_gate
+alter ibreak_rep acmag=0
 .endc
 .end

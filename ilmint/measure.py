@@ -197,18 +197,32 @@ def phase_margin(frequency, loop_gain):
     return 180.0 + phase_unity, float(f_unity)
 
 
-def return_ratio_reference(v_reference, v_feedback):
-    """Loop gain of an amplifier from an AC drive on its reference input.
+def return_ratio_double_injection(v_gate, v_return, i_gate):
+    """Loop gain from Tian's double injection at a break beside an amplifier's gate.
 
-    v_feedback is the node that the loop holds at the reference (the inverting
-    input), so v_feedback / v_reference = T / (1 + T).
+    The loop is cut between the gate and the node that drives it (the return side).
+    v_gate and v_return come from a unit series voltage between them, i_gate from a
+    unit current into the return side with that voltage at zero: the part of it that
+    flows on into the gate.
     """
-    reference = np.asarray(v_reference, dtype=complex)
-    feedback = np.asarray(v_feedback, dtype=complex)
-    error = reference - feedback
-    if np.any(error == 0):
-        raise MeasureError("loop: the reference and the feedback node are equal")
-    return feedback / error
+    gate, back, into_gate = (np.asarray(values, dtype=complex) for values in (v_gate, v_return, i_gate))
+    if gate.ndim != 1 or gate.size == 0 or gate.shape != back.shape or gate.shape != into_gate.shape:
+        raise MeasureError("loop: the two injection runs need records of the same, non-zero length")
+    if not (np.all(np.isfinite(gate)) and np.all(np.isfinite(back)) and np.all(np.isfinite(into_gate))):
+        raise MeasureError("loop: an injection record holds a value that is not finite")
+    if np.any(gate == 0):
+        raise MeasureError("loop: no signal on the gate side")
+    if not np.any(into_gate):
+        raise MeasureError("loop: no current into the gate in the current run")
+
+    # Middlebrook's voltage and current ratios, (Tv Ti - 1) / (Tv + Ti + 2) with
+    # Ti = (1 - i) / i written out, so that a gate's tiny current at low frequency
+    # leaves the result at Tv instead of dividing two huge numbers.
+    voltage_ratio = -back / gate
+    denominator = voltage_ratio * into_gate + into_gate + 1
+    if np.any(denominator == 0):
+        raise MeasureError("loop: the injection records give no finite loop gain")
+    return (voltage_ratio * (1 - into_gate) - into_gate) / denominator
 
 
 def return_ratio_injection(v_forward, v_return):

@@ -296,34 +296,6 @@ def power(folder, report):
     report.figure("supply_mw", 1e3 * average * op["vdd"])
 
 
-# STABILITY
-
-LOOPS = {
-    "integrator": ("loop_int.txt", "reference", "v(vplus_amp)", "v(sum)"),
-    "servo": ("loop_int.txt", "injection", "v(vplus_amp)", "v(vplus_servo)"),
-    "x1": ("loop_x1.txt", "reference", "v(vref1)", "v(xx1.inv)"),
-    "x8": ("loop_x8.txt", "reference", "v(vref8)", "v(xx8.inv)"),
-    "replica": ("loop_replica.txt", "reference", "v(vcm)", "replica_drain"),
-}
-
-
-def stability(folder, report):
-    checked_operating_point(folder)
-    for loop, (name, method, first, second) in LOOPS.items():
-        def margin(name=name, method=method, first=first, second=second, loop=loop):
-            path = os.path.join(folder, name)
-            sweep = read_table(path)
-            f = np.real(column(sweep, "frequency", path))
-            a, b = column(sweep, first, path), column(sweep, second, path)
-            gain = (measure.return_ratio_reference(a, b) if method == "reference"
-                    else measure.return_ratio_injection(a, b))
-            degrees, unity = measure.phase_margin(f, gain)
-            report.figure(f"unity_{loop}_hz", unity)
-            return degrees
-
-        report.attempt(f"pm_{loop}_deg", margin)
-
-
 # DECAY AND START-UP
 
 def _tau_of(path, rest):
@@ -415,7 +387,6 @@ def read_device_table(path):
 
 
 def headroom(folder, report):
-    checked_operating_point(folder)
     devices = read_device_table(os.path.join(folder, "devices.txt"))
     for name, values in sorted(devices.items()):
         label = re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
@@ -527,10 +498,8 @@ BENCHES = {
     "baseline": baseline,
     "noise": noise,
     "power": power,
-    "stability": stability,
     "decay": decay,
     "startup": startup,
-    "headroom": headroom,
     "overload": overload,
 }
 

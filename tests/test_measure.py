@@ -5,7 +5,7 @@ import pytest
 
 from ilmint.measure import (MeasureError, band_noise_rms, best_fit_inl, decay_tau, integrate,
                             largest_departure, pair_steering, peak_excursion, phase_margin,
-                            return_ratio_injection, return_ratio_reference, rise_time,
+                            return_ratio_double_injection, return_ratio_injection, rise_time,
                             worst_from_centre, x8_recovery)
 
 
@@ -275,10 +275,91 @@ def test_phase_margin_of_an_integrating_loop():
     assert margin == pytest.approx(90 - math.degrees(math.atan(0.1)), abs=0.5)
 
 
-def test_return_ratio_from_reference_drive():
-    loop = _two_pole(np.logspace(0, 8, 50), 1e4, 100.0, 1e6)
-    feedback = loop / (1 + loop)
-    assert np.allclose(return_ratio_reference(np.ones(50), feedback), loop)
+# A known loop whose two inputs reach the output differently. The amplifier's output
+# source is a_ref(s) v_ref - a_gate(s) v_gate behind R_OUT, the feedback divider
+# R_TOP over R_BOTTOM returns to the gate, and the gate holds C_GATE. The reference
+# input has one more pole than the gate's input, as through a current mirror.
+A_DC, POLE_1, POLE_2, POLE_REF = 1e4, 1e3, 1e7, 5e6
+R_OUT, R_TOP, R_BOTTOM, C_GATE = 1e3, 10e3, 10e3, 1e-12
+
+
+def _known_loop(f, reference=0.0, series=0.0, shunt=0.0, control=None):
+    """Node voltages and break current of the known loop, broken beside the gate.
+
+    The series source lifts the gate above the return node, the shunt current
+    enters the return node, and control, when given, drives the amplifier's gate
+    input in place of the gate's voltage. Returns v_gate, v_return and the current
+    from the return node into the gate.
+    """
+    s = 1j * f
+    a_gate = A_DC / ((1 + s / POLE_1) * (1 + s / POLE_2))
+    a_ref = a_gate / (1 + s / POLE_REF)
+    y_gate = 2j * np.pi * f * C_GATE
+    results = []
+    for k in range(f.size):
+        # unknowns: v_out, v_return, v_gate, i_break
+        matrix = np.zeros((4, 4), dtype=complex)
+        rhs = np.zeros(4, dtype=complex)
+        matrix[0, :2] = [1 / R_OUT + 1 / R_TOP, -1 / R_TOP]
+        rhs[0] = a_ref[k] * reference / R_OUT
+        if control is None:
+            matrix[0, 2] = a_gate[k] / R_OUT
+        else:
+            rhs[0] -= a_gate[k] * control / R_OUT
+        matrix[1] = [-1 / R_TOP, 1 / R_TOP + 1 / R_BOTTOM, 0, 1]
+        rhs[1] = shunt
+        matrix[2] = [0, 0, y_gate[k], -1]
+        matrix[3] = [0, -1, 1, 0]
+        rhs[3] = series
+        results.append(np.linalg.solve(matrix, rhs))
+    _, v_return, v_gate, i_break = np.array(results).T
+    return v_gate, v_return, i_break
+
+
+def test_double_injection_gives_the_margin_that_a_reference_drive_misses():
+    f = np.logspace(0, 10, 2001)
+    v_gate, _, _ = _known_loop(f, control=1.0)
+    exact, exact_unity = phase_margin(f, -v_gate)
+
+    v_gate, v_return, _ = _known_loop(f, series=1.0)
+    _, _, i_gate = _known_loop(f, shunt=1.0)
+    margin, unity = phase_margin(f, return_ratio_double_injection(v_gate, v_return, i_gate))
+    assert exact == pytest.approx(58.51, abs=0.05)
+    assert margin == pytest.approx(exact, abs=0.01)
+    assert unity == pytest.approx(exact_unity, rel=1e-4)
+
+    # The drive at the reference reads about 7 degrees high, and the series source
+    # alone, which ignores the gate's capacitance, about as much.
+    v_feedback, _, _ = _known_loop(f, reference=1.0)
+    reference_margin, _ = phase_margin(f, v_feedback / (1 - v_feedback))
+    voltage_only, _ = phase_margin(f, -v_return / v_gate)
+    assert reference_margin - exact > 6
+    assert voltage_only - exact > 6
+
+
+def test_double_injection_of_a_known_split():
+    # A gain of 10 behind a return impedance r = 0.25 of the gate's: T = 10 / 1.25.
+    amplifier, ratio = 10.0, 0.25
+    v_gate = np.array([1.0 + 0j, 2.0 + 0j])
+    v_return = -(amplifier + ratio) * v_gate
+    i_gate = np.full(2, ratio / (ratio + amplifier + 1) + 0j)
+    assert np.allclose(return_ratio_double_injection(v_gate, v_return, i_gate), 8.0)
+    # with the two voltages swapped the loop gain is wrong, not merely rotated
+    assert not np.allclose(return_ratio_double_injection(v_return, v_gate, i_gate), 8.0, rtol=0.5)
+
+
+def test_double_injection_refuses_bad_records():
+    good = np.array([1.0 + 0j, 0.5 + 0.1j])
+    with pytest.raises(MeasureError):
+        return_ratio_double_injection(good, good[:1], good)
+    with pytest.raises(MeasureError):
+        return_ratio_double_injection(np.array([]), np.array([]), np.array([]))
+    with pytest.raises(MeasureError):
+        return_ratio_double_injection(np.array([0j, 1 + 0j]), good, good)
+    with pytest.raises(MeasureError):
+        return_ratio_double_injection(good, good, np.zeros(2, dtype=complex))
+    with pytest.raises(MeasureError):
+        return_ratio_double_injection(good, np.array([np.nan, 1.0]), good)
 
 
 def test_return_ratio_from_injection():
