@@ -410,3 +410,22 @@ integrator and ideal bias currents.
        1 mV of VCM, milliseconds after the supply (with R_big now 12600 um the
        LG time constant is about 100 us at ss)
      - startup row
+
+Stability bench
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - B1
+     - Reference drive read integrator, x1 and x8 margins 6 to 14 degrees
+       high, since the inputs reach the output differently
+     - serious
+     - Each loop broken at its amplifier's inverting-input gate by double injection
+     - pm rows; known-loop unit test

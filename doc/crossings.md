@@ -20,9 +20,8 @@ no crossing gates CI. The decks are the sign-off benches themselves.
 Run: `make crossings` at commit 1b5bcb5, with the core drawn and extracted (the
 configuration lists ilmint_core with its layout) and the other blocks as
 schematics. Every bench of the channel was run at every crossing. Baseline is the
-worst of the three termination references, tau the worse of the 1 mA and
-full-scale decays, and PM the least of the five loops (the replica's or the
-integrator's).
+worst of the three termination references, and tau the worse of the 1 mA and
+full-scale decays. The phase margins are in their own section (Phase margins).
 
 | Crossing | x1 swing (V) | charge (%) | rise (ns) | steering (%) | x8 recovery (ns) | INL (%FS) | noise (mV) | baseline (mV) |
 |---|---|---|---|---|---|---|---|---|
@@ -33,14 +32,14 @@ integrator's).
 | x_tt_cold_high_supply | 0.806 | 99.40 | 17.6 | 30.5 | 159 | 0.054 | 0.83 | 0.42 |
 | x_tt_hot_low_supply | 0.768 | 98.56 | 17.1 | 34.7 | 180 | 0.044 | 1.03 | -0.64 |
 
-| Crossing | tau (us) | start-up tau (us) | least PM (deg) | x8/x1 | power (mW) | oxide (V) | SUM min (V) | second pulse (%FS) |
-|---|---|---|---|---|---|---|---|---|
-| x_ss_lowrc_hot | 1.72 | 1.72 | 66.6 | 8.004 | 3.74 | 1.856 | -0.046 | 0.36 |
-| x_ss_lowrc_cold | 1.69 | 1.69 | 47.5 | 8.001 | 3.33 | 1.735 | -0.066 | 0.46 |
-| x_ff_highrc_cold | 2.23 | 1.92 | 54.7 | 7.981 | 5.18 | 1.939 | 0.040 | 0.39 |
-| x_ff_highrc_hot | 2.27 | 2.09 | 65.4 | 7.995 | 4.07 | 1.811 | -0.010 | 0.34 |
-| x_tt_cold_high_supply | 1.75 | 1.75 | 52.4 | 7.988 | 4.95 | 1.955 | 0.024 | 0.55 |
-| x_tt_hot_low_supply | 2.13 | 1.91 | 66.0 | 8.001 | 3.89 | 1.833 | -0.030 | 0.38 |
+| Crossing | tau (us) | start-up tau (us) | x8/x1 | power (mW) | oxide (V) | SUM min (V) | second pulse (%FS) |
+|---|---|---|---|---|---|---|---|
+| x_ss_lowrc_hot | 1.72 | 1.72 | 8.004 | 3.74 | 1.856 | -0.046 | 0.36 |
+| x_ss_lowrc_cold | 1.69 | 1.69 | 8.001 | 3.33 | 1.735 | -0.066 | 0.46 |
+| x_ff_highrc_cold | 2.23 | 1.92 | 7.981 | 5.18 | 1.939 | 0.040 | 0.39 |
+| x_ff_highrc_hot | 2.27 | 2.09 | 7.995 | 4.07 | 1.811 | -0.010 | 0.34 |
+| x_tt_cold_high_supply | 1.75 | 1.75 | 7.988 | 4.95 | 1.955 | 0.024 | 0.55 |
+| x_tt_hot_low_supply | 2.13 | 1.91 | 8.001 | 3.89 | 1.833 | -0.030 | 0.38 |
 
 ## Findings
 
@@ -54,10 +53,6 @@ integrator's).
 - Power reaches 5.18 mW at 1.98 V and -40 C with high passives. The power row
   bounds the typical corner only (4.41 mW there), so this is no miss, but the
   margin at high supply is small.
-- The replica loop's margin is the least at three crossings, 47.5 degrees at slow
-  transistors with low passives at -40 C. It fell when the leak and replica moved
-  to low-threshold devices, and the replica amplifier's wider loads brought it
-  back above 45 degrees (design notes).
 - At 1.62 V the catcher lets SUM fall to -0.066 V at five times full scale before
   it holds, which keeps SUM's junctions short of conduction. The largest oxide
   voltage, 1.955 V, is at typical transistors, 1.98 V and -40 C.
@@ -73,18 +68,37 @@ the crossings: decay and stability at all six with `signoff sim review/review.to
 cross_decay` and `cross_stability` on commit f8b9760 (circuits of commit
 09554d3), and overload at the two crossings with the highest leak gate on commit
 09554d3's circuit with the sink at 4.52 um instead of 4.56 um. The other benches
-were not rerun.
+were not rerun. The phase margins are in the next section.
 
-| Crossing | tau, 1 mA (us) | tau, full scale (us) | replica PM (deg) | least PM (deg) | oxide (V) |
-|---|---|---|---|---|---|
-| x_ss_lowrc_hot | 1.739 | 1.891 | 79.6 | 66.6 (integrator) | not rerun |
-| x_ss_lowrc_cold | 1.679 | 1.873 | 63.0 | 58.2 (integrator) | not rerun |
-| x_ff_highrc_cold | 2.039 | 2.202 | 71.4 | 53.7 (integrator) | 1.952 (leak gate) |
-| x_ff_highrc_hot | 2.160 | 2.271 | 80.8 | 64.6 (integrator) | not rerun |
-| x_tt_cold_high_supply | 1.839 | 2.017 | 68.9 | 54.5 (integrator) | 1.957 (leak gate) |
-| x_tt_hot_low_supply | 1.942 | 2.070 | 80.5 | 65.3 (integrator) | not rerun |
+| Crossing | tau, 1 mA (us) | tau, full scale (us) | oxide (V) |
+|---|---|---|---|
+| x_ss_lowrc_hot | 1.739 | 1.891 | not rerun |
+| x_ss_lowrc_cold | 1.679 | 1.873 | not rerun |
+| x_ff_highrc_cold | 2.039 | 2.202 | 1.952 (leak gate) |
+| x_ff_highrc_hot | 2.160 | 2.271 | not rerun |
+| x_tt_cold_high_supply | 1.839 | 2.017 | 1.957 (leak gate) |
+| x_tt_hot_low_supply | 1.942 | 2.070 | not rerun |
 
-Every figure holds its row. The replica loop no longer has the least margin
-anywhere; its worst, 63.0 degrees at slow transistors with low passives at
--40 C, was 47.5 before. The leak's gate at 1.98 V and -40 C, 23 mV under the
+Every figure holds its row. The leak's gate at 1.98 V and -40 C, 23 mV under the
 oxide limit, is the thinnest margin of these runs.
+
+## Phase margins
+
+Run: `signoff sim review/review.toml cross_stability` at the six crossings on
+commit 339b2d0, whose circuits are those of the decay change. The bench breaks
+each op-amp loop at its amplifier's inverting-input gate by double injection, and
+the servo's loop at the integrator's VPLUS gate by a series source.
+
+| Crossing | integrator (deg) | servo (deg) | x1 (deg) | x8 (deg) | replica (deg) |
+|---|---|---|---|---|---|
+| x_ss_lowrc_hot | 60.9 | 79.4 | 60.4 | 64.7 | 74.6 |
+| x_ss_lowrc_cold | 52.4 | 80.8 | 59.8 | 65.5 | 60.8 |
+| x_ff_highrc_cold | 45.7 | 84.0 | 62.0 | 71.0 | 67.3 |
+| x_ff_highrc_hot | 57.6 | 83.0 | 64.4 | 73.4 | 78.1 |
+| x_tt_cold_high_supply | 47.2 | 82.6 | 60.8 | 68.8 | 64.9 |
+| x_tt_hot_low_supply | 58.9 | 81.5 | 62.6 | 69.4 | 76.5 |
+
+Every loop holds 45 degrees at every crossing. The integrator has the least
+margin at five crossings, and its margin is thinnest at 1.98 V and -40 C:
+45.7 degrees with fast transistors and high passives, and 47.2 degrees with
+typical transistors.
