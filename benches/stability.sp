@@ -54,8 +54,8 @@ wrdata loop_servo.txt v(vplus_amp) v(vplus_servo)
 alter vinj acmag=0
 
 * INTEGRATOR
-* Swept from 1 MHz. Below about 10 kHz the servo, which holds INT's mean at VCM, takes
-* the loop gain at this gate to zero, and its own margin is the servo's figure.
+* Swept from 1 MHz. Below about 1 kHz the servo, which holds INT's mean at VCM, takes
+* the loop gain at this gate under unity, and its own margin is the servo's figure.
 alter vbreak_int acmag=1
 ac dec 20 1meg 10g
 let gate = v(@INTGATE@)

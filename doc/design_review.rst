@@ -424,8 +424,9 @@ Stability bench
      - Fix
      - Covered by, result
    * - B1
-     - Reference drive read integrator, x1 and x8 margins 6 to 14 degrees
-       high, since the inputs reach the output differently
+     - A reference drive, blind to the inputs' different paths, read
+       integrator, x1 and x8 margins 6 to 14 degrees high (CI runs 7fc6b8f,
+       d2ac400)
      - serious
-     - Each loop broken at its amplifier's inverting-input gate by double injection
+     - Loops broken at the inverting-input gate by double injection
      - pm rows; known-loop unit test

@@ -86,7 +86,7 @@ def open_gate(text, cell, net, channel):
         words = _joined(groups[k]).split(None, 6)
         if len(words) < 6 or not words[0].lower().startswith("x") or not MOSFET.match(words[5]):
             continue
-        name, drain, gate, source = words[:4]
+        drain, gate, source = words[1:4]
         if gate.lower() == net and {drain.lower(), source.lower()} <= channel:
             words[2] = new_net
             groups[k] = [" ".join(words) + "\n"]

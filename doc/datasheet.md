@@ -99,10 +99,12 @@ or IREF within 8% with the two voltages exact, and the two errors add. The
 mismatch rows leave less, 5.6% at ff_cold (1.588 us) and 5.1% at ss_cold
 (2.379 us), which is 2.5 mV of VTAU - VCM.
 
-The noise row assumes noiseless references. Noise on VCM, or on the termination's
-reference, reaches X1 about 220 times larger between the servo's 1 kHz and the
-leak's corner near 80 kHz, inside the row's 10 kHz to 100 MHz band. Both need a
-filtered or low-noise source.
+The noise row assumes noiseless references, and no bench simulates reference
+noise. The leak's gain of about 220 on any reference difference holds between the
+servo's unity gain near 1 kHz and the leak's corner, 1/(2 pi tau) or 84 kHz with
+the 1.90 us decay at tt above, inside the row's 10 kHz to 100 MHz band. Noise on
+VCM, or on the termination's reference, therefore reaches X1 about 220 times
+larger there, and both need a filtered or low-noise source.
 
 ## Operating conditions
 
@@ -115,11 +117,12 @@ filtered or low-noise source.
 | Termination | 50 ohm off chip, to 0.30 V |
 | Loads | 1 pF on X1 and on X8 |
 
-After power-up INT settles within 1 mV of its rest 0.66 to 2.26 ms after a 10 us
-supply ramp, 1.25 ms at tt (settle_ms of bench startup in the CI run of commit
-d2ac400). A slower supply ramp takes longer. After a 1 ms ramp X1 stays at its
-rail for milliseconds while the servo discharges C_S, which its start-up assist
-charged during the ramp, and a pulse in that time gives no x1 output.
+After power-up INT settles within 1 mV of its rest 0.66 to 2.26 ms after the
+start of a 10 us ramp of the supply, references and IREF together, and 1.25 ms at
+tt (settle_ms of bench startup in the CI run of commit d2ac400). With a 1 ms ramp
+it settles 1.36 ms after the ramp's start at tt and 1.60 ms at ss_cold, and X1
+stays within 31 mV of its rest once the ramp has ended (bench startup with
+ramp=1m at those two corners only, commit b4440d0).
 
 Every figure is judged at five corners:
 
