@@ -7,7 +7,8 @@ and only faults that a case could show were kept. The plan was fixed, and each
 finding below has a test or a run in the project. A second set of cases, found
 later by reading the plan and the specification, follows, then a third found in
 runs of the first cut, the review of the overload change, the review of the built
-channel and the review of the decay change.
+channel, the review of the decay change, the stability bench and the start-up
+conditions.
 
 The last column of each table names what covers the finding: a row of the
 sign-off configuration, a unit test, or a review run. Row figures are kept only in
@@ -430,3 +431,22 @@ Stability bench
      - serious
      - Loops broken at the inverting-input gate by double injection
      - pm rows; known-loop unit test
+
+Start-up conditions
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - S1
+     - A termination source already on through a 1 ms supply ramp leaves X1 at
+       its rail for milliseconds; the start-up figures assumed it ramps too
+     - minor
+     - Datasheet names the condition and its remedy
+     - Datasheet, Operating conditions; no bench runs it

@@ -118,11 +118,21 @@ larger there, and both need a filtered or low-noise source.
 | Loads | 1 pF on X1 and on X8 |
 
 After power-up INT settles within 1 mV of its rest 0.66 to 2.26 ms after the
-start of a 10 us ramp of the supply, references and IREF together, and 1.25 ms at
-tt (settle_ms of bench startup in the CI run of commit d2ac400). With a 1 ms ramp
-it settles 1.36 ms after the ramp's start at tt and 1.60 ms at ss_cold, and X1
-stays within 31 mV of its rest once the ramp has ended (bench startup with
-ramp=1m at those two corners only, commit b4440d0).
+start of a 10 us ramp of the supply, the references, the termination's 0.30 V
+source and IREF together, and 1.25 ms at tt (settle_ms of bench startup in the CI
+run of commit d2ac400). With a 1 ms ramp of all of them it settles 1.36 ms after
+the ramp's start at tt and 1.60 ms at ss_cold, and X1 stays within 31 mV of its
+rest once the ramp has ended (bench startup with ramp=1m at those two corners
+only, commit b4440d0).
+
+If the termination's source is already at 0.30 V when a 1 ms supply ramp starts,
+it holds SUM near 0.3 V while VCM is still rising, so INT sits below VCM and the
+servo's start-up assist charges C_S during the ramp. X1 then stays at its low
+rail for milliseconds after the ramp, until the servo's small current has brought
+C_S back, and pulses in that time give no output. Bring the termination's source
+up with the supply, or wait for X1 to reach its rest before taking data. The
+startup bench ramps the termination's source with the rest and does not run this
+case.
 
 Every figure is judged at five corners:
 
