@@ -13,6 +13,7 @@ Xservo int vcm vplus_servo ib_servo vdd 0 ilmint_servo
 Xx1 int vref1 x1 ib_x1 vdd 0 ilmint_x1
 Xx8 int vref8 x8 ib_x8 vdd 0 ilmint_x8
 Xbias iref ib_int ib_x1 ib_x8 ib_servo ib_rep vdd 0 ilmint_bias
+* The channel's wire load estimates, whose sizes ilmint_channel gives reasons for.
 Cw_int int 0 80f
 Cw_x1 x1 0 40f
 Cw_x8 x8 0 40f

@@ -430,7 +430,7 @@ Stability bench
        d2ac400)
      - serious
      - Loops broken at the inverting-input gate by double injection
-     - pm rows; known-loop unit test
+     - pm rows and the known-loop unit test
 
 Start-up conditions
 -------------------
@@ -446,7 +446,7 @@ Start-up conditions
      - Covered by, result
    * - S1
      - A termination source already on through a 1 ms supply ramp leaves X1 at
-       its rail for milliseconds; the start-up figures assumed it ramps too
+       its rail for milliseconds, and the start-up figures assumed that it ramps
      - minor
      - Datasheet names the condition and its remedy
-     - Datasheet, Operating conditions; no bench runs it
+     - Datasheet, Operating conditions (no bench runs it)

@@ -9,6 +9,9 @@ Xx8 INT VREF8 X8 IB_X8 VDD VSS ilmint_x8
 Xbias IREF IB_INT IB_X1 IB_X8 IB_SERVO IB_REP VDD VSS ilmint_bias
 
 * WIRE LOAD ESTIMATES
+* Top-level routes, not drawn. INT runs from the core to the servo, x1 and x8, so it
+* has twice the 40 fF of an output's route to its pad. Each bias line is one short
+* route from the bias block.
 Cw_int INT VSS 80f
 Cw_x1 X1 VSS 40f
 Cw_x8 X8 VSS 40f

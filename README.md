@@ -118,7 +118,7 @@ Both make their own virtual environment in `build/venv` from `requirements.txt`
 builds the netlists, the core's layout and the model first, and runs `signoff run`
 on each configuration in `signoff/`. `.ci/run` took 23 min 40 s in all on 8 cores
 on a clean clone of commit d2ac400 with an empty HOME, and 31 min 36 s on one of
-commit 4d4b5a3, over the 30 minutes that CI aims at; the circuits are the same,
+commit 4d4b5a3, over the 30 minutes that CI aims at. The circuits are the same,
 and the benches differ in one comment and one unused name. `make sim` runs the
 full-scale pulse alone at typical and writes build/fullscale_tt.png.
 `.ci/run` installs the system packages that it needs and calls `make netlists`,

@@ -452,7 +452,9 @@ Failures met only with the blocks together.
 - The replica's loop gain read as positive feedback below 1 Hz at ff_hot
   (stability bench). The servo's integrating loop reaches the replica's source
   through VCM's 10 ohm, so the drive on VTAU no longer sees the replica's loop
-  alone. The replica's sweep now starts at 10 Hz, where its own loop dominates.
+  alone. The replica's sweep then started at 10 Hz, where its own loop
+  dominates. Since commit 339b2d0 the loop is broken at the replica amplifier's
+  gate, which sees that loop alone, and the sweep starts at 0.1 Hz.
 - x1 output noise of 1.44 to 2.27 mV against 1.5 mV (noise bench, first whole
   run, commit 1d960c7). The integrator's fold mirror gave most of it as 1/f
   noise. The mirror went to L = 4 um at a 1:1 ratio, so the bias noise of the
@@ -503,6 +505,15 @@ Failures met only with the blocks together.
     0.77 mW (3.58 to 4.35 mW at tt) and 0.16 mV of noise at ff_hot (1.09 to
     1.25 mV), from the smaller pair area and the larger fold currents. The
     pair's offset sigma rises from 0.55 to 0.70 mV.
+- The integrator's, x1's and x8's phase margins read 6 to 14 degrees high
+  (stability bench, CI runs of commits 7fc6b8f and d2ac400). An AC drive on an
+  amplifier's reference input gives T/(1 + T) only when both inputs reach the
+  output by the same path, and in these amplifiers they do not. The bench now
+  breaks each loop at its amplifier's inverting-input gate by double injection
+  (commit 339b2d0). Its first cut gave no integrator margin, because below about
+  1 kHz the servo takes the loop gain at that gate under unity, and the sweep
+  started there at 0.1 Hz. The integrator's sweep now starts at 1 MHz, and the
+  servo's loop has its own break at VPLUS.
 - The fullscale bench read the pair's drain currents by device name
   (@m.xch.xcore.xamp.xm1 and its kin), and an extracted core renames its
   devices. The bench now reads each side's current from a copy of its device
