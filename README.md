@@ -116,11 +116,12 @@ make signoff   # every bench at every corner, the model, the drawn core and the 
 Both make their own virtual environment in `build/venv` from `requirements.txt`
 (numpy, scipy, pytest, matplotlib) the first time, and run from it. `make signoff`
 builds the netlists, the core's layout and the model first, and runs `signoff run`
-on each configuration in `signoff/`. `.ci/run` took 23 min 40 s in all on 8 cores
-on a clean clone of commit d2ac400 with an empty HOME, and 31 min 36 s on one of
-commit 4d4b5a3, over the 30 minutes that CI aims at. The circuits are the same,
-and the benches differ in one comment and one unused name. `make sim` runs the
-full-scale pulse alone at typical and writes build/fullscale_tt.png.
+on each configuration in `signoff/`. `.ci/run` took 18 min 45 s in all on 8 cores
+on a clean clone of commit ed38711 with an empty HOME. Clean clones of commits
+d2ac400 and 4d4b5a3, whose circuits and benches differ from it only in comments
+and one unused name, took 23 min 40 s and 31 min 36 s, so the time varies with
+the host. `make sim` runs the full-scale pulse alone at typical and writes
+build/fullscale_tt.png.
 `.ci/run` installs the system packages that it needs and calls `make netlists`,
 `make test` and `make signoff`.
 
